@@ -1,0 +1,17 @@
+# Gallery cell list
+
+# Print each gallery cell with its deep n-well flag
+set kit [lindex $argv 0]
+set list [file join [file dirname [info script]] gallery_$kit.tcl]
+if {![file exists $list]} {
+    puts stderr "cells: kit $kit has no gallery list ($list)"
+    exit 1
+}
+source $list
+foreach {cell device ring} $gallery {
+    set dnw 0
+    if {[dict exists $ring -dnw]} {
+        set dnw [dict get $ring -dnw]
+    }
+    puts "$cell $dnw"
+}
