@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of lewrfcells was reviewed before any design work, and a second review of the plan and the specification followed. This page keeps each finding with the case that shows it, its severity, the fix in the design and the test or run that covers it. A finding whose test comes with a later part is open, and its row in ``signoff/pending`` is named in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 290 K noise source of ngspice sits at 317 K.
+     - ngspice 45 adds 27 K to a resistor's ``temp=``, so ``temp=16.85`` reads 317 K at every corner. nf_diff came out 0.16 to 0.24 dB on trial SG13G2 stages.
+     - blocker
+     - The source and load are noiseless, F = 1 + inoise^2 / (4 k 290 K 50 ohm), and the ``.sp`` figure is referred to 290 K.
+     - Open: the attenuator test at -40 C and 85 C comes with the noise bench (``lewrfcells:bench:noise``).
+   * - 2
+     - The resistor-referenced bias moves more than budgeted.
+     - Trial SG13G2 mirrors rose 34% from tt to ff and fell 28% at ss, so a 3.8 mA tt current fails idd at ff.
+     - blocker
+     - The tt current is set per kit from a sweep of the bias network over all corners and crossings, and GA and NF are closed at 0.65 times the tt current.
+     - Open: the bias sweep (``lewrfcells:sizing:bias_sweep``) and the idd and ga rows of both kits.
+   * - 3
+     - The input shunt inductor shorts the M1 gate bias.
+     - Returned to ground, the shunt inductor at ``rfin`` took the gate to 0 V and idd fell to 0.20 mA.
+     - blocker
+     - The inductor reaches ground through an ideal DC block of at least 100 times the series capacitor.
+     - Open: the gate voltage check of every bench (``lewrfcells:bench:gate_bias``).
+   * - 4
+     - Matching values from the prediction cannot match.
+     - With abs(S11) = 0.93, a 10 degree error left S11 at -2.2 dB.
+     - serious
+     - The bench values are computed from ngspice ``.sp`` of the core at tt by a committed script.
+     - Open: the s11 rows and the generator's test on a known load (``lewrfcells:bench:matching``).
+   * - 5
+     - The decoupling gives under 20 dB of rejection at 2.44 GHz at ff.
+     - 40 pF with 15 ohm gave 17.4 dB at ff, and 15.8 to 17.5 dB after extraction.
+     - blocker
+     - The rejection is budgeted as the ff filter less the extracted transfer from ``vload`` with 1 dB to spare, RF is about 30 ohm and CF about 40 pF.
+     - Open: the psrr_2g44 rows and the fault that removes the decap (``lewrfcells:fault:*_decap_removed``).
+   * - 6
+     - SKY130 ``nf`` > 1 simulates another device than the drawn fingers.
+     - W 96 um nf 24 gave 546 uA where 24 fingers of 4 um gave 410 uA.
+     - serious
+     - Schematics write each device at the finger width with ``m`` equal to the finger count.
+     - The gallery rows ``rfmos_id`` and ``rfmos_ft`` in ``signoff/lew_cells_sky130.toml``, which hold the extracted 24-finger rfmos to its schematic.
+   * - 7
+     - A shared-diffusion stack fails LVS and cannot take the method's sizes.
+     - A two-pair stack extracted as 4 devices and 7 nets against 2 and 6.
+     - serious
+     - The core uses ``-shared_diff 0``, and ``lew::stack -shared_diff 1`` refuses unequal fingers.
+     - Open: the stack's gallery cell and its refusal test (``lewrfcells:primitive:stack``).
+   * - 8
+     - Two faults could not be caught as written.
+     - A build that fails is no catch, and "every ring is closed" holds on a layout with no ring.
+     - serious
+     - nokit is a patch with ``command`` and ``says``, and the ring rule is stated per device.
+     - The faults ``nokit``, ``ring_deleted`` and ``dnw_dropped`` of the gallery, and the no-ring case in ``tests/rules/test_ring_tub.py``. The core's faults are open (``lewrfcells:fault:*``).
+   * - 9
+     - The CI time budget was not supported.
+     - Two transient benches at 100 ns over three corners, twelve faults and two galleries added up to about 59 minutes on 2 cores.
+     - serious
+     - Short transient windows with ``tmax`` of 5 ps, and a table of stage times kept from the first issue.
+     - ``doc/ci_times.rst``, renewed with every issue.
+   * - 10
+     - SG13G2 runs could load the wrong OSDI models.
+     - This machine sets ``PDK=sky130A``, and the kit's ``.spiceinit`` loads its OSDI files through ``$PDK``.
+     - serious
+     - Every SG13G2 run sets ``PDK=ihp-sg13g2`` or loads the OSDI files by path.
+     - Open: the sizing sweep's test that SG13G2 simulates its PSP model (``lewrfcells:sizing:sweeps``).
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. Both of its cases concern the range crossings, which are not built yet, so the rule that each one asks for is written here and its case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The crossings run only the op bench, which cannot see lost gain, noise figure or rejection.
+     - On SG13G2 at ss, 1.08 V and -40 C, the M2 gate-source voltage rises by nearly 90 mV against 85 C, so the M1 drain falls and M1 can leave saturation while the current falls and op passes more easily.
+     - serious
+     - Each crossing runs op, sp, noise and psrr on the extracted core, and every binding row must hold there before the corners count as closed.
+     - Open: ``lewrfcells:crossings:binding_rows``.
+   * - 2
+     - The crossings leave out fast, hot and high supply, where the supply current is greatest.
+     - With 3.4 mA at tt and a rise of 44% at ff, 4.90 mA is left with 2% below 5 mA, and warming from -40 C to 85 C lowers VGS of the reference by about 60 mV, which takes the current to about 5.3 mA.
+     - serious
+     - The crossings include ff, 85 C, supply 10% high and low resistance, and the tt current is set so that this point stays under 5 mA with mismatch.
+     - Open: ``lewrfcells:crossings:ff_hot_high`` and the bias sweep (``lewrfcells:sizing:bias_sweep``).

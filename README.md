@@ -1,0 +1,114 @@
+# lewrfcells
+
+lewrfcells is a library of RF layout primitives for Magic, written in Tcl, for the SKY130 and SG13G2 process kits. Its commands live in the namespace `lew` and draw every shape themselves from a rule table for each kit. The library is proved on one 2.44 GHz cascode LNA core that shares its die with digital logic. The core is sized with the S-parameter and gm/ID method of *A Novel Design and Optimization Approach for Low Noise Amplifiers (LNA) Based on MOST Scattering Parameters and the gm/ID Ratio*, drawn in xschem, laid out from the primitives and signed off after extraction on both kits.
+
+Today the library draws `lew::rfmos` and `lew::ring` on SKY130, and a gallery of cells made from them is signed off in CI. The LNA core, the sizing method and the other primitives are not built yet. Every part that is still open is a row in `signoff/pending`.
+
+## Getting started
+
+You need these tools on `PATH`: Magic 8.3, Netgen, KLayout, xschem, ngspice, `tclsh` 8.6 with tcllib, GNU Make, Python 3 with pytest, and the sign-off command `signoff`. `PDK_ROOT` must hold `sky130A` and `ihp-sg13g2`, and `PYTHON_EXE` must name a Python that has the `klayout` module.
+
+Two commands cover normal use.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the main job on the default kit, sky130: the primitive gallery from layout to `signoff run`, then the LNA core's sign-off |
+| `make test` | Runs the tests and ends with one line `N passed, N failed` |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason.
+
+## Make targets
+
+Every target takes `KIT=sky130` (the default) or `KIT=ihp`. Outputs go to `build/<kit>/` and are never committed.
+
+| Target | Output |
+|---|---|
+| `layout` | `build/<kit>/mag/`, `gds/` and `lef/` for every gallery cell |
+| `netlist` | `build/<kit>/netlist/<cell>.spice`, netlisted by xschem from `xschem/gallery/<kit>/` |
+| `ringcheck` | the ring and tub rule on every gallery cell |
+| `signoff` | `signoff run` on the gallery and on the LNA core of the kit |
+| `test` | the Tcl tests inside Magic and the Python tests of the rule |
+
+SG13G2 has no gallery yet, so `make layout KIT=ihp` stops with a message, and `make signoff KIT=ihp` runs only the core's configuration.
+
+## Using the library
+
+You load the package into Magic started with the kit's rcfile, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`, and then add `lew` to `auto_path` and call `package require lew`. Each command draws a new cell and returns its name.
+
+| Command | Draws |
+|---|---|
+| `lew::rfmos -kit K -dev D -w W -l L -nf N -gate one_end\|both_ends ?-name CELL?` | a multi-finger MOSFET with N fingers of width W and length L in um |
+| `lew::ring -kit K -type ptap\|ntap -around CELL -dnw 0\|1 ?-name CELL?` | a new cell holding CELL inside a closed tap ring |
+
+In `lew::rfmos` the fingers stand side by side, with source and drain regions alternating from a source at the left. The source strips run down on metal1 to a source bar, and the drain strips rise on metal2 to a drain bar, so the two never share a layer. The gate is strapped in poly and local interconnect above the fingers, and also below them with `-gate both_ends`, and ends in a metal1 pad at the left.
+
+`lew::ring -dnw 1` puts a deep n-well under the p-tap ring and the enclosed devices, and closes the tub with an n-well ring that carries its own n-tap ring. The new cell labels the ports of the enclosed cell again at its own top level.
+
+| Port | Layer | Cell | Meaning |
+|---|---|---|---|
+| d | metal2 | rfmos | drain bar |
+| g | metal1 | rfmos | gate pad |
+| s | metal1 | rfmos | source bar |
+| b | metal1 | ring | p-tap ring, the body of the enclosed devices |
+| nw | metal1 | ring with `-dnw 1` | n-well ring over the edge of the deep n-well |
+
+`-w` is the width of one finger. A SKY130 schematic of such a device writes it at the finger width with `m` equal to the finger count, because the kit models give another current for `nf` greater than 1 than for the same fingers in parallel.
+
+Every value is checked before anything is drawn. An unknown kit such as `nokit`, an unknown option, a value past a kit rule, a value off the manufacturing grid, a device the kit lacks and a kit whose technology Magic has not loaded each stop the command with an error that names the value and the limit. The rule values sit in `lew/kit/sky130.tcl`, each with the name of the kit rule that sets it.
+
+## The primitive gallery
+
+`layout/gallery_sky130.tcl` lists the gallery. Each cell holds one `lew::rfmos` of nfet_01v8 inside a `lew::ring`, so that it is DRC-clean on its own.
+
+| Cells | Finger width | Length | Fingers | Ring |
+|---|---|---|---|---|
+| `rfmos_nf1_one`, `rfmos_nf1_both` | 4 um | 0.15 um | 1 | p-tap |
+| `rfmos_nf2_one`, `rfmos_nf2_both` | 4 um | 0.15 um | 2 | p-tap |
+| `rfmos_nf7_one`, `rfmos_nf7_both` | 4 um | 0.15 um | 7 | p-tap |
+| `rfmos_nf24_one`, `rfmos_nf24_both` | 4 um | 0.15 um | 24 | p-tap |
+| `rfmos_min` | 0.42 um | 0.15 um | 1 | p-tap |
+| `ring_ptap` | 2 um | 0.15 um | 4 | p-tap |
+| `ring_dnw` | 2 um | 0.15 um | 4 | p-tap in a deep n-well with its n-well ring |
+
+Cells ending in `_one` strap the gate on one end, and the others on both ends. The schematics in `xschem/gallery/sky130/` are typed out by `xschem/gallery/make_schematics.tcl` from the same list, and a test holds them equal to a fresh run of that script.
+
+`signoff/lew_cells_sky130.toml` signs the gallery off. It measures `rfmos_nf24_one` after extraction with wire resistance, with the bench `benches/gallery/rfmos_char.sp` at VGS 0.8 V and VDS 0.9 V. The drain current must lie within 3% of the schematic's, and the transit frequency must reach 80% of the schematic's. Both limits come from a schematic run at tt.
+
+| Figure | Schematic | Extracted | Limit |
+|---|---|---|---|
+| drain current | 1681.9 uA | 1639.5 uA | 1631.4 to 1732.4 uA |
+| transit frequency | 28.83 GHz | 27.62 GHz | at least 23.06 GHz |
+
+The schematic figures come from `signoff sim signoff/lew_cells_sky130.toml rfmos --schematic --corner tt`, and the extracted ones from `signoff run signoff/lew_cells_sky130.toml` at tt. A second estimate of the schematic's transit frequency, gm / (2 pi Cgg) from the operating point with the overlap capacitances added, gave 27.2 GHz, 6% under the bench's figure.
+
+## Ring and tub rule
+
+The ring and tub rule checks that each MOSFET is enclosed by its guard rings. It reads a GDS file with KLayout, flattens the top cell, and takes every gate (poly over diffusion that is not tap) as one MOSFET. You run it as `$PYTHON_EXE rules/ring_tub.py --kit sky130 --gds FILE.gds --top CELL`.
+
+Each gate must lie wholly inside the hole of a closed p-tap ring, where p-tap is tap under p+ implant and outside n-well. When you add `--dnw`, each gate must also lie wholly over deep n-well and inside the hole of a closed n-well ring. A ring counts only when its merged shape encloses a hole, so a gap of a single grid step, or sides that touch only at a corner, leave the ring open.
+
+For each gate that breaks a condition, the rule prints one line with the gate's centre and box in um and the condition that failed, and it exits non-zero. It also fails, with a message, when the GDS file is missing or unreadable, the top cell is absent, the kit is unknown, or the layout holds no MOSFET. Only `sky130` is known at present, and the layers of each kit sit in one table at the top of the script.
+
+## Faults
+
+The gallery configuration plants three faults of the specification in a copy of the project. Each patch under `tests/faults/` begins by saying that it is a deliberate test bug.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| ring deleted | `ring_deleted.patch` | `make ringcheck`, on every gallery cell |
+| deep n-well dropped | `dnw_dropped.patch` | `make ringcheck`, on `ring_dnw` |
+| kit `nokit` | `nokit.patch` | `make layout`, with an error that names nokit |
+
+## Tests and CI
+
+`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, rfmos and ring geometry, the generated schematics) and the pytest file in `tests/rules/`, which draws its test layouts at run time. It then prints the total.
+
+`.ci/run` installs what it uses, runs `make test`, builds every layout and netlist, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
+
+## Further reading
+
+| Document | Subject |
+|---|---|
+| `doc/design_review.rst` | the findings of the design review, with the test or run that covers each |
+| `doc/ci_times.rst` | stage times of one CI run |
+| `signoff/pending` | every open item with its reason |
