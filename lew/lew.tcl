@@ -54,9 +54,11 @@ proc ::lew::nm {um} {
     return [expr {entier(round($um * 1000.0))}]
 }
 
-# Format nm as a Magic distance
-proc ::lew::um {nm} {
-    return [format %.3fum [expr {$nm / 1000.0}]]
+# Round a distance in nm down to the kit grid
+proc ::lew::on_grid {nm} {
+    variable active
+    set grid [nm [lindex [set ::lew::kit::${active}::grid] 0]]
+    return [expr {$nm - $nm % $grid}]
 }
 
 # Parse the option words of a command against its table

@@ -36,16 +36,14 @@ proc ::lew::rfmos {args} {
 
 # Name an rfmos from its options
 proc ::lew::rfmos_name {words} {
-    set parts {}
-    foreach option {-dev -w -l -nf -gate} {
+    set parts rfmos
+    foreach {option prefix} {-dev "" -w w -l l -nf nf -gate ""} {
         set at [lsearch -exact $words $option]
-        if {$at < 0} {
-            continue
+        if {$at >= 0} {
+            lappend parts [string map {. p - m} $prefix[lindex $words $at+1]]
         }
-        set value [lindex $words $at+1]
-        lappend parts [string map {. p - m} "[string range $option 1 end]$value"]
     }
-    return [join [linsert $parts 0 rfmos] _]
+    return [join $parts _]
 }
 
 # Lay out the fingers, straps and bars
@@ -120,8 +118,7 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     set first [lindex $gates 0]
     set last [expr {[lindex $gates end] + $length}]
     if {$last - $first < $licon} {
-        set first [expr {($first + $last - $licon) / 2}]
-        set first [expr {$first - $first % 5}]
+        set first [on_grid [expr {($first + $last - $licon) / 2}]]
         set last [expr {$first + $licon}]
     }
     set pad_mcon [expr {min($edge - $m1_over - $m1_space - $mcon_end, $edge - $li_space) - $licon}]
@@ -141,12 +138,14 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     set pad [list [expr {$pad_mcon - $mcon_end}] [expr {$pad_low - $mcon_end}] \
         [expr {$pad_mcon + $licon + $mcon_end}] [expr {$pad_high + $mcon_end}]]
     rect m1 {*}$pad
-    set bar_top [expr {$pad_high + $poly_over}]
+    set strap_top [expr {$pad_high + $poly_over}]
 
     # source strips and bar on metal1
+    # The bars are 1 um wide for the current of 24 fingers, and stand one
+    # metal space clear of the poly below and above the fingers.
     set bar_width [nm 1.0]
     set lowest [expr {$gate eq "both_ends" ? -$pc_to_diff - $licon - $poly_over : -$poly_past}]
-    set source_top [expr {$lowest - 100}]
+    set source_top [expr {$lowest - $m1_space}]
     set source_bottom [expr {$source_top - $bar_width}]
     foreach x $sources {
         rect m1 [expr {$x - $m1_over}] $source_bottom [expr {$x + $licon + $m1_over}] $width
@@ -156,7 +155,7 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     rect m1 {*}$source_bar
 
     # drain strips on metal1 and metal2, bar on metal2
-    set drain_bottom [expr {$bar_top + 100}]
+    set drain_bottom [expr {$strap_top + [rule_nm m2_space]}]
     set drain_top [expr {$drain_bottom + $bar_width}]
     set overhang [expr {($via_metal - $licon) / 2}]
     foreach x $drains {
@@ -174,6 +173,4 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     port d m2 {*}$drain_bar
     port g m1 {*}$pad
     port s m1 {*}$source_bar
-    magic::property lew_kind rfmos
-    magic::property lew_fingers $fingers
 }

@@ -40,7 +40,6 @@ proc ::lew::draw_ring {name inner type dnw} {
     set gap [expr {max([rule_nm tap_to_diff], [rule_nm li_space], [rule_nm m1_space])}]
 
     start_cell $name
-    magic::box values 0 0 0 0
     magic::getcell $inner child 0 0 parent 0 0
 
     # inner tap ring
@@ -49,25 +48,22 @@ proc ::lew::draw_ring {name inner type dnw} {
     if {$type eq "ptap"} {
         tap_frame ptap ptap_cont {*}$outer
     } else {
-        set well [rule_nm nwell_over_ntap]
-        lassign $outer a b c d
-        rect nwell [expr {$a - $well}] [expr {$b - $well}] [expr {$c + $well}] [expr {$d + $well}]
+        # fill the ring and its hole with n-well for the enclosed p-devices
+        rect nwell {*}[grow $outer [rule_nm nwell_over_ntap]]
         tap_frame ntap ntap_cont {*}$outer
     }
     set body_port [tap_port $outer]
 
     # deep n-well, n-well ring and its n-tap ring
     if {$dnw} {
-        set space [expr {max([rule_nm ptap_to_nwell], [rule_nm li_space], [rule_nm m1_space]) + 130}]
+        set space [expr {max([rule_nm ptap_to_nwell], [rule_nm li_space], [rule_nm m1_space])}]
         set inside [rule_nm nwell_inside_dnwell]
         set past [rule_nm nwell_past_dnwell]
-        lassign $outer a b c d
-        set well_in [list [expr {$a - $space}] [expr {$b - $space}] [expr {$c + $space}] [expr {$d + $space}]]
-        set tub [grow $well_in $inside]
+        set tub [grow $outer [expr {$space + $inside}]]
         set well_out [grow $tub $past]
         rect dnwell {*}$tub
         frame nwell {*}$well_out [expr {$inside + $past}]
-        set tap_outer [grow $well_out [expr {-($inside + $past - $width) / 2}]]
+        set tap_outer [grow $well_out [on_grid [expr {-($inside + $past - $width) / 2}]]]
         tap_frame ntap ntap_cont {*}$tap_outer
         set well_port [tap_port $tap_outer]
     }
@@ -80,7 +76,6 @@ proc ::lew::draw_ring {name inner type dnw} {
     if {$dnw} {
         port nw m1 {*}$well_port
     }
-    magic::property lew_kind ring
 }
 
 # Grow a box given in nm on every side
@@ -127,8 +122,7 @@ proc ::lew::tap_port {box} {
     lassign $box x1 y1 x2 y2
     set licon [rule_nm licon_size]
     set in [expr {[rule_nm tap_over_licon] - [rule_nm m1_over_mcon]}]
-    set middle [expr {($x1 + $x2) / 2}]
-    set middle [expr {$middle - $middle % 5}]
+    set middle [on_grid [expr {($x1 + $x2) / 2}]]
     return [list [expr {$middle - $licon}] [expr {$y1 + $in}] \
         [expr {$middle + $licon}] [expr {$y1 + $in + $licon + 2 * [rule_nm m1_over_mcon]}]]
 }

@@ -103,7 +103,7 @@ test name-garbled {a name that is no cell name is refused} -body {
 
 test name-default {a missing name is made from the options} -body {
     lew::rfmos {*}$good
-} -result rfmos_devnfet_01v8_w1_l0p15_nf2_gateone_end
+} -result rfmos_nfet_01v8_w1_l0p15_nf2_one_end
 
 # ring options
 test ring-around-missing {a ring around a cell Magic lacks is refused} -body {

@@ -26,6 +26,13 @@ test ports-dnw {a deep n-well ring adds the body and n-well ports} -body {
     lmap entry [lew::cell_property r_dnw lew_ports] {lindex $entry 0}
 } -result {d g s b nw}
 
+test ports-ntap {an n-tap ring adds the body port and fills its hole with n-well} -body {
+    lew::rfmos -kit sky130 -dev nfet_01v8 -w 1 -l 0.15 -nf 1 -name r_inner_ntap
+    lew::ring -kit sky130 -type ntap -around r_inner_ntap -name r_ntap
+    list [lmap entry [lew::cell_property r_ntap lew_ports] {lindex $entry 0}] \
+        [llength [saved_rects r_ntap nwell]]
+} -result {{d g s b} 1}
+
 # ring and tub rule on drawn rings
 test rule-ptap {a drawn p-tap ring meets the rule} -body {
     ring_rule r_ptap

@@ -76,7 +76,7 @@ Cells ending in `_one` strap the gate on one end, and the others on both ends. T
 
 | Figure | Schematic | Extracted | Limit |
 |---|---|---|---|
-| drain current | 1681.9 uA | 1639.5 uA | 1631.4 to 1732.4 uA |
+| drain current | 1681.9 uA | 1639.4 uA | 1631.4 to 1732.4 uA |
 | transit frequency | 28.83 GHz | 27.62 GHz | at least 23.06 GHz |
 
 The schematic figures come from `signoff sim signoff/lew_cells_sky130.toml rfmos --schematic --corner tt`, and the extracted ones from `signoff run signoff/lew_cells_sky130.toml` at tt. A second estimate of the schematic's transit frequency, gm / (2 pi Cgg) from the operating point with the overlap capacitances added, gave 27.2 GHz, 6% under the bench's figure.
