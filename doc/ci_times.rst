@@ -1,6 +1,34 @@
 CI stage times
 ==============
 
-This table holds the stage times of one run of ``.ci/run`` on a clean clone with an empty ``HOME``. Each issue renews it. The budget for one full CI run of the finished project is 50 minutes on 2 cores, for both kits.
+This table holds the stage times of one run of ``.ci/run`` on a clean clone of main with an empty ``HOME``. Each issue renews it. The budget for one full CI run of the finished project is 50 minutes on 2 cores, for both kits.
 
-Placeholder until the first clean run is recorded.
+The run below was made with ``taskset -c 0,1 bash .ci/run`` on a machine of 8 cores, so that it used 2 of them. ``.ci/run`` prints the same table at its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Seconds
+   * - install (tool check, pytest from PyPI)
+     - 1.6
+   * - tests (``make test``, 64 tests)
+     - 5.2
+   * - layout (11 gallery cells)
+     - 0.7
+   * - netlist (11 schematics)
+     - 0.9
+   * - ring and tub rule (11 cells)
+     - 2.8
+   * - ``signoff run signoff/lew_cells_sky130.toml``, with 3 faults
+     - 14.3
+   * - ``signoff run signoff/lna_core_sky130.toml``
+     - 1.8
+   * - ``signoff run signoff/lna_core_ihp.toml``
+     - 0.9
+   * - all signoff runs, side by side
+     - 14.3
+   * - total
+     - 25.5
+
+No stage is heavy yet. The two core runs are short because the core has no schematic, bench or layout, so they only note their open rows. The design review expects the transient benches (tran and iip3) on SG13G2 and the faults planted in the extracted cores to carry most of the budget once they exist.
