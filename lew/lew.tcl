@@ -93,9 +93,6 @@ proc ::lew::options {command table words} {
     }
 
     # check the kit first, since other kinds need its rules
-    if {![dict exists $values -kit]} {
-        error "$command: option -kit is required"
-    }
     set_kit $command [dict get $values -kit]
 
     # check each value by its kind
@@ -225,12 +222,17 @@ proc ::lew::start_cell {name} {
     magic::box values 0 0 0 0
 }
 
+# Set the box to a rectangle given in nm
+proc ::lew::set_box {x1 y1 x2 y2} {
+    magic::box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value / 1000.0}}]
+}
+
 # Paint one rectangle given in nm
 proc ::lew::rect {key x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "lew: empty rectangle on $key ($x1 $y1 $x2 $y2)"
     }
-    magic::box values [expr {$x1 / 1000.0}] [expr {$y1 / 1000.0}] [expr {$x2 / 1000.0}] [expr {$y2 / 1000.0}]
+    set_box $x1 $y1 $x2 $y2
     magic::paint [layer $key]
 }
 
@@ -244,10 +246,16 @@ proc ::lew::frame {key x1 y1 x2 y2 w} {
 
 # Label a port on metal and record it in the cell
 proc ::lew::port {name key x1 y1 x2 y2} {
-    magic::box values [expr {$x1 / 1000.0}] [expr {$y1 / 1000.0}] [expr {$x2 / 1000.0}] [expr {$y2 / 1000.0}]
+    set_box $x1 $y1 $x2 $y2
     magic::label $name c [layer $key]
     magic::port make
-    magic::port $name use [expr {$name in {b vss nw} ? "ground" : "signal"}]
+    set use signal
+    if {$name eq "b"} {
+        set use ground
+    } elseif {$name eq "nw"} {
+        set use power
+    }
+    magic::port $name use $use
     set ports [property_value lew_ports]
     lappend ports [list $name $key $x1 $y1 $x2 $y2]
     magic::property lew_ports $ports

@@ -15,7 +15,7 @@ proc ::lew::rfmos {args} {
         -l    {length {}}
         -nf   {{count 1} {}}
         -gate {{choice one_end both_ends} one_end}
-        -name {name auto}
+        -name {name {}}
     }
     if {[lsearch -exact $args -name] < 0} {
         lappend args -name [rfmos_name $args]

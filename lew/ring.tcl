@@ -12,7 +12,7 @@ proc ::lew::ring {args} {
         -type   {{choice ptap ntap} ptap}
         -around {cell {}}
         -dnw    {{choice 0 1} 0}
-        -name   {name auto}
+        -name   {name {}}
     }
     set at [lsearch -exact $args -around]
     if {[lsearch -exact $args -name] < 0 && $at >= 0} {

@@ -79,7 +79,7 @@ Cells ending in `_one` strap the gate on one end, and the others on both ends. T
 | drain current | 1681.9 uA | 1639.4 uA | 1631.4 to 1732.4 uA |
 | transit frequency | 28.83 GHz | 27.62 GHz | at least 23.06 GHz |
 
-The schematic figures come from `signoff sim signoff/lew_cells_sky130.toml rfmos --schematic --corner tt`, and the extracted ones from `signoff run signoff/lew_cells_sky130.toml` at tt. A second estimate of the schematic's transit frequency, gm / (2 pi Cgg) from the operating point with the overlap capacitances added, gave 27.2 GHz, 6% under the bench's figure.
+The schematic figures come from `signoff sim signoff/lew_cells_sky130.toml rfmos --schematic --corner tt`, and the extracted ones from `signoff run signoff/lew_cells_sky130.toml` at tt. A second estimate of the schematic's transit frequency comes from one ngspice operating-point run of the same device at tt. With gm = 20.16 mS and Cgg = 117.9 fF (the intrinsic 70.6 fF plus the overlap capacitances), gm / (2 pi Cgg) gives 27.2 GHz, 6% under the bench's figure.
 
 ## Ring and tub rule
 
