@@ -9,7 +9,7 @@ MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 GALLERY := $(wildcard layout/gallery_$(KIT).tcl)
 
-.PHONY: all layout netlist ringcheck signoff signoff-gallery signoff-core test clean check-kit
+.PHONY: all layout netlist ringcheck signoff signoff-gallery signoff-core sizing test clean check-kit
 
 all: signoff
 
@@ -51,6 +51,18 @@ signoff-gallery: layout netlist
 
 signoff-core:
 	signoff run signoff/lna_core_$(KIT).toml
+
+# Characterise the kit and fit its ACM constants
+# The fit rewrites the committed sizing/<kit>/process.tcl, so that a change in
+# the kit or the sweep shows in git.
+SIZING := build/sizing/$(KIT)
+sizing: check-kit
+	bash sizing/run_sweep.sh $(KIT) $(SIZING)
+	@mkdir -p sizing/$(KIT)
+	tclsh sizing/process.tcl $(KIT) $(SIZING)/sweep.txt sizing/$(KIT)/process.tcl
+	tclsh sizing/compare.tcl $(KIT) sizing/$(KIT)/process.tcl $(SIZING)/kit.txt
+	bash sizing/run_stages.sh $(KIT) $(SIZING)/stages
+	python3 sizing/cascade_xcheck.py $(SIZING)/stages/cs.s2p $(SIZING)/stages/cg.s2p
 
 test:
 	bash tests/run

@@ -75,7 +75,7 @@ First review
      - This machine sets ``PDK=sky130A``, and the kit's ``.spiceinit`` loads its OSDI files through ``$PDK``.
      - serious
      - Every SG13G2 run sets ``PDK=ihp-sg13g2`` or loads the OSDI files by path.
-     - Open: the sizing sweep's test that SG13G2 simulates its PSP model (``lewrfcells:sizing:sweeps``).
+     - ``tests/sizing/sweep.test``: the SG13G2 sweep run with ``PDK=sky130A`` in the environment shows the PSP model in its log, and the same deck with the kit's ``.spiceinit`` alone does not. The bench runs of SG13G2 are open (``lewrfcells:bench:op`` and the other bench rows).
 
 Second review
 -------------
