@@ -10,25 +10,27 @@ The run below was made with ``taskset -c 0,1 bash .ci/run`` on a machine of 8 co
 
    * - Stage
      - Seconds
-   * - install (tool check, pytest from PyPI)
+   * - install (tool check, pytest and scikit-rf from PyPI)
      - 1.6
-   * - tests (``make test``, 64 tests)
-     - 5.2
+   * - tests (``make test``, 330 tests)
+     - 7.1
+   * - sizing (``make sizing`` on both kits and the check of the committed constants)
+     - 9.2
    * - layout (11 gallery cells)
-     - 0.7
+     - 0.5
    * - netlist (11 schematics)
-     - 0.9
+     - 0.6
    * - ring and tub rule (11 cells)
-     - 2.8
+     - 2.0
    * - ``signoff run signoff/lew_cells_sky130.toml``, with 3 faults
-     - 14.3
+     - 12.0
    * - ``signoff run signoff/lna_core_sky130.toml``
-     - 1.8
+     - 1.3
    * - ``signoff run signoff/lna_core_ihp.toml``
-     - 0.9
+     - 1.3
    * - all signoff runs, side by side
-     - 14.3
+     - 12.0
    * - total
-     - 25.5
+     - 33.0
 
-No stage is heavy yet. The two core runs are short because the core has no schematic, bench or layout, so they only note their open rows. The design review expects the transient benches (tran and iip3) on SG13G2 and the faults planted in the extracted cores to carry most of the budget once they exist.
+No stage is heavy yet. The sizing stage spends most of its time loading the SKY130 models for the sweep and the stage decks. The two core runs are short because the core has no schematic, bench or layout, so they only note their open rows. The design review expects the transient benches (tran and iip3) on SG13G2 and the faults planted in the extracted cores to carry most of the budget once they exist.
