@@ -21,7 +21,7 @@ set temperature 300.15
 
 # Read the sweep
 set columns {fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad}
-if {[catch {method::read_table $table_file $columns} rows]} {
+if {[catch {method::read_table $table_file $columns -as dicts} rows]} {
     puts stderr "process: $rows"
     exit 1
 }
@@ -45,7 +45,7 @@ proc median {values} {
 set design {}
 set reference {}
 foreach row $rows {
-    lassign $row fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad
+    dict with row {}
     if {$id <= 0 || $gm <= 0} {
         continue
     }
@@ -93,7 +93,7 @@ proc plateau_fit {points} {
 }
 set points {}
 foreach row $reference {
-    lassign $row fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad
+    dict with row {}
     if {$id <= 0 || $gm <= 0} {
         continue
     }
@@ -110,7 +110,7 @@ puts [format "process: (gm/ID)max %.3f /V, specific current %.4g A a square" $gm
 # whole gate-drain capacitance of the design rows is overlap.
 set ratios {}
 foreach row $design {
-    lassign $row fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad
+    dict with row {}
     lappend ratios [expr {($cgd + $cgd_ov) / $width}]
 }
 set cov [median $ratios]
@@ -121,7 +121,7 @@ set cov [median $ratios]
 set numerator 0.0
 set denominator 0.0
 foreach row $design {
-    lassign $row fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad
+    dict with row {}
     set shape [expr {$gm / $id / $gm_id_max}]
     set x [expr {2.0 / 3.0 * $width * $length * (1.0 - $shape / 2.0 - $shape * $shape / 2.0)}]
     set y [expr {$cgs + $cgs_ov - $cov * $width}]
@@ -134,7 +134,7 @@ set cox [expr {$numerator / $denominator}]
 set lowest 1e9
 set highest -1e9
 foreach row $design {
-    lassign $row fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad
+    dict with row {}
     set shape [expr {$gm / $id / $gm_id_max}]
     set model [expr {2.0 / 3.0 * $cox * $width * $length * (1.0 - $shape / 2.0 - $shape * $shape / 2.0) + $cov * $width}]
     set error [expr {$model / ($cgs + $cgs_ov) - 1.0}]
@@ -152,7 +152,7 @@ set width_width 0.0
 set cap_area 0.0
 set area_area 0.0
 foreach row $design {
-    lassign $row fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad
+    dict with row {}
     set area_width [expr {$area_width + $ad * $width}]
     set width_width [expr {$width_width + $width * $width}]
     set cap_area [expr {$cap_area + $cjd * $ad}]
@@ -167,7 +167,7 @@ set cj [expr {$cap_area / $area_area}]
 set slopes {}
 set early {}
 foreach row $design {
-    lassign $row fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad
+    dict with row {}
     lappend slopes [expr {1.0 + $gmb / $gm}]
     lappend early [expr {$id / $gds}]
 }
@@ -178,13 +178,13 @@ set va [median $early]
 set table {}
 set first [lindex $reference 0]
 foreach row $reference {
-    lassign $row fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad
+    dict with row {}
     if {$id <= 0 || $gm <= 0} {
         continue
     }
     lappend table [list $vgs [format %.6g [expr {$gm / $id}]] [format %.6g [expr {$id * $length / $width}]]]
 }
-lassign $first fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad
+dict with first {}
 set finger_width [expr {$width / $fingers}]
 
 # Write the process file

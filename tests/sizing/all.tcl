@@ -10,22 +10,8 @@ tcltest::configure -testdir $here -tmpdir $temporary -singleproc 1 \
     -verbose {start pass fail error}
 tcltest::configure {*}$argv
 
-# Pick the test files
-set files {}
-foreach pattern [tcltest::matchFiles] {
-    foreach file [glob -nocomplain -directory $here $pattern] {
-        set skipped 0
-        foreach skip [tcltest::skipFiles] {
-            if {[string match $skip [file tail $file]]} {
-                set skipped 1
-            }
-        }
-        if {!$skipped} {
-            lappend files $file
-        }
-    }
-}
-set files [lsort -unique $files]
+# Pick every test file
+set files [lsort [glob -nocomplain -directory $here *.test]]
 if {![llength $files]} {
     tcltest::test sizing-files {test files are present} -body {
         error "no test files in $here"

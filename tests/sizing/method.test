@@ -15,7 +15,7 @@ test library-loads {sizing/method.tcl loads} -body {
 
 # Compare lists of real numbers, each to a relative 1e-9
 # A slack of 1e-12 of the largest expected value lets values that are zero
-# by hand come out as rounding noise.
+# in closed form come out as rounding noise.
 proc near {expected actual} {
     if {[llength $expected] != [llength $actual]} {
         return 0
@@ -457,14 +457,14 @@ test process-table-row {a table row of two fields fails} -body {
 # Devices
 
 # Halfway between rows 2 and 3: vgs 0.55 V, ID/(W/L) 1.25 uA; W/L = 8 um/0.15 um.
-test device-current {current, conductances and inversion level by hand} -body {
+test device-current {current, conductances and inversion level in closed form} -body {
     set d [method::device [test_process] 17.5 2e-6 0.15e-6 4]
     lmap key {vgs id gm gmb gds qs wtot} {dict get $d $key}
 } -match near -result [list 0.55 [expr {1.25e-6 * 8 / 0.15}] [expr {17.5 * 1.25e-6 * 8 / 0.15}] \
     [expr {0.3 * 17.5 * 1.25e-6 * 8 / 0.15}] [expr {1.25e-6 * 8 / 0.15 / 5}] 1.2 8e-6]
 
 # A = 17.5/28 = 0.625; Cox W L = 8.5e-3 x 8e-6 x 0.15e-6 = 1.02e-14 F.
-test device-capacitances {Table 1 and Table 2 capacitances by hand} -body {
+test device-capacitances {Table 1 and Table 2 capacitances in closed form} -body {
     set d [method::device [test_process] 17.5 2e-6 0.15e-6 4]
     lmap key {cgsi cgbi cbsi cgd_ov cgs_ov cjd cjs} {dict get $d $key}
 } -match near -result [list 3.346875e-15 \
@@ -738,7 +738,7 @@ test noise-cs-degenerated {channel noise of an inductively degenerated CS stage}
     * 0.5 * 1.4 * 300 / (0.02 * 50 * 290)}]
 
 # With gmb the source sees Z = s L1/(1 + gmb s L1); solving the gate and source
-# nodes by hand gives, with D = 1 + Z (gm + s Cgs) + s Cgs zs and
+# nodes in closed form gives, with D = 1 + Z (gm + s Cgs) + s Cgs zs and
 # G = gm - gmb Z (gm + s Cgs), H_source = zs G/D and H_channel = 1 - gmb Z - Z G/D.
 test noise-cs-body {channel noise of a degenerated CS stage with body transconductance} -body {
     set device [bare_device gm 0.02 gmb 0.006 cgsi 150e-15 qs 1.2 n 1.3 temp 300]
