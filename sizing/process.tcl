@@ -42,6 +42,7 @@ proc median {values} {
 }
 
 # Pick the design rows and the reference size
+# Rows without current carry no gm/ID and are left out of every fit.
 set design {}
 set reference {}
 foreach row $rows {
@@ -50,6 +51,7 @@ foreach row $rows {
         continue
     }
     set gm_id [expr {$gm / $id}]
+    dict set row gm_id $gm_id
     if {$gm_id >= $design_low && $gm_id <= $design_high} {
         lappend design $row
     }
@@ -94,10 +96,6 @@ proc plateau_fit {points} {
 set points {}
 foreach row $reference {
     dict with row {}
-    if {$id <= 0 || $gm <= 0} {
-        continue
-    }
-    set gm_id [expr {$gm / $id}]
     if {$gm_id >= $design_low} {
         lappend points [list [expr {$id * $length / $width}] $gm_id]
     }
@@ -122,7 +120,7 @@ set numerator 0.0
 set denominator 0.0
 foreach row $design {
     dict with row {}
-    set shape [expr {$gm / $id / $gm_id_max}]
+    set shape [expr {$gm_id / $gm_id_max}]
     set x [expr {2.0 / 3.0 * $width * $length * (1.0 - $shape / 2.0 - $shape * $shape / 2.0)}]
     set y [expr {$cgs + $cgs_ov - $cov * $width}]
     set numerator [expr {$numerator + $x * $y}]
@@ -135,7 +133,7 @@ set lowest 1e9
 set highest -1e9
 foreach row $design {
     dict with row {}
-    set shape [expr {$gm / $id / $gm_id_max}]
+    set shape [expr {$gm_id / $gm_id_max}]
     set model [expr {2.0 / 3.0 * $cox * $width * $length * (1.0 - $shape / 2.0 - $shape * $shape / 2.0) + $cov * $width}]
     set error [expr {$model / ($cgs + $cgs_ov) - 1.0}]
     set lowest [expr {min($lowest, $error)}]
@@ -179,10 +177,7 @@ set table {}
 set first [lindex $reference 0]
 foreach row $reference {
     dict with row {}
-    if {$id <= 0 || $gm <= 0} {
-        continue
-    }
-    lappend table [list $vgs [format %.6g [expr {$gm / $id}]] [format %.6g [expr {$id * $length / $width}]]]
+    lappend table [list $vgs [format %.6g $gm_id] [format %.6g [expr {$id * $length / $width}]]]
 }
 dict with first {}
 set finger_width [expr {$width / $fingers}]
