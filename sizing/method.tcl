@@ -317,28 +317,31 @@ proc method::check_process {process {file ""}} {
     }
 
     # Check the table rows
+    # A row is {vgs gm_id id_square} or {vgs gm_id id_square va}, the same
+    # form on every row.
     if {![dict exists $process table]} {
         error "$where: key table is missing"
     }
     set table [dict get $process table]
     if {[catch {llength $table} count] || $count < 2} {
-        error "$where: key table needs at least two rows {vgs gm_id id_square}"
+        error "$where: key table needs at least two rows {vgs gm_id id_square ?va?}"
     }
     set number 0
     set previous ""
+    set width [llength [lindex $table 0]]
     foreach row $table {
         incr number
-        if {[catch {llength $row} fields] || $fields != 3} {
-            error "$where: key table row $number {$row} is not {vgs gm_id id_square}"
+        if {[catch {llength $row} fields] || $fields ni {3 4} || $fields != $width} {
+            error "$where: key table row $number {$row} is not {vgs gm_id id_square ?va?} like the first row"
         }
-        lassign $row vgs gm_id id_square
+        lassign $row vgs gm_id id_square early
         foreach value $row {
             if {![is_number $value]} {
                 error "$where: key table row $number has \"$value\", not a number"
             }
         }
-        if {$gm_id <= 0 || $id_square <= 0} {
-            error "$where: key table row $number {$row} needs positive gm_id and id_square"
+        if {$gm_id <= 0 || $id_square <= 0 || ($fields == 4 && $early <= 0)} {
+            error "$where: key table row $number {$row} needs positive gm_id, id_square and va"
         }
         if {$previous ne "" && $vgs <= $previous} {
             error "$where: key table row $number has vgs $vgs, not above the row before ($previous)"
@@ -410,11 +413,16 @@ proc method::lookup {table gm_id} {
     }
 
     # Interpolate within the segment
+    # The Early voltage comes back empty where the table has no VA column.
     set fraction [expr {double($gm_id - $low) / ($high - $low)}]
-    lassign [lindex $table $segment] vgs_low - square_low
-    lassign [lindex $table $segment+1] vgs_high - square_high
+    lassign [lindex $table $segment] vgs_low - square_low early_low
+    lassign [lindex $table $segment+1] vgs_high - square_high early_high
+    set early ""
+    if {$early_low ne ""} {
+        set early [expr {$early_low + $fraction * ($early_high - $early_low)}]
+    }
     return [list [expr {$vgs_low + $fraction * ($vgs_high - $vgs_low)}] \
-        [expr {$square_low + $fraction * ($square_high - $square_low)}]]
+        [expr {$square_low + $fraction * ($square_high - $square_low)}] $early]
 }
 
 # Size a device from gm/ID, finger width, length and finger count
@@ -436,7 +444,10 @@ proc method::device {process gm_id w l nf} {
 
     # Set current and conductances
     set wtot [expr {$nf * $w}]
-    lassign [lookup $table $gm_id] vgs id_square
+    lassign [lookup $table $gm_id] vgs id_square early
+    if {$early ne ""} {
+        set va $early
+    }
     set id [expr {$id_square * $wtot / $l}]
     set gm [expr {$gm_id * $id}]
     set gmb [expr {($n - 1.0) * $gm}]
@@ -464,6 +475,61 @@ proc method::device {process gm_id w l nf} {
         cgsi $cgsi cgbi $cgbi cbsi $cbsi \
         cgd_ov $overlap cgs_ov $overlap cjd $junction cjs $junction \
         n $n temp $temp]
+}
+
+# Find the gm/ID at which a device carries a current
+# The current per square rises with VGS through the table, so it is
+# interpolated in that column; a current outside the table is refused.
+proc method::gm_id_at {process id w l nf} {
+    check_process $process
+    check_positive method::gm_id_at current $id
+    check_positive method::gm_id_at W $w
+    check_positive method::gm_id_at L $l
+    if {![string is integer -strict $nf] || $nf < 1} {
+        error "method::gm_id_at: finger count $nf is not a whole number of at least 1"
+    }
+    set square [expr {double($id) * $l / ($nf * $w)}]
+    set table [dict get $process table]
+    set previous ""
+    foreach row $table {
+        lassign $row vgs gm_id id_square
+        if {$previous ne ""} {
+            lassign $previous - gm_id_low square_low
+            if {$id_square <= $square_low} {
+                error "method::gm_id_at: the table's current per square does not rise at vgs $vgs V"
+            }
+            if {$square >= $square_low && $square <= $id_square} {
+                set fraction [expr {($square - $square_low) / ($id_square - $square_low)}]
+                return [expr {$gm_id_low + $fraction * ($gm_id - $gm_id_low)}]
+            }
+        }
+        set previous $row
+    }
+    set least [lindex $table 0 2]
+    set greatest [lindex $table end 2]
+    error "method::gm_id_at: [format %.4g $square] A a square is outside the table's range [format %.4g $least] to [format %.4g $greatest] A"
+}
+
+# Find the current per square at a gate-source voltage
+proc method::square_current_at {process vgs} {
+    check_process $process
+    if {![is_number $vgs]} {
+        error "method::square_current_at: vgs \"$vgs\" is not a number"
+    }
+    set table [dict get $process table]
+    set least [lindex $table 0 0]
+    set greatest [lindex $table end 0]
+    if {$vgs < $least || $vgs > $greatest} {
+        error "method::square_current_at: vgs $vgs V is outside the table's range $least to $greatest V"
+    }
+    for {set index 0} {$index < [llength $table] - 1} {incr index} {
+        lassign [lindex $table $index] vgs_low - square_low
+        lassign [lindex $table $index+1] vgs_high - square_high
+        if {$vgs <= $vgs_high} {
+            set fraction [expr {double($vgs - $vgs_low) / ($vgs_high - $vgs_low)}]
+            return [expr {$square_low + $fraction * ($square_high - $square_low)}]
+        }
+    }
 }
 
 # Fetch numeric device values
@@ -787,6 +853,16 @@ proc method::cascade {a b} {
         [add $b22 [div [mul $b12 $b21 $a22] $loop]]]
 }
 
+# Give the S matrix of an admittance from the line to ground
+proc method::shunt_s {y {z0 50}} {
+    check_positive method::shunt_s z0 $z0
+    set load [scale [complex {*}$y] $z0]
+    set denominator [add 2.0 $load]
+    set reflection [neg [div $load $denominator]]
+    set transmission [div 2.0 $denominator]
+    return [list $reflection $transmission $transmission $reflection]
+}
+
 # Two-port figures
 
 # Give the available gain from a 50 ohm source, linear
@@ -813,6 +889,26 @@ proc method::stern_k {s} {
     }
     return [expr {(1.0 - [abs $s11] ** 2 - [abs $s22] ** 2 + [delta $s] ** 2) \
         / (2.0 * $feedback)}]
+}
+
+# Find the source and load impedances of the simultaneous conjugate match
+# The roots with magnitude under 1 are taken, which exist only where K > 1.
+proc method::conjugate_match {s {z0 50}} {
+    lassign [check_matrix method::conjugate_match $s] s11 s12 s21 s22
+    if {[stern_k $s] <= 1} {
+        error "method::conjugate_match: K is [format %.4g [stern_k $s]], not above 1, so no simultaneous match exists"
+    }
+    set determinant [matrix_det $s]
+    set impedances {}
+    foreach {own other} [list $s11 $s22 $s22 $s11] {
+        set b [expr {1.0 + [abs $own] ** 2 - [abs $other] ** 2 - [abs $determinant] ** 2}]
+        set c [sub $own [mul $determinant [conj $other]]]
+        set root [expr {sqrt($b * $b - 4.0 * [abs $c] ** 2)}]
+        set sign [expr {$b > 0 ? -1.0 : 1.0}]
+        set gamma [div [complex [expr {$b + $sign * $root}]] [scale $c 2.0]]
+        lappend impedances [scale [div [add 1.0 $gamma] [sub 1.0 $gamma]] $z0]
+    }
+    return $impedances
 }
 
 # Noise

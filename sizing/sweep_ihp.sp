@@ -1,29 +1,32 @@
 SG13G2 gm/ID sweep
 
-* Kit and corner
-.lib cornerMOSlv.lib mos_tt
+* Kit, corner, temperature and bias, written by sizing/run_sweep.sh
+.include corner.spice
 
 * Finger form: 4 um x 0.13 um fingers, ng = finger count, w the total width
 * The kit's subcircuit works out the shared junction areas from ng.
 .param finger=4u length=0.13u
 
 * Bias
-* VDS = 0.6 V is half the supply, near where M1 sits in the cascode.
+* The drain and bulk voltages come from corner.spice, so that each device of
+* the core is swept at its own VDS and VSB. The bulk sits VSB under the source.
 vgate g 0 dc 0.1
-vdrain d 0 dc 0.6
+vdrain d 0 dc {sweep_vds}
+vbulk b 0 dc {-sweep_vsb}
 
 * One device for each size, all on the same gate and drain
-xf8 d g 0 0 sg13_lv_nmos w={8*finger} l={length} ng=8
-xf16 d g 0 0 sg13_lv_nmos w={16*finger} l={length} ng=16
-xf24 d g 0 0 sg13_lv_nmos w={24*finger} l={length} ng=24
-xf32 d g 0 0 sg13_lv_nmos w={32*finger} l={length} ng=32
-xf40 d g 0 0 sg13_lv_nmos w={40*finger} l={length} ng=40
-xf48 d g 0 0 sg13_lv_nmos w={48*finger} l={length} ng=48
+xf8 d g 0 b sg13_lv_nmos w={8*finger} l={length} ng=8
+xf16 d g 0 b sg13_lv_nmos w={16*finger} l={length} ng=16
+xf24 d g 0 b sg13_lv_nmos w={24*finger} l={length} ng=24
+xf32 d g 0 b sg13_lv_nmos w={32*finger} l={length} ng=32
+xf40 d g 0 b sg13_lv_nmos w={40*finger} l={length} ng=40
+xf48 d g 0 b sg13_lv_nmos w={48*finger} l={length} ng=48
 
 .control
 set num_threads=1
 set sizes = ( 8 16 24 32 40 48 )
-let vds = 0.6
+let vds = @vdrain[dc]
+let vsb = -@vbulk[dc]
 let vgs_stop = 1.2 + 0.001
 
 * Name the model that was simulated
@@ -33,9 +36,9 @@ show n.xf24.nsg13_lv_nmos : ids
 destroy
 
 * Table header
-echo "# SG13G2 sg13_lv_nmos, 4 um x 0.13 um fingers, VDS 0.6 V, tt, 27 C" > sweep.txt
+echo "# SG13G2 sg13_lv_nmos, 4 um x 0.13 um fingers" > sweep.txt
 echo "# written by sizing/sweep_ihp.sp; capacitances positive, overlap and junction apart" >> sweep.txt
-echo "fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad" >> sweep.txt
+echo "fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad vsb" >> sweep.txt
 
 * Sweep VGS in 25 mV steps
 let vgs = 0.1
@@ -58,7 +61,7 @@ while vgs < vgs_stop
     let device_width = @n.xf{$size}.nsg13_lv_nmos[w]
     let device_length = @n.xf{$size}.nsg13_lv_nmos[l]
     let device_ad = @n.xf{$size}.nsg13_lv_nmos[ad]
-    echo "$size $&vgs $&vds $&device_id $&device_gm $&device_gds $&device_gmb $&device_cgg $&device_cgs $&device_cgd $&device_cgb $&device_cgso $&device_cgdo $&device_cjd $&device_cjs $&device_width $&device_length $&device_ad" >> sweep.txt
+    echo "$size $&vgs $&vds $&device_id $&device_gm $&device_gds $&device_gmb $&device_cgg $&device_cgs $&device_cgd $&device_cgb $&device_cgso $&device_cgdo $&device_cjd $&device_cjs $&device_width $&device_length $&device_ad $&vsb" >> sweep.txt
   end
   echo "sweep: ihp vgs $&vgs done"
   destroy

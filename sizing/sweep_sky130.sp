@@ -1,7 +1,7 @@
 SKY130 gm/ID sweep
 
-* Kit and corner
-.lib sky130.lib.spice tt
+* Kit, corner, temperature and bias, written by sizing/run_sweep.sh
+.include corner.spice
 
 * Finger form of the drawn rfmos: 4 um x 0.15 um, one finger a unit, m = finger count
 * Each finger carries the junction area and perimeter that the kit's schematic
@@ -10,28 +10,31 @@ SKY130 gm/ID sweep
 .param area={width*diffusion} perimeter={2*(width+diffusion)}
 
 * Bias
-* VDS = 0.9 V is half the supply, near where M1 sits in the cascode.
+* The drain and bulk voltages come from corner.spice, so that each device of
+* the core is swept at its own VDS and VSB. The bulk sits VSB under the source.
 vgate g 0 dc 0.2
-vdrain d 0 dc 0.9
+vdrain d 0 dc {sweep_vds}
+vbulk b 0 dc {-sweep_vsb}
 
 * One device for each size, all on the same gate and drain
-xf8 d g 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=8
-xf16 d g 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=16
-xf24 d g 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=24
-xf32 d g 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=32
-xf40 d g 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=40
-xf48 d g 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=48
+xf8 d g 0 b sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=8
+xf16 d g 0 b sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=16
+xf24 d g 0 b sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=24
+xf32 d g 0 b sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=32
+xf40 d g 0 b sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=40
+xf48 d g 0 b sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1 m=48
 
 .control
 set num_threads=1
 set sizes = ( 8 16 24 32 40 48 )
-let vds = 0.9
+let vds = @vdrain[dc]
+let vsb = -@vbulk[dc]
 let vgs_stop = 1.8 + 0.001
 
 * Table header
-echo "# SKY130 nfet_01v8, 4 um x 0.15 um fingers, VDS 0.9 V, tt, 27 C" > sweep.txt
+echo "# SKY130 nfet_01v8, 4 um x 0.15 um fingers" > sweep.txt
 echo "# written by sizing/sweep_sky130.sp; capacitances positive, overlap and junction apart" >> sweep.txt
-echo "fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad" >> sweep.txt
+echo "fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad vsb" >> sweep.txt
 
 * Sweep VGS in 25 mV steps
 * BSIM4 reports its intrinsic transcapacitances with the Maxwell sign, so the
@@ -56,7 +59,7 @@ while vgs < vgs_stop
     let device_width = $size * @m.xf{$size}.msky130_fd_pr__nfet_01v8[w]
     let device_length = @m.xf{$size}.msky130_fd_pr__nfet_01v8[l]
     let device_ad = $size * @m.xf{$size}.msky130_fd_pr__nfet_01v8[ad]
-    echo "$size $&vgs $&vds $&device_id $&device_gm $&device_gds $&device_gmb $&device_cgg $&device_cgs $&device_cgd $&device_cgb $&device_cgso $&device_cgdo $&device_cjd $&device_cjs $&device_width $&device_length $&device_ad" >> sweep.txt
+    echo "$size $&vgs $&vds $&device_id $&device_gm $&device_gds $&device_gmb $&device_cgg $&device_cgs $&device_cgd $&device_cgb $&device_cgso $&device_cgdo $&device_cjd $&device_cjs $&device_width $&device_length $&device_ad $&vsb" >> sweep.txt
   end
   echo "sweep: sky130 vgs $&vgs done"
   destroy

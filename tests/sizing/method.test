@@ -452,7 +452,26 @@ test process-table-order {a table whose vgs does not rise fails} -body {
 
 test process-table-row {a table row of two fields fails} -body {
     refusal {method::device [test_process table {{0.4 24 1e-7} {0.5 20}}] 22 2e-6 0.15e-6 4}
-} -match glob -result {*table row 2 {0.5 20} is not {vgs gm_id id_square}*}
+} -match glob -result {*table row 2 {0.5 20} is not {vgs gm_id id_square ?va?} like the first row}
+
+test process-table-mixed {a table that drops its VA column part way fails} -body {
+    refusal {method::device [test_process table {{0.4 24 1e-7 3.0} {0.5 20 5e-7}}] 22 2e-6 0.15e-6 4}
+} -match glob -result {*table row 2 {0.5 20 5e-7} is not {vgs gm_id id_square ?va?} like the first row}
+
+test process-table-va-negative {a negative VA in the table fails} -body {
+    refusal {method::device [test_process table {{0.4 24 1e-7 3.0} {0.5 20 5e-7 -1.0}}] 22 2e-6 0.15e-6 4}
+} -match glob -result {*table row 2 {0.5 20 5e-7 -1.0} needs positive gm_id, id_square and va}
+
+test device-va-column {gds takes the VA of the table where it has one} -body {
+    set process [test_process table {{0.4 24 1e-7 4.0} {0.5 20 5e-7 2.0}}]
+    set device [method::device $process 22 1e-6 1e-6 1]
+    list [format %.6g [dict get $device id]] [format %.6g [expr {[dict get $device id] / [dict get $device gds]}]]
+} -result {3e-07 3}
+
+test device-va-constant {gds takes the constant VA where the table has none} -body {
+    set device [method::device [test_process] 22 1e-6 1e-6 1]
+    format %.6g [expr {[dict get $device id] / [dict get $device gds]}]
+} -result 5
 
 # Devices
 
@@ -848,5 +867,89 @@ test table-missing-column {a column the header lacks fails} -body {
 test table-option {an unknown form fails} -body {
     refusal {method::read_table [makeFile $table_text sweep.txt] {vgs} -as lists}
 } -match glob -result {*-as lists is not rows or dicts*}
+
+# Current, shunt and match
+
+test gm-id-at-segment {a current halfway up a segment gives the gm/ID halfway} -body {
+    method::gm_id_at [test_process] 1.25e-6 1e-6 1e-6 1
+} -match near -result 17.5
+
+test gm-id-at-row {a current on a row gives that row's gm/ID} -body {
+    method::gm_id_at [test_process] 2e-6 1e-6 1e-6 1
+} -match near -result 15
+
+test gm-id-at-fingers {four fingers share the current} -body {
+    method::gm_id_at [test_process] 5e-6 1e-6 1e-6 4
+} -match near -result 17.5
+
+test gm-id-at-round-trip {the current of a device gives back its gm/ID} -body {
+    set device [method::device [test_process] 12.5 4e-6 0.15e-6 8]
+    method::gm_id_at [test_process] [dict get $device id] 4e-6 0.15e-6 8
+} -match near -result 12.5
+
+test gm-id-at-low {a current under the table fails} -body {
+    refusal {method::gm_id_at [test_process] 0.9e-7 1e-6 1e-6 1}
+} -match glob -result {*9e-08 A a square is outside the table's range 1e-07 to 6e-06 A}
+
+test gm-id-at-high {a current over the table fails} -body {
+    refusal {method::gm_id_at [test_process] 6.1e-6 1e-6 1e-6 1}
+} -match glob -result {*6.1e-06 A a square is outside the table's range*}
+
+test gm-id-at-falling {a table whose current falls fails} -body {
+    refusal {method::gm_id_at [test_process table {{0.4 24 1e-7} {0.5 20 5e-8}}] 7e-8 1e-6 1e-6 1}
+} -match glob -result {*does not rise at vgs 0.5 V}
+
+test square-current-middle {halfway between rows gives the current halfway} -body {
+    method::square_current_at [test_process] 0.55
+} -match near -result 1.25e-6
+
+test square-current-row {a row gives its own current} -body {
+    method::square_current_at [test_process] 0.7
+} -match near -result 6e-6
+
+test square-current-low {a vgs under the table fails} -body {
+    refusal {method::square_current_at [test_process] 0.399}
+} -match glob -result {*vgs 0.399 V is outside the table's range 0.4 to 0.7 V}
+
+test square-current-high {a vgs over the table fails} -body {
+    refusal {method::square_current_at [test_process] 0.701}
+} -match glob -result {*vgs 0.701 V is outside*}
+
+test square-current-word {a word for vgs fails} -body {
+    refusal {method::square_current_at [test_process] high}
+} -match glob -result {*vgs "high" is not a number}
+
+test shunt-real {50 ohm across a 50 ohm line gives S11 -1/3 and S21 2/3} -body {
+    method::shunt_s 0.02
+} -match complex -result {{-0.333333333333 0} {0.666666666667 0} {0.666666666667 0} {-0.333333333333 0}}
+
+test shunt-imaginary {j0.02 S across a 50 ohm line} -body {
+    method::shunt_s {0 0.02}
+} -match complex -result {{-0.2 -0.4} {0.8 -0.4} {0.8 -0.4} {-0.2 -0.4}}
+
+test match-conjugate {each port sees the conjugate of its termination} -body {
+    set device [method::device [test_process] 12.0 4e-6 0.15e-6 24]
+    set s [method::cascade [method::cascade [method::y_to_s [method::cs_y $device 2.44e9 -l1 0.5e-9]] \
+        [method::y_to_s [method::cg_y $device 2.44e9]]] [method::shunt_s [expr {1.0 / 600}]]]
+    lassign [method::conjugate_match $s] source load
+    lassign $s s11 s12 s21 s22
+    set seen {}
+    foreach {termination own other} [list $load $s11 $s22 $source $s22 $s11] {
+        set gamma [method::div [method::sub $termination 50.0] [method::add $termination 50.0]]
+        set port [method::add $own [method::div [method::mul $s12 $s21 $gamma] \
+            [method::sub 1.0 [method::mul $other $gamma]]]]
+        lappend seen [method::scale [method::div [method::add 1.0 $port] [method::sub 1.0 $port]] 50.0]
+    }
+    list {*}[method::conj [lindex $seen 0]] {*}[method::conj [lindex $seen 1]]
+} -match near -result [apply {{} {
+    set device [method::device [test_process] 12.0 4e-6 0.15e-6 24]
+    set s [method::cascade [method::cascade [method::y_to_s [method::cs_y $device 2.44e9 -l1 0.5e-9]] \
+        [method::y_to_s [method::cg_y $device 2.44e9]]] [method::shunt_s [expr {1.0 / 600}]]]
+    concat {*}[method::conjugate_match $s]
+}}]
+
+test match-unstable {a two-port with K under 1 has no simultaneous match} -body {
+    refusal {method::conjugate_match {{0.9 0} {0.1 0} {5 0} {0.9 0}}}
+} -match glob -result {*K is * not above 1, so no simultaneous match exists}
 
 cleanupTests
