@@ -9,7 +9,7 @@ MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 GALLERY := $(wildcard layout/gallery_$(KIT).tcl)
 
-.PHONY: all layout netlist ringcheck signoff signoff-gallery signoff-core sizing test clean check-kit
+.PHONY: all layout netlist ringcheck signoff signoff-gallery signoff-core sizing speed test clean check-kit
 
 all: signoff
 
@@ -52,17 +52,34 @@ signoff-gallery: layout netlist
 signoff-core:
 	signoff run signoff/lna_core_$(KIT).toml
 
-# Characterise the kit and fit its ACM constants
-# The fit rewrites the committed sizing/<kit>/process.tcl, so that a change in
-# the kit or the sweep shows in git.
+# Size the core of one kit
+# The fits rewrite the committed files under sizing/<kit>/ and the sizing
+# file sizing/lna_<kit>.tcl, so that a change in the kit, the sweeps or the
+# method shows in git.
 SIZING := build/sizing/$(KIT)
 sizing: check-kit
 	bash sizing/run_sweep.sh $(KIT) $(SIZING)
 	@mkdir -p sizing/$(KIT)
 	tclsh sizing/process.tcl $(KIT) $(SIZING)/sweep.txt sizing/$(KIT)/process.tcl
 	tclsh sizing/compare.tcl $(KIT) sizing/$(KIT)/process.tcl $(SIZING)/kit.txt
+	tclsh sizing/sweeps.tcl $(KIT) > $(SIZING)/sweeps.txt
+	@while read name corner temperature vds vsb; do \
+	    bash sizing/run_sweep.sh $(KIT) $(SIZING)/$$name $$corner $$temperature $$vds $$vsb || exit 1; \
+	    tclsh sizing/process.tcl $(KIT) $(SIZING)/$$name/sweep.txt sizing/$(KIT)/$$name.tcl $$corner $$temperature || exit 1; \
+	done < $(SIZING)/sweeps.txt
+	bash sizing/run_resistors.sh $(KIT) $(SIZING)/resistors
+	tclsh sizing/resistors.tcl $(KIT) $(SIZING)/resistors/resistors.txt sizing/$(KIT)/resistors.tcl
 	bash sizing/run_stages.sh $(KIT) $(SIZING)/stages
 	python3 sizing/cascade_xcheck.py $(SIZING)/stages/cs.s2p $(SIZING)/stages/cg.s2p
+	tclsh sizing/maps.tcl $(KIT) sizing/$(KIT)/m1_tt.tcl sizing/$(KIT)/m2_tt.tcl $(SIZING)/maps
+	tclsh sizing/choose.tcl $(KIT) sizing/lna_$(KIT).tcl $(SIZING)/candidates.txt
+	tclsh sizing/bias.tcl $(KIT) sizing/lna_$(KIT).tcl $(SIZING)/bias
+	tclsh sizing/agreement.tcl $(KIT) sizing/lna_$(KIT).tcl sizing/$(KIT)/m1_tt.tcl sizing/$(KIT)/m2_tt.tcl $(SIZING)/agreement
+
+# Time the method against ngspice on part of the map grid
+# A report, run once for the sizing guide; it gates nothing.
+speed: check-kit
+	tclsh sizing/speed.tcl $(KIT) sizing/lna_$(KIT).tcl sizing/$(KIT)/m1_tt.tcl sizing/$(KIT)/m2_tt.tcl $(SIZING)/speed
 
 test:
 	bash tests/run

@@ -27,7 +27,7 @@ First review
      - Trial SG13G2 mirrors rose 34% from tt to ff and fell 28% at ss, so a 3.8 mA tt current fails idd at ff.
      - blocker
      - The tt current is set per kit from a sweep of the bias network over all corners and crossings, and GA and NF are closed at 0.65 times the tt current.
-     - Open: the bias sweep (``lewrfcells:sizing:bias_sweep``) and the idd and ga rows of both kits.
+     - The bias sweep of ``make sizing`` (``sizing/bias.tcl``, tables in ``doc/sizing.rst``), which sets 3.0 mA on SKY130 and 2.8 mA on SG13G2, and the chosen points, which meet GA and NF at 0.65 times the tt current. Open: the idd and ga rows of both kits.
    * - 3
      - The input shunt inductor shorts the M1 gate bias.
      - Returned to ground, the shunt inductor at ``rfin`` took the gate to 0 V and idd fell to 0.20 mA.
@@ -103,4 +103,78 @@ The second review read the plan and the specification and simulated nothing. Bot
      - With 3.4 mA at tt and a rise of 44% at ff, 4.90 mA is left with 2% below 5 mA, and warming from -40 C to 85 C lowers VGS of the reference by about 60 mV, which takes the current to about 5.3 mA.
      - serious
      - The crossings include ff, 85 C, supply 10% high and low resistance, and the tt current is set so that this point stays under 5 mA with mismatch.
-     - Open: ``lewrfcells:crossings:ff_hot_high`` and the bias sweep (``lewrfcells:sizing:bias_sweep``).
+     - The bias sweep runs this crossing with 30 mismatch samples and fails past 5 mA (4.57 mA on SKY130, 4.85 mA on SG13G2). Open on the extracted core: ``lewrfcells:crossings:ff_hot_high``.
+
+Later findings
+--------------
+
+Findings 13 to 16 of the plan came from measuring the first primitives and a trial cascode, and from a reviewer of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The cascode is not unconditionally stable with the lossless bench load.
+     - Trial sizes had K min of 0.1 to 0.25 between 0.1 and 1 GHz, and 1 kohm across the load gave 0.94 at ff on SKY130.
+     - blocker
+     - RD from ``rfout`` to ``vload`` inside the core, sized for K min of at least 1.1 at every corner.
+     - The chosen points hold RD of 600 ohm and have K of 3.4 and 2.9 at 2.44 GHz in the method. Open: the k and delta rows over the sweep (``lna_core_*:spec:k``).
+   * - 14
+     - The rfmos gate resistance is too high for an LNA input.
+     - The extracted 24-finger rfmos had 238 ohm (one end) and 154 ohm (both ends).
+     - blocker
+     - Every finger contacted into a metal gate bus, and M1 held under 10 ohm.
+     - Open: the gallery rows on ``rg_ohm`` and the nf rows after extraction.
+   * - 15
+     - A bare diode-connected M2 replica as the lower divider leg takes M1 out of saturation.
+     - On SG13G2 at ss, -40 C and 1.08 V, M1 kept 48 mV of VDS against a 184 mV edge.
+     - blocker
+     - The divider ratio comes from the bias sweep, and M1 VDS - VDSAT of at least 50 mV is a column of that sweep.
+     - The bias sweep, which fails under 50 mV at any corner. A plain divider holds it on both kits, with 183 mV (SKY130) and 59 mV (SG13G2) at the least.
+   * - 16
+     - The 100 MHz rejection had little margin with a 3 pF output capacitor.
+     - 3 pF into 50 ohm attenuates 100 MHz by about 20.5 dB.
+     - serious
+     - Output series capacitor of 1.5 pF or less, with the RF-CF filter adding at least 2 dB.
+     - Open: the psrr_100m rows (``lewrfcells:bench:psrr``).
+
+Findings from the sizing runs
+-----------------------------
+
+The runs of ``make sizing`` showed three more cases. Each is described in ``doc/sizing.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - One characterisation at half the supply misreads the cascode's devices.
+     - On a trial SKY130 cascode M1 drew 1.96 mA at its drain voltage of 0.42 V against 2.79 mA from the table at 0.9 V, and the CS S21 came out 2.3 dB high.
+     - serious
+     - Each device is swept at the VDS and VSB that it sees in the core, and the table keeps VA row by row.
+     - The agreement check, within 0.34 dB on every SG13G2 entry and every SKY130 entry but one listed miss.
+   * - S2
+     - SKY130 mismatch written with ``mult=1 m=N`` copies one finger's draw to all fingers.
+     - The kit scales mismatch with the square root of ``w l mult``. At a trial SKY130 point the idd sigma at ff_hot_high was 0.189 mA with ``mult=1`` against 0.100 mA with ``mult=N``.
+     - serious
+     - Mismatch decks write ``mult`` equal to ``m``.
+     - The bias sweep's mismatch run. Open: the mismatch benches of the core (``lewrfcells:mc`` and the idd_mc and ga_mc rows).
+   * - S3
+     - The slow, cold, low-supply crossing carries less current than the ss budget.
+     - 0.65 of the tt current on SKY130 and 0.58 on SG13G2, against the 0.65 at which the point was chosen.
+     - serious
+     - GA and NF are judged there in the crossings run on the core.
+     - Open: ``lewrfcells:crossings``.

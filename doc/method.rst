@@ -3,12 +3,12 @@ The sizing method
 
 The LNA core is sized with the method of *A Novel Design and Optimization Approach for Low Noise Amplifiers (LNA) Based on MOST Scattering Parameters and the gm/ID Ratio*. The method describes each transistor by its gm/ID and its size, builds the Y matrix of the common-source (CS) and common-gate (CG) stages from the small-signal model, turns it into S parameters, and cascades the two stages into the cascode. The available gain, the noise figure and Stern's K then follow for every pair of gm/ID values.
 
-This page covers the first half of the method: the characterisation of each kit's transistor, the ACM constants fitted from it, and the Tcl library that forms the matrices and figures. The maps over (gm/ID)CS x (gm/ID)CG, the chosen point and its agreement with ngspice belong to the second half and are still open in ``signoff/pending``.
+This page covers the first half of the method: the characterisation of each kit's transistor, the ACM constants fitted from it, and the Tcl library that forms the matrices and figures. The maps over (gm/ID)CS x (gm/ID)CG, the chosen point of each kit and its agreement with ngspice are in ``doc/sizing.rst``.
 
 Running it
 ----------
 
-You run the method for one kit with ``make sizing KIT=sky130`` or ``make sizing KIT=ihp``. Each step prints its progress, and the target stops at the first step that fails.
+You run the method for one kit with ``make sizing KIT=sky130`` or ``make sizing KIT=ihp``. Each step prints its progress, and the target stops at the first step that fails. The steps below are the first part of the target, and ``doc/sizing.rst`` lists the rest.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +62,7 @@ The sweeps
      - 0.1 to 1.2 V
      - 0.6 V
 
-VDS is half the supply, close to where M1 sits in the cascode. Both decks run at tt and 27 C. They hold no random element, and each sets ``num_threads=1``.
+This reference sweep holds VDS at half the supply with the source and bulk at ground, at tt and 27 C. ``sizing/run_sweep.sh KIT OUTDIR CORNER TEMPERATURE VDS VSB`` runs the same deck at another corner, temperature and bias, which the device sweeps of ``doc/sizing.rst`` use. The decks hold no random element, and each sets ``num_threads=1``.
 
 The table ``sweep.txt`` has one header line of column names and one row for each size and VGS step, in SI units. The capacitances are positive, with the intrinsic, overlap and junction parts in separate columns.
 
@@ -83,6 +83,8 @@ The table ``sweep.txt`` has one header line of column names and one row for each
      - drain and source junction capacitances
    * - ``width length ad``
      - total width, length and total drain area of the simulated device
+   * - ``vsb``
+     - source-bulk voltage
 
 The deck then runs a few single operating points and writes ``kit.txt``, the kit figures that the fitted constants are compared with.
 
@@ -122,7 +124,7 @@ The ACM constants
      - median of ID / gds
      - SKY130: ID / gds at gm/ID near 10 /V. SG13G2: the Early voltage that PSP reports there
 
-The file also keeps the 24-finger device's curve of gm/ID and current per square against VGS. The library looks up a device's current and VGS there, so that the semi-empirical part of the method comes from the kit's own model.
+The file also keeps the 24-finger device's curve of gm/ID, current per square and Early voltage against VGS. The library looks up a device's current, VGS and VA there, so that the semi-empirical part of the method comes from the kit's own model. The median VA above stands in only for a table without that column.
 
 The tables below come from ``make sizing KIT=sky130`` and ``make sizing KIT=ihp`` on this revision. The tolerances sit in ``sizing/compare.tcl``.
 
@@ -216,7 +218,7 @@ The tables below come from ``make sizing KIT=sky130`` and ``make sizing KIT=ihp`
 
 The tolerances follow from what each pair measures. Cov moves a few percent with bias. Cj' and LDiff compare the same junction and geometry read two ways, so only the end fingers and the gate bias differ. n and VA are single values over a range in which VA rises about threefold (0.9 V at 20 /V to 2.9 V at 5 /V on SG13G2), and the kit figure sits in the middle of that range. (gm/ID)max compares the fitted plateau with the lowest-bias point. Cox has the widest tolerance, because its fit sees saturation through the method's Table 1 while the kit figure sees the whole channel in strong inversion. On SKY130 at 0.15 um the Table 1 form under-reads Cgs at high gm/ID, so the least-squares fit lifts Cox by about a sixth.
 
-``sizing/process.tcl`` also prints how far the fitted Cgs strays from the simulated one over the design rows. It reads -27% to +9% on SKY130 and -8% to +13% on SG13G2. The SKY130 figure is the largest known error of the method's device model, and the agreement check of the second half will show what it costs in S parameters.
+``sizing/process.tcl`` also prints how far the fitted Cgs strays from the simulated one over the design rows. It reads -27% to +9% on SKY130 and -8% to +13% on SG13G2. The SKY130 figure is the largest known error of the method's device model. The agreement check in ``doc/sizing.rst`` shows what the device model costs in S parameters.
 
 Using the library
 -----------------
@@ -267,6 +269,14 @@ Using the library
      - the noise factor of a stage fed from 50 ohm at 290 K
    * - ``friis F1 G1 F2``, ``nf_db F``
      - the cascade noise factor of the method's equation 23, and the noise figure in dB
+   * - ``gm_id_at PROCESS ID W L NF``
+     - the gm/ID at which a device carries a current
+   * - ``square_current_at PROCESS VGS``
+     - the current per square at a gate-source voltage
+   * - ``shunt_s Y``
+     - the S matrix of an admittance from the line to ground, such as the core's RD
+   * - ``conjugate_match S``
+     - the source and load impedances of the simultaneous conjugate match, which exist only where K > 1
    * - ``read_table FILE COLUMNS``
      - the rows of a sweep table, or an error naming the file and line
 
@@ -289,7 +299,7 @@ The library derives each matrix from the small-signal circuit of the method's Fi
      - the overlap Cgs,ov = W Cov and the junctions Cjd = Cjs = W LDiff Cj'
    * - 2, Table 3
      - gmb = (1 + n) gm and gds = VA / ID
-     - gmb = (n - 1) gm and gds = ID / VA
+     - gmb = (n - 1) gm and gds = ID / VA, with VA read from the table at the device's gm/ID
    * - 3, equations 9 and 10
      - + s Cgd,ov in Y12 and Y21
      - - s Cgd,ov, since the overlap couples gate and drain as a plain capacitor
@@ -309,7 +319,7 @@ The method gives no noise model of its own. The library takes the channel noise 
 
 Two slope factors appear. gmb uses n from the body effect, 1 + gmb/gm, which is what the corrected Table 3 asks for. The inversion level and the method's Table 1 use (gm/ID)max, whose product with kT/q is the weak-inversion slope. The two differ on both kits (n = 1.16 against 1/((gm/ID)max kT/q) = 1.57 on SKY130), because the subthreshold slope of the models holds more than the depletion charge.
 
-The method combines the stages with Friis' formula from each stage's noise factor at 50 ohm, and the library does the same. The CG stage of the cascode is fed from the output of the CS stage, not from 50 ohm, so this is an approximation of the method itself, which the agreement check of the second half bounds.
+The method combines the stages with Friis' formula from each stage's noise factor at 50 ohm, and the library does the same. The CG stage of the cascode is fed from the output of the CS stage, not from 50 ohm, so this is an approximation of the method itself. The agreement check of ``doc/sizing.rst`` compares S parameters only, so it does not bound this approximation. The noise benches of the schematic will.
 
 The cascade cross-check
 -----------------------

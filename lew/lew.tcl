@@ -107,6 +107,7 @@ proc ::lew::options {command table words} {
             choice { check_choice $command $option $value [lrange $kind 1 end] }
             cell { check_cell $command $option $value }
             name { check_name $command $option $value }
+            file { check_file $command $option $value }
             default { error "$command: option $option has no known kind $kind" }
         }
     }
@@ -125,6 +126,13 @@ proc ::lew::set_kit {command kit} {
         error "$command: -kit $kit needs the technology $wanted, but Magic has loaded $loaded"
     }
     set ::lew::active $kit
+}
+
+# Check that a file exists
+proc ::lew::check_file {command option value} {
+    if {![file isfile $value]} {
+        error "$command: $option $value is not a file"
+    }
 }
 
 # Check a device name
@@ -278,3 +286,5 @@ proc ::lew::bbox {name} {
 # Source the drawing commands
 source [file join $::lew::root rfmos.tcl]
 source [file join $::lew::root ring.tcl]
+source [file join $::lew::root sizing.tcl]
+source [file join $::lew::root block.tcl]

@@ -2,11 +2,11 @@
 
 lewrfcells is a library of RF layout primitives for Magic, written in Tcl, for the SKY130 and SG13G2 process kits. Its commands live in the namespace `lew` and draw every shape themselves from a rule table for each kit. The library is proved on one 2.44 GHz cascode LNA core that shares its die with digital logic. The core is sized with the S-parameter and gm/ID method of *A Novel Design and Optimization Approach for Low Noise Amplifiers (LNA) Based on MOST Scattering Parameters and the gm/ID Ratio*, drawn in xschem, laid out from the primitives and signed off after extraction on both kits.
 
-Today the library draws `lew::rfmos` and `lew::ring` on SKY130, and a gallery of cells made from them is signed off in CI. The first half of the sizing method runs on both kits: the gm/ID characterisation, the fitted ACM constants and the Tcl library of stage matrices and figures. The maps, the chosen point, the LNA core and the other primitives are not built yet. Every part that is still open is a row in `signoff/pending`.
+Today the library draws `lew::rfmos` and `lew::ring` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The LNA core itself and the other primitives are not built yet. Every part that is still open is a row in `signoff/pending`.
 
 ## Getting started
 
-You need these tools on `PATH`: Magic 8.3, Netgen, KLayout, xschem, ngspice, `tclsh` 8.6 with tcllib, GNU Make, Python 3 with pytest and scikit-rf, and the sign-off command `signoff`. `PDK_ROOT` must hold `sky130A` and `ihp-sg13g2`, and `PYTHON_EXE` must name a Python that has the `klayout` module.
+You need these tools on `PATH`: Magic 8.3, Netgen, KLayout, xschem, ngspice, `tclsh` 8.6 with tcllib, gnuplot, GNU Make, Python 3 with pytest and scikit-rf, and the sign-off command `signoff`. `PDK_ROOT` must hold `sky130A` and `ihp-sg13g2`, and `PYTHON_EXE` must name a Python that has the `klayout` module.
 
 Two commands cover normal use.
 
@@ -27,7 +27,8 @@ Every target takes `KIT=sky130` (the default) or `KIT=ihp`. Outputs go to `build
 | `netlist` | `build/<kit>/netlist/<cell>.spice`, netlisted by xschem from `xschem/gallery/<kit>/` |
 | `ringcheck` | the ring and tub rule on every gallery cell |
 | `signoff` | `signoff run` on the gallery and on the LNA core of the kit |
-| `sizing` | the gm/ID sweep under `build/sizing/<kit>/`, the ACM constants in `sizing/<kit>/process.tcl` with their comparison against the kit, and the cascade cross-check (see `doc/method.rst`) |
+| `sizing` | the sweeps and maps under `build/sizing/<kit>/`, the constants and resistor kinds in `sizing/<kit>/`, the chosen point `sizing/lna_<kit>.tcl`, the bias network over the corners and the agreement with ngspice (see `doc/sizing.rst`) |
+| `speed` | the time of the Tcl method against ngspice on part of the map, a report that gates nothing |
 | `test` | the Tcl tests inside Magic and in tclsh, and the Python tests |
 
 SG13G2 has no gallery yet, so `make layout KIT=ihp` stops with a message, and `make signoff KIT=ihp` runs only the core's configuration. `make sizing` runs on both kits.
@@ -40,6 +41,7 @@ You load the package into Magic started with the kit's rcfile, for example `magi
 |---|---|
 | `lew::rfmos -kit K -dev D -w W -l L -nf N -gate one_end\|both_ends ?-name CELL?` | a multi-finger MOSFET with N fingers of width W and length L in um |
 | `lew::ring -kit K -type ptap\|ntap -around CELL -dnw 0\|1 ?-name CELL?` | a new cell holding CELL inside a closed tap ring |
+| `lew::block NAME -kit K -from FILE` | reads and checks a sizing file, then stops, because drawing the core from it is not built yet |
 
 In `lew::rfmos` the fingers stand side by side, with source and drain regions alternating from a source at the left. The source strips run down on metal1 to a source bar, and the drain strips rise on metal2 to a drain bar, so the two never share a layer. The gate is strapped in poly and local interconnect above the fingers, and also below them with `-gate both_ends`, and ends in a metal1 pad at the left.
 
@@ -102,15 +104,16 @@ The gallery configuration plants three faults of the specification in a copy of 
 
 ## Tests and CI
 
-`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, rfmos and ring geometry, the generated schematics), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader and the sweeps), and the pytest files in `tests/rules/` and `tests/sizing/`. It then prints the total.
+`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, rfmos and ring geometry, the generated schematics), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), and the pytest files in `tests/rules/` and `tests/sizing/`. It then prints the total.
 
-`.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when the regenerated constants differ from the committed ones, builds every layout and netlist, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
+`.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when a regenerated constant or sizing file differs from the committed one, builds every layout and netlist, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
 
 ## Further reading
 
 | Document | Subject |
 |---|---|
 | `doc/method.rst` | the sizing method: sweeps, ACM constants of both kits, the Tcl library and its differences from the printed equations |
+| `doc/sizing.rst` | the bias network over the corners, the maps, the chosen points of both kits and their agreement with ngspice |
 | `doc/design_review.rst` | the findings of the design review, with the test or run that covers each |
 | `doc/ci_times.rst` | stage times of one CI run |
 | `signoff/pending` | every open item with its reason |
