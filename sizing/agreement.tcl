@@ -513,6 +513,19 @@ proc agreement::predict {processes sizing} {
         m1 [dict get $devices m1] m2 [dict get $devices m2]]
 }
 
+# Load the constants of M1 and M2 of a kit
+proc agreement::load_processes {kit files} {
+    set processes {}
+    foreach file $files {
+        set process [method::load_process $file]
+        if {[dict get $process kit] ne $kit} {
+            error "$file is the process of kit [dict get $process kit], not $kit"
+        }
+        lappend processes $process
+    }
+    return $processes
+}
+
 # Reports
 
 # Format one row of the table
@@ -559,14 +572,7 @@ proc agreement::main {arguments} {
     # Read the inputs
     puts "agreement: $kit: sizing $sizing_file, processes $process_file and $m2_process_file"
     set sizing [lew::read_sizing $sizing_file $kit]
-    set processes {}
-    foreach file [list $process_file $m2_process_file] {
-        set process [method::load_process $file]
-        if {[dict get $process kit] ne $kit} {
-            error "$file is the process of kit [dict get $process kit], not $kit"
-        }
-        lappend processes $process
-    }
+    set processes [load_processes $kit [list $process_file $m2_process_file]]
     set listed [read_pending $pending]
     set frequency [field $sizing frequency]
 

@@ -184,6 +184,13 @@ proc bias::measures {kit} {
         "let m2_margin = $m2_vds - $m2_vdsat"] \n]
 }
 
+# Write the title, kit, supply, circuit and control start of a deck
+proc bias::deck_head {title kit sizing process passives mismatch volts temperature} {
+    return [list $title "" [library $kit $process $passives $mismatch] "" \
+        "* Supply and temperature" ".param supply=$volts" ".temp $temperature" "" \
+        [circuit $kit $sizing] "" ".control" "set num_threads=1"]
+}
+
 # Write the deck of one corner
 proc bias::corner_deck {kit sizing corner file} {
     variable corners
@@ -192,19 +199,8 @@ proc bias::corner_deck {kit sizing corner file} {
     dict with setting {}
     set volts [format %.6g [expr {$supply * [dict get $sizing supply]}]]
 
-    set lines {}
-    lappend lines "Bias network of the LNA core, $kit, corner $corner"
-    lappend lines ""
-    lappend lines [library $kit $process $passives]
-    lappend lines ""
-    lappend lines "* Supply and temperature"
-    lappend lines ".param supply=$volts"
-    lappend lines ".temp $temperature"
-    lappend lines ""
-    lappend lines [circuit $kit $sizing]
-    lappend lines ""
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
+    set lines [deck_head "Bias network of the LNA core, $kit, corner $corner" \
+        $kit $sizing $process $passives 0 $volts $temperature]
     lappend lines "op"
     lappend lines [measures $kit]
     lappend lines "let supply = $volts"
@@ -236,19 +232,8 @@ proc bias::mismatch_deck {kit sizing file} {
     set temperature [dict get $setting temperature]
     set volts [format %.6g [expr {[dict get $setting supply] * [dict get $sizing supply]}]]
 
-    set lines {}
-    lappend lines "Bias network of the LNA core, $kit, mismatch at corner $corner"
-    lappend lines ""
-    lappend lines [library $kit $process $passives 1]
-    lappend lines ""
-    lappend lines "* Supply and temperature"
-    lappend lines ".param supply=$volts"
-    lappend lines ".temp $temperature"
-    lappend lines ""
-    lappend lines [circuit $kit $sizing]
-    lappend lines ""
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
+    set lines [deck_head "Bias network of the LNA core, $kit, mismatch at corner $corner" \
+        $kit $sizing $process $passives 1 $volts $temperature]
     lappend lines "echo \"corner $corner samples $samples seed $seed\" > mismatch.txt"
     lappend lines ""
     lappend lines "* Draw and solve each sample"

@@ -179,14 +179,7 @@ proc speed::main {arguments} {
     # Read the inputs
     puts "speed: $kit: sizing $sizing_file, processes $process_file and $m2_process_file"
     set sizing [lew::read_sizing $sizing_file $kit]
-    set processes {}
-    foreach file [list $process_file $m2_process_file] {
-        set process [method::load_process $file]
-        if {[dict get $process kit] ne $kit} {
-            error "$file is the process of kit [dict get $process kit], not $kit"
-        }
-        lappend processes $process
-    }
+    set processes [agreement::load_processes $kit [list $process_file $m2_process_file]]
     set grid [grid]
     set step [dict get $grid gm_id_step]
     set frequency [dict get $sizing frequency]
