@@ -21,7 +21,9 @@ namespace eval bias {
     variable mismatch {corner ff_hot_high samples 30 seed 1001}
 
     # Limits of the specification and the plan's budgets
-    variable limits {idd 5e-3 margin 0.05 vload 1.0 ss_ratio 0.65}
+    # The least ss ratio is the one at which sizing/choose.tcl evaluates the
+    # point, from sizing/settings.tcl.
+    variable limits {idd 5e-3 margin 0.05 vload 1.0}
     variable vload_corners {ss ss_cold_low}
 
     # Figures that each corner run writes, in the order of the table
@@ -37,6 +39,8 @@ namespace eval bias {
     # Runs of ngspice side by side
     variable parallel 2
 }
+
+source [file join $bias::here settings.tcl]
 
 # Kits
 
@@ -427,7 +431,7 @@ proc bias::extreme {rows figure direction} {
 }
 
 # Judge the results against the limits
-# Returns the summary, the failures and the notes.
+# Returns the rows, the summary and the failures.
 proc bias::check {kit results} {
     variable corners
     variable limits
@@ -435,7 +439,6 @@ proc bias::check {kit results} {
     variable mismatch
     set rows [dict get $results rows]
     set failures [dict get $results failures]
-    set notes {}
     set summary [dict create kit $kit]
 
     # Add the ratio to tt
@@ -497,13 +500,14 @@ proc bias::check {kit results} {
         }
     }
 
-    # Report the ss current against the budget
+    # Check the ss current against the chosen point's
     if {[dict exists $rows ss] && [dict exists $rows tt]} {
         set ratio [dict get $rows ss idd_ratio]
+        set least [dict get $::settings $kit ss_ratio]
         dict set summary ss_ratio $ratio
-        if {$ratio < [dict get $limits ss_ratio]} {
-            lappend notes [format "ss idd is %.3f of tt, under the budget's %.2f: check the chosen point at %.3f times the tt current" \
-                $ratio [dict get $limits ss_ratio] $ratio]
+        if {$ratio < $least} {
+            lappend failures [format "corner ss: idd is %.3f of tt, under the %.2f at which the chosen point meets its targets" \
+                $ratio $least]
         }
     }
 
@@ -523,7 +527,7 @@ proc bias::check {kit results} {
     }
 
     dict set summary status [expr {[llength $failures] ? "fail" : "pass"}]
-    return [dict create rows $rows summary $summary failures $failures notes $notes]
+    return [dict create rows $rows summary $summary failures $failures]
 }
 
 # Reports
@@ -760,9 +764,6 @@ proc bias::main {argv} {
     }
     if {[dict exists $summary ss_ratio]} {
         puts [format "bias: ss_ratio %.3f" [dict get $summary ss_ratio]]
-    }
-    foreach note [dict get $verdict notes] {
-        puts "bias: $note"
     }
     puts "bias: wrote [file join $folder bias.txt] and [file join $folder summary.tcl]"
     set failures [dict get $verdict failures]

@@ -15,7 +15,7 @@ file mkdir $folder
 # Declare the test variables here
 # Unqualified names in namespace eval write a global of the same name when
 # one exists, and all.tcl keeps globals such as file and name.
-variable run verdict summary failures notes rows values status output path text
+variable run verdict summary failures rows values status output path text
 variable table fits lines channel line resistors first second deck kind slope ends length
 variable results rows_a rows_b
 
@@ -305,16 +305,14 @@ test bias-3.6 {the pick of a greatest or least value does not depend on order} -
 
 # The ss ratio
 
-test bias-4.1 {an ss ratio under 0.65 is reported with a note and no failure} -body {
+test bias-4.1 {an ss ratio of 0.64, under the 0.65 of the chosen point, fails} -body {
     set verdict [judge sky130 [run_folder ratio_low {ss {idd 1.92e-3}}]]
-    list [format %.2f [dict get $verdict summary ss_ratio]] [llength [dict get $verdict notes]] \
-        [string match "*check the chosen point at 0.640 times*" [dict get $verdict notes]] \
-        [dict get $verdict failures]
-} -result {0.64 1 1 {}}
+    list [format %.2f [dict get $verdict summary ss_ratio]] [dict get $verdict failures]
+} -result {0.64 {{corner ss: idd is 0.640 of tt, under the 0.65 at which the chosen point meets its targets}}}
 
-test bias-4.2 {an ss ratio over 0.65 brings no note} -body {
+test bias-4.2 {an ss ratio of 0.66 passes} -body {
     set verdict [judge sky130 [run_folder ratio_high {ss {idd 1.98e-3}}]]
-    list [format %.2f [dict get $verdict summary ss_ratio]] [dict get $verdict notes]
+    list [format %.2f [dict get $verdict summary ss_ratio]] [dict get $verdict failures]
 } -result {0.66 {}}
 
 # Reports
