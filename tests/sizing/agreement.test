@@ -321,6 +321,29 @@ test predict-shapes {the prediction holds three matrices of four entries} -body 
     lmap matrix {cs cg cascode} {llength [dict get $prediction $matrix]}
 } -result {4 4 4}
 
+
+# The chosen points
+
+# Run the check on a committed sizing file and return its status and verdict
+# The SKY130 run loads the kit's models once, about 5 s.
+proc run_chosen {kit} {
+    variable root
+    variable folder
+    set arguments [list $kit [file join $root sizing lna_$kit.tcl] [file join $root sizing $kit m1_tt.tcl] \
+        [file join $root sizing $kit m2_tt.tcl] [file join $folder chosen_$kit]]
+    set status [catch {exec [info nameofexecutable] [file join $root sizing agreement.tcl] {*}$arguments 2>@1} output]
+    set verdict [lindex [regexp -all -inline -line {^agreement: \S+: (?:PASS|FAIL).*$} $output] end]
+    return [list $status $verdict]
+}
+
+test chosen-ihp {the SG13G2 point agrees in every entry} -body {
+    run_chosen ihp
+} -result {0 {agreement: ihp: PASS, 0 listed misses}}
+
+test chosen-sky130 {the SKY130 point agrees but for its one listed miss} -body {
+    run_chosen sky130
+} -result {0 {agreement: sky130: PASS, 1 listed misses}}
+
 }
 
 tcltest::cleanupTests
