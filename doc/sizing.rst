@@ -70,7 +70,7 @@ Each device is therefore swept at the bias it sees in the core, and the library 
      - tt
      - 27 C
      - 1.05 V, 0.45 V
-     - 0.81 V, 0.30 V
+     - 0.82 V, 0.30 V
      - M2 and the CG stage
    * - ``m1_ss``
      - ss
@@ -82,7 +82,7 @@ Each device is therefore swept at the bias it sees in the core, and the library 
      - ss
      - 85 C
      - 0.98 V, 0.45 V
-     - 0.74 V, 0.30 V
+     - 0.73 V, 0.30 V
      - M2 at the ss current
    * - ``m3_tt``
      - tt
