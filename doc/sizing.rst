@@ -156,7 +156,7 @@ On SKY130 each corner is put together from the kit's parameter and model files, 
 
 The check fails when any corner draws more than the specification's 5 mA, when the mismatch mean plus 3 sigma at ff_hot_high passes 5 mA, when M1 or M2 keeps less than 50 mV of VDS - VDSAT at any corner, or when ``vload`` of SG13G2 falls under 1.0 V at ss or ss_cold_low. It also fails when the ss current falls under the share of the tt current at which the chooser evaluates the point (``ss_ratio`` in the settings). A missing corner, a failed run or an unparsed result fails it too.
 
-The tt current of each kit was set from this sweep. With the chosen point, SKY130 at 3.0 mA reaches 4.57 mA at ff_hot_high with mismatch, and SG13G2 at 2.8 mA reaches 4.85 mA. SG13G2 cannot go much higher, since its limit with mismatch comes at about 3.03 mA. The ss current is 0.71 and 0.68 of the tt current, above the 0.65 at which the point is chosen.
+The tt current of each kit was set from this sweep. With the chosen point, SKY130 at 3.0 mA reaches 4.57 mA at ff_hot_high with mismatch, and SG13G2 at 2.8 mA reaches 4.85 mA. SG13G2 has the least room, 3% under the limit. The ss current is 0.71 and 0.68 of the tt current, above the 0.65 at which the point is chosen.
 
 .. list-table:: SKY130, currents in mA, voltages in V, margins (VDS - VDSAT) in mV
    :header-rows: 1
