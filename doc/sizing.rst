@@ -1,7 +1,7 @@
 Sizing the LNA core
 ===================
 
-The LNA core of each kit is sized with the method of *A Novel Design and Optimization Approach for Low Noise Amplifiers (LNA) Based on MOST Scattering Parameters and the gm/ID Ratio*. The method library, its sweeps and its constants are described in ``doc/method.rst``. This guide covers what follows from them: the bias network over the corners, the maps of gain, noise figure and stability, the chosen point of each kit, and the check of the prediction against ngspice.
+The LNA core of each kit is sized with the method of *A Novel Design and Optimization Approach for Low Noise Amplifiers (LNA) Based on MOST Scattering Parameters and the gm/ID Ratio*. The method library, its sweeps and its constants are described in ``doc/method.rst``. This guide covers what follows from them. That is the bias network over the corners, the maps of gain, noise figure and stability, the chosen point of each kit, and the check of the prediction against ngspice.
 
 Every figure on this page comes from ``make sizing KIT=sky130`` and ``make sizing KIT=ihp`` on this revision, except the speed table, which comes from ``make speed`` on both kits.
 
@@ -96,7 +96,7 @@ The constants of these sweeps are not compared with kit figures, because the kit
 The bias network over the corners
 ---------------------------------
 
-``sizing/bias.tcl`` simulates the DC core alone: RF from the supply to ``vload``, the resistor-referenced mirror (R1 into M3, R2 to the M1 gate), the M2 gate divider RB1 and RB2, and M1 and M2 as the load, with the bench inductors as DC shorts. It reads every size from the sizing file and uses the kit's own transistor and resistor models. It runs the ten corners and crossings below, and 30 mismatch samples at the crossing that draws the most current.
+``sizing/bias.tcl`` simulates the DC core alone. It holds RF from the supply to ``vload``, the resistor-referenced mirror (R1 into M3, R2 to the M1 gate), the M2 gate divider RB1 and RB2, and M1 and M2 as the load, with the bench inductors as DC shorts. It reads every size from the sizing file and uses the kit's own transistor and resistor models. It runs the ten corners and crossings below, and 30 mismatch samples at the crossing that draws the most current.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,7 @@ The tt current of each kit was set from this sweep. With the chosen point, SKY13
      - 329
      - 945
 
-Mismatch at ff_hot_high on SKY130: mean 4.288 mA, sigma 0.094 mA, mean plus 3 sigma 4.569 mA.
+The 30 mismatch samples at ff_hot_high on SKY130 have a mean of 4.288 mA and a sigma of 0.094 mA, which gives 4.569 mA at mean plus 3 sigma.
 
 .. list-table:: SG13G2, currents in mA, voltages in V, margins (VDS - VDSAT) in mV
    :header-rows: 1
@@ -366,7 +366,7 @@ Mismatch at ff_hot_high on SKY130: mean 4.288 mA, sigma 0.094 mA, mean plus 3 si
      - 149
      - 624
 
-Mismatch at ff_hot_high on SG13G2: mean 4.431 mA, sigma 0.140 mA, mean plus 3 sigma 4.852 mA.
+The 30 mismatch samples at ff_hot_high on SG13G2 have a mean of 4.431 mA and a sigma of 0.140 mA, which gives 4.852 mA at mean plus 3 sigma.
 
 Three results of the sweep matter for later work.
 
@@ -903,7 +903,7 @@ The remaining error lies in the CG input admittance, gm + gmb + gds loaded by th
 Speed
 -----
 
-``make speed KIT=K`` runs ``sizing/speed.tcl``. It evaluates a 3 x 3 patch of the map around the chosen point in two ways: the Tcl method (both devices, both stage matrices, the cascade, GA, K and the Friis noise figure, 200 times a point) and one ngspice ``.sp`` run of the cascode a point, with its VGS values from the method, timed from start to exit. The ratio is the mean of the ngspice time over the Tcl time of each point. The table gives the means of the nine points of one run of each kit on a machine of 8 cores. Earlier runs of the same script gave Tcl times of 2.2 to 3.2 ms a point, so the times move by up to a half between runs, and only the order of the ratio carries meaning.
+``make speed KIT=K`` runs ``sizing/speed.tcl``. It evaluates a 3 x 3 patch of the map around the chosen point in two ways. The Tcl method forms both devices, both stage matrices, the cascade, GA, K and the Friis noise figure, 200 times a point. ngspice runs one ``.sp`` of the cascode a point, with its VGS values from the method, timed from start to exit. The ratio is the mean of the ngspice time over the Tcl time of each point. The table gives the means of the nine points of one run of each kit on a machine of 8 cores. Earlier runs of the same script gave Tcl times of 2.2 to 3.2 ms a point, so the times move by up to a half between runs, and only the order of the ratio carries meaning.
 
 .. list-table::
    :header-rows: 1
