@@ -16,11 +16,6 @@ namespace eval agreement {
     # Operating point lines that the deck prints
     variable operating_names {m1_gate m1_source node drain m2_gate m1_current cs_current cg_current}
 
-    # Diffusion of a SKY130 finger on each side, in um
-    # The kit's nfet_01v8 symbol gives a finger ad = 0.29 um x W, as in the
-    # sweep and stages decks.
-    variable sky130_diffusion 0.29
-
     # Bias tee elements, open and short at the analysis frequency
     # Keep them near 10 mH and 10 mF; from about 0.1 H and 0.1 F up the sp
     # solution picks up numerical noise of 1e-5 to 1e-4 in S.
@@ -30,6 +25,7 @@ namespace eval agreement {
 
 source [file join $agreement::folder method.tcl]
 source [file join $agreement::folder touchstone.tcl]
+source [file join $agreement::folder netlist.tcl]
 source [file join $agreement::root lew sizing.tcl]
 
 # Comparison
@@ -343,33 +339,8 @@ proc agreement::kit_lines {kit} {
 }
 
 # Write one transistor line
-# SKY130 nets each finger as its own device at the finger size, in um,
-# with m the finger count; SG13G2 nets one device of the total width with
-# ng fingers.
 proc agreement::device_line {kit name drain gate source transistor} {
-    variable sky130_diffusion
-    foreach field {model finger_width length fingers} {
-        if {![dict exists $transistor $field]} {
-            error "agreement: transistor $name has no field $field"
-        }
-    }
-    set model [dict get $transistor model]
-    set width [expr {[dict get $transistor finger_width] * 1e6}]
-    set length [expr {[dict get $transistor length] * 1e6}]
-    set fingers [dict get $transistor fingers]
-    switch -- $kit {
-        sky130 {
-            set area [expr {$width * $sky130_diffusion}]
-            set perimeter [expr {2.0 * ($width + $sky130_diffusion)}]
-            return [format "%s %s %s %s 0 %s w=%.6g l=%.6g nf=1 ad=%.6g as=%.6g pd=%.6g ps=%.6g mult=1 m=%d" \
-                $name $drain $gate $source $model $width $length $area $area $perimeter $perimeter $fingers]
-        }
-        ihp {
-            return [format "%s %s %s %s 0 %s w=%.6gu l=%.6gu ng=%d" \
-                $name $drain $gate $source $model [expr {$width * $fingers}] $length $fingers]
-        }
-    }
-    error "agreement: kit $kit is not a kit of this project (sky130, ihp)"
+    return [netlist::transistor $kit $name $drain $gate $source $transistor]
 }
 
 # Fetch a field of the sizing

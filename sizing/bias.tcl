@@ -41,6 +41,7 @@ namespace eval bias {
 }
 
 source [file join $bias::here settings.tcl]
+source [file join $bias::here netlist.tcl]
 
 # Kits
 
@@ -80,29 +81,8 @@ proc bias::library {kit process passives {mismatch 0}} {
 }
 
 # Write a transistor line from its sizing entry
-# On SKY130 mult carries the finger count into the kit's mismatch term, which
-# divides by sqrt(l * w * mult); m alone would repeat one finger's draw on
-# every finger. mult changes nothing else in the model.
 proc bias::transistor {kit name drain gate source entry} {
-    set model [dict get $entry model]
-    set width [dict get $entry finger_width]
-    set length [dict get $entry length]
-    set fingers [dict get $entry fingers]
-    switch -- $kit {
-        sky130 {
-            # Give each finger 0.29 um of diffusion on both sides, as the kit's symbol does
-            set w [format %.6g [expr {$width * 1e6}]]
-            set l [format %.6g [expr {$length * 1e6}]]
-            set area [format %.6g [expr {$width * 1e6 * 0.29}]]
-            set perimeter [format %.6g [expr {2.0 * ($width * 1e6 + 0.29)}]]
-            return "x$name $drain $gate $source 0 $model w=$w l=$l nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter mult=$fingers m=$fingers"
-        }
-        ihp {
-            set total [format %.6g [expr {$width * $fingers}]]
-            return "x$name $drain $gate $source 0 $model w=$total l=[format %.6g $length] ng=$fingers"
-        }
-    }
-    error "bias: kit $kit is not a kit of this project (sky130, ihp)"
+    return [netlist::transistor $kit x$name $drain $gate $source $entry]
 }
 
 # Write a resistor line from its sizing entry

@@ -289,10 +289,10 @@ test worst-no-rows {a matrix without rows fails} -body {
 
 # Decks
 
-test deck-device-sky130 {a SKY130 device nets each finger with m the finger count} -body {
+test deck-device-sky130 {a SKY130 device nets each finger with mult and m the finger count} -body {
     agreement::device_line sky130 xm1 node gate source \
         {model sky130_fd_pr__nfet_01v8 finger_width 4e-06 length 1.5e-07 fingers 48}
-} -result {xm1 node gate source 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=48}
+} -result {xm1 node gate source 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=48 m=48}
 
 test deck-device-ihp {an SG13G2 device has the total width and ng the finger count} -body {
     agreement::device_line ihp xm2 drain gate2 node \
@@ -302,7 +302,7 @@ test deck-device-ihp {an SG13G2 device has the total width and ng the finger cou
 test deck-device-nokit {a kit not on this machine fails} -body {
     refusal {agreement::device_line nokit xm1 node gate source \
         {model nfet finger_width 4e-06 length 1.5e-07 fingers 8}}
-} -result {agreement: kit nokit is not a kit of this project (sky130, ihp)}
+} -result {netlist: kit nokit is not a kit of this project (sky130, ihp)}
 
 test deck-c1 {C1 enters the CS copy and the cascode only when the sizing has it} -body {
     set sizing [lew::read_sizing [file join $root tests cases sizing lna_sky130_trial.tcl] sky130]
