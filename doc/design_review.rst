@@ -131,7 +131,7 @@ Findings 13 to 16 of the plan came from measuring the first primitives and a tri
      - The extracted 24-finger rfmos had 238 ohm (one end) and 154 ohm (both ends).
      - blocker
      - Every finger contacted into a metal gate bus, and M1 held under 10 ohm.
-     - Open: the gallery rows on ``rg_ohm`` and the nf rows after extraction.
+     - The gallery rows ``rfmos_rg`` and ``rfmos_both_rg``, with 32.6 ohm and 16.5 ohm after extraction against 45 ohm and 25 ohm, and the geometry tests of the gate bus. The hand estimate of the README gives about 10 ohm for M1's 40 fingers of 4 um on both ends, at the edge of the plan's 10 ohm, so the core layout may need narrower fingers. Open: M1 in the extracted core and the nf rows after extraction.
    * - 15
      - A bare diode-connected M2 replica as the lower divider leg takes M1 out of saturation.
      - On SG13G2 at ss, -40 C and 1.08 V, M1 kept 48 mV of VDS against a 184 mV edge.
@@ -178,3 +178,25 @@ The runs of ``make sizing`` showed three more cases. Each is described in ``doc/
      - serious
      - GA and NF are judged there in the crossings run on the core.
      - Open: ``lewrfcells:crossings``.
+
+Findings on the primitives
+--------------------------
+
+A review of the gallery after the first primitives found one more case besides finding 14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The ring and tub rule let an open tub pass.
+     - ``ring_dnw`` flattened with its deep n-well cut back to 1.0 to 1.3 um around the gates, so that the p-well met the substrate, passed in all three such cuts.
+     - serious
+     - The whole hole of the n-well ring around each gate must lie over deep n-well.
+     - The cases ``dnw_cut_back``, ``dnw_inside_ring_edge`` and ``dnw_at_ring_edge`` in ``tests/rules/test_ring_tub.py``.

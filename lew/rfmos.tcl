@@ -2,10 +2,11 @@
 
 # Draw a multi-finger MOSFET with strapped source, drain and gate
 # The fingers are vertical and the source and drain regions alternate from the
-# left, starting with a source. The source strips run down on metal1 to a
-# source bar, the drain strips rise on metal2 to a drain bar, and the gate is
-# strapped in poly and local interconnect above the fingers (and below them with
-# -gate both_ends), ending in a metal1 pad on the left.
+# left, starting with a source. The source strips run down on metal2 to a
+# source bar and the drain strips rise on metal2 to a drain bar. Every finger
+# ends in a poly strap contacted along its length into a metal1 gate bus above
+# the fingers. With -gate both_ends a second strap and bus lie below them, and a
+# metal1 link on the left joins the two buses.
 proc ::lew::rfmos {args} {
     set command lew::rfmos
     set table {
@@ -46,7 +47,7 @@ proc ::lew::rfmos_name {words} {
     return [join $parts _]
 }
 
-# Lay out the fingers, straps and bars
+# Lay out the fingers, straps, buses and bars
 proc ::lew::draw_rfmos {name device width length fingers gate} {
     set diffusion [dict get $device diffusion]
     set contact [dict get $device contact]
@@ -56,10 +57,10 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     set to_gate [rule_nm licon_to_gate]
     set diff_end [rule_nm diff_over_licon_end]
     set li_end [rule_nm li_over_licon_end]
-    set li_space [rule_nm li_space]
     set mcon_end [rule_nm m1_over_mcon_end]
     set m1_over [rule_nm m1_over_mcon]
     set m1_space [rule_nm m1_space]
+    set m2_space [rule_nm m2_space]
     set via_metal [nm [dict get [set ::lew::kit::${::lew::active}::drawn] via1_size]]
     set via_end [expr {[rule_nm m1_over_via_end] - [rule_nm m1_over_via]}]
     set poly_over [rule_nm poly_over_licon]
@@ -74,24 +75,27 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     set pitch [expr {$length + $region}]
     set right [expr {2 * $edge + $fingers * $pitch + $licon}]
 
-    # check the strip spacing that the pitch gives
-    set source_metal [expr {$licon + 2 * $m1_over}]
-    if {$pitch - ($source_metal + $via_metal) / 2 < $m1_space} {
-        error "lew::rfmos: a finger pitch of $pitch nm leaves metal1 strips closer than [rule m1_space] um ([rule_name m1_space])"
+    # check the strip and bus spacing that the pitch and straps give
+    if {$pitch - $via_metal < max($m1_space, $m2_space)} {
+        error "lew::rfmos: a finger pitch of $pitch nm leaves metal strips closer than [rule m1_space] um ([rule_name m1_space])"
+    }
+    if {$pc_to_diff - $m1_over < $m1_space} {
+        error "lew::rfmos: a gate bus over the poly contacts lies closer than [rule m1_space] um ([rule_name m1_space]) to the strips"
     }
 
     start_cell $name
 
     # diffusion and fingers
     rect $diffusion 0 0 $right $width
-    set straps [list [list [expr {$width + $pc_to_diff}] [expr {$width + $pc_to_diff + $licon}]]]
+    set top_low [expr {$width + $pc_to_diff}]
+    set straps [list [list $top_low [expr {$top_low + $licon}]]]
     if {$gate eq "both_ends"} {
         lappend straps [list [expr {-$pc_to_diff - $licon}] [expr {-$pc_to_diff}]]
         set finger_low [expr {$poly_over - $pc_to_diff}]
     } else {
         set finger_low [expr {-$poly_past}]
     }
-    set finger_high [expr {$width + $pc_to_diff - $poly_over}]
+    set finger_high [expr {$top_low - $poly_over}]
     set gates {}
     for {set finger 0} {$finger < $fingers} {incr finger} {
         set x [expr {$edge + $licon + $to_gate + $finger * $pitch}]
@@ -99,78 +103,93 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
         rect poly $x $finger_low [expr {$x + $length}] $finger_high
     }
 
-    # source and drain columns
+    # source and drain columns up to metal1
     set sources {}
     set drains {}
+    set overhang [expr {($via_metal - $licon) / 2}]
     for {set column 0} {$column <= $fingers} {incr column} {
         set x [expr {$edge + $column * $pitch}]
         rect $contact $x $diff_end [expr {$x + $licon}] [expr {$width - $diff_end}]
         rect li $x [expr {$diff_end - $li_end}] [expr {$x + $licon}] [expr {$width - $diff_end + $li_end}]
         rect mcon $x $diff_end [expr {$x + $licon}] [expr {$width - $diff_end}]
+        set x1 [expr {$x - $overhang}]
+        set x2 [expr {$x + $licon + $overhang}]
+        rect m1 $x1 0 $x2 $width
+        rect via1 $x1 $via_end $x2 [expr {$width - $via_end}]
         if {$column % 2 == 0} {
-            lappend sources $x
+            lappend sources $x1
         } else {
-            lappend drains $x
+            lappend drains $x1
         }
     }
 
-    # gate straps
+    # gate straps and buses
+    # Each strap is poly contacted along its whole length, under local
+    # interconnect and a row of mcon, so that every finger reaches the metal1
+    # bus through the contacts at its own head. The bus is as wide as the
+    # bars, and grows away from the fingers.
     set first [lindex $gates 0]
     set last [expr {[lindex $gates end] + $length}]
     if {$last - $first < $licon} {
         set first [on_grid [expr {($first + $last - $licon) / 2}]]
         set last [expr {$first + $licon}]
     }
-    set pad_mcon [expr {min($edge - $m1_over - $m1_space - $mcon_end, $edge - $li_space) - $licon}]
-    foreach strap $straps {
+    set bus_width [nm 1.0]
+    set link_right [expr {$edge - $overhang - $m1_space}]
+    set link_left [expr {$link_right - $bus_width}]
+    set bus_left [expr {$gate eq "both_ends" ? $link_left : $first - $mcon_end}]
+    set bus_right [expr {$last + $mcon_end}]
+    set buses {}
+    foreach strap $straps side {above below} {
+        if {$strap eq ""} {
+            continue
+        }
         lassign $strap low high
         rect poly [expr {$first - $poly_end}] [expr {$low - $poly_over}] [expr {$last + $poly_end}] [expr {$high + $poly_over}]
         rect polycont $first $low $last $high
-        rect li $pad_mcon $low [expr {$last + $li_end}] $high
+        rect li [expr {$first - $li_end}] $low [expr {$last + $li_end}] $high
+        rect mcon $first $low $last $high
+        if {$side eq "above"} {
+            set bus [list $bus_left [expr {$low - $m1_over}] $bus_right [expr {$low - $m1_over + $bus_width}]]
+        } else {
+            set bus [list $bus_left [expr {$high + $m1_over - $bus_width}] $bus_right [expr {$high + $m1_over}]]
+        }
+        rect m1 {*}$bus
+        lappend buses $bus
     }
-    lassign [lindex $straps 0] pad_low pad_high
+    set top_bus [lindex $buses 0]
     if {$gate eq "both_ends"} {
-        rect li $pad_mcon [lindex $straps end 0] [expr {$pad_mcon + $licon}] $pad_high
+        rect m1 $link_left [lindex $buses 1 1] $link_right [lindex $top_bus 3]
     }
 
-    # gate pad on metal1
-    rect mcon $pad_mcon $pad_low [expr {$pad_mcon + $licon}] $pad_high
-    set pad [list [expr {$pad_mcon - $mcon_end}] [expr {$pad_low - $mcon_end}] \
-        [expr {$pad_mcon + $licon + $mcon_end}] [expr {$pad_high + $mcon_end}]]
-    rect m1 {*}$pad
-    set strap_top [expr {$pad_high + $poly_over}]
-
-    # source strips and bar on metal1
-    # The bars are 1 um wide for the current of 24 fingers, and stand one
-    # metal space clear of the poly below and above the fingers.
+    # source strips and bar on metal2
     set bar_width [nm 1.0]
-    set lowest [expr {$gate eq "both_ends" ? -$pc_to_diff - $licon - $poly_over : -$poly_past}]
-    set source_top [expr {$lowest - $m1_space}]
+    if {$gate eq "both_ends"} {
+        set lowest [lindex $buses 1 1]
+    } else {
+        set lowest [expr {-$poly_past}]
+    }
+    set source_top [expr {$lowest - $m2_space}]
     set source_bottom [expr {$source_top - $bar_width}]
     foreach x $sources {
-        rect m1 [expr {$x - $m1_over}] $source_bottom [expr {$x + $licon + $m1_over}] $width
+        rect m2 $x $source_bottom [expr {$x + $via_metal}] $width
     }
-    set source_bar [list [expr {[lindex $sources 0] - $m1_over}] $source_bottom \
-        [expr {[lindex $sources end] + $licon + $m1_over}] $source_top]
-    rect m1 {*}$source_bar
+    set source_bar [list [lindex $sources 0] $source_bottom [expr {[lindex $sources end] + $via_metal}] $source_top]
+    rect m2 {*}$source_bar
 
-    # drain strips on metal1 and metal2, bar on metal2
-    set drain_bottom [expr {$strap_top + [rule_nm m2_space]}]
+    # drain strips and bar on metal2
+    # The drain bar stands clear of the gate bus, so that the two overlap only
+    # where the strips cross it.
+    set drain_bottom [expr {[lindex $top_bus 3] + $m2_space}]
     set drain_top [expr {$drain_bottom + $bar_width}]
-    set overhang [expr {($via_metal - $licon) / 2}]
     foreach x $drains {
-        set x1 [expr {$x - $overhang}]
-        set x2 [expr {$x + $licon + $overhang}]
-        rect m1 $x1 0 $x2 $width
-        rect via1 $x1 $via_end $x2 [expr {$width - $via_end}]
-        rect m2 $x1 0 $x2 $drain_top
+        rect m2 $x 0 [expr {$x + $via_metal}] $drain_top
     }
-    set drain_bar [list [expr {[lindex $drains 0] - $overhang}] $drain_bottom \
-        [expr {[lindex $drains end] + $licon + $overhang}] $drain_top]
+    set drain_bar [list [lindex $drains 0] $drain_bottom [expr {[lindex $drains end] + $via_metal}] $drain_top]
     rect m2 {*}$drain_bar
 
     # ports
     port d m2 {*}$drain_bar
-    port g m1 {*}$pad
-    port s m1 {*}$source_bar
+    port g m1 {*}$top_bus
+    port s m2 {*}$source_bar
 }

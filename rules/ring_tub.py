@@ -78,15 +78,31 @@ def ring_holes(region):
     return holes
 
 
-def inside_any_hole(gate, holes):
-    # Test the gate against each hole on its own
+def holes_around(gate, holes):
+    # List the holes that hold the whole gate
     gate_box = gate.bbox()
+    around = []
     for hole in holes:
         if not gate_box.inside(hole.bbox()):
             continue
         if (db.Region(gate) - db.Region(hole)).is_empty():
-            return True
-    return False
+            around.append(hole)
+    return around
+
+
+def inside_any_hole(gate, holes):
+    return bool(holes_around(gate, holes))
+
+
+def tub_closed(gate, holes, dnwell):
+    # Ask for a ring around the gate whose whole hole lies over deep n-well
+    #
+    # A ring with no ring around the gate is left to the n-well ring
+    # condition, so that each fault is told once.
+    around = holes_around(gate, holes)
+    if not around:
+        return True
+    return any((db.Region(hole) - dnwell).is_empty() for hole in around)
 
 
 def place(gate, dbu):
@@ -138,6 +154,10 @@ def check(arguments):
         conditions.append((
             "not inside the hole of a closed n-well ring",
             lambda gate: inside_any_hole(gate, nwell_holes),
+        ))
+        conditions.append((
+            "in an open tub, where deep n-well misses part of the n-well ring's hole",
+            lambda gate: tub_closed(gate, nwell_holes, dnwell),
         ))
 
     # Judge each gate

@@ -87,9 +87,9 @@ def ptap_ring(top, left, bottom, right, upper, opening=None):
     )
 
 
-def tub(top, dnwell_right=6.55, nwell_opening=None):
+def tub(top, dnwell_right=6.55, nwell_opening=None, dnwell_box=None):
     # Draw deep n-well under an n-well ring with an n-tap on it
-    draw(top, "dnwell", -4.0, -4.0, dnwell_right, 5.0)
+    draw(top, "dnwell", *(dnwell_box or (-4.0, -4.0, dnwell_right, 5.0)))
     draw_frame(top, "nwell", -3.0, -3.0, 5.55, 4.0, NWELL_WIDTH, nwell_opening)
     draw_frame(top, "tap", -3.75, -3.75, 6.3, 4.75, TAP_WIDTH)
     draw_frame(
@@ -131,6 +131,24 @@ def dnw_short(layout, top):
     # Stop the deep n-well one grid step short of the last finger's right edge
     ring_whole(layout, top)
     tub(top, dnwell_right=2.25 - GRID)
+
+
+def dnw_cut_back(layout, top):
+    # Cut the deep n-well back to about 1.2 um around the gates
+    ring_whole(layout, top)
+    tub(top, dnwell_box=(-0.9, -1.2, 3.45, 2.2))
+
+
+def dnw_at_ring_edge(layout, top):
+    # Stop the deep n-well at the n-well ring's inner edge
+    ring_whole(layout, top)
+    tub(top, dnwell_box=(-3.0, -4.0, 6.55, 5.0))
+
+
+def dnw_inside_ring_edge(layout, top):
+    # Stop the deep n-well one grid step inside the ring's inner edge
+    ring_whole(layout, top)
+    tub(top, dnwell_box=(-3.0 + GRID, -4.0, 6.55, 5.0))
 
 
 def nwell_gap(layout, top):
@@ -177,6 +195,9 @@ CASES = {
     "no_mosfet": no_mosfet,
     "dnw_whole": dnw_whole,
     "dnw_short": dnw_short,
+    "dnw_cut_back": dnw_cut_back,
+    "dnw_at_ring_edge": dnw_at_ring_edge,
+    "dnw_inside_ring_edge": dnw_inside_ring_edge,
     "nwell_gap": nwell_gap,
     "ntap_only": ntap_only,
     "inside_then_outside": inside_then_outside,

@@ -22,6 +22,7 @@ LAST_FINGER = "gate at (2.175, 0.500) um"
 PTAP_FAULT = "not inside the hole of a closed p-tap ring"
 DNWELL_FAULT = "not wholly over deep n-well"
 NWELL_FAULT = "not inside the hole of a closed n-well ring"
+TUB_FAULT = "in an open tub, where deep n-well misses part of the n-well ring's hole"
 
 
 @pytest.fixture(scope="module")
@@ -93,11 +94,37 @@ def test_no_mosfet_fails(layouts):
 
 
 def test_deep_nwell_short_of_one_finger_fails(layouts):
+    # Expect the open tub on every gate and the bare gate on the last
     result = run_rule(layouts / "dnw_short.gds", "--dnw")
     assert result.returncode != 0
     faults = fault_lines(result)
-    assert len(faults) == 1
-    assert LAST_FINGER in faults[0] and DNWELL_FAULT in faults[0]
+    assert len(faults) == 5
+    assert sum(TUB_FAULT in line for line in faults) == 4
+    bare = [line for line in faults if DNWELL_FAULT in line]
+    assert len(bare) == 1 and LAST_FINGER in bare[0]
+
+
+def test_deep_nwell_cut_back_around_gates_fails(layouts):
+    result = run_rule(layouts / "dnw_cut_back.gds", "--dnw")
+    assert result.returncode != 0
+    faults = fault_lines(result)
+    assert len(faults) == 4
+    assert all(TUB_FAULT in line for line in faults)
+    assert not any(DNWELL_FAULT in line or NWELL_FAULT in line for line in faults)
+
+
+def test_deep_nwell_to_ring_inner_edge_passes(layouts):
+    result = run_rule(layouts / "dnw_at_ring_edge.gds", "--dnw")
+    assert result.returncode == 0
+    assert "PASS 4 MOSFET gates" in result.stdout
+
+
+def test_deep_nwell_one_step_inside_ring_edge_fails(layouts):
+    result = run_rule(layouts / "dnw_inside_ring_edge.gds", "--dnw")
+    assert result.returncode != 0
+    faults = fault_lines(result)
+    assert len(faults) == 4
+    assert all(TUB_FAULT in line for line in faults)
 
 
 def test_whole_tub_passes(layouts):

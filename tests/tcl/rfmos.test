@@ -47,6 +47,123 @@ test straps-both-ends-single {a single finger has both straps too} -body {
     strap_sides g_both_single
 } -result {above below}
 
+# Sum the area of a rectangle that a list of disjoint rectangles covers
+proc covered_area {rect rects} {
+    lassign $rect x1 y1 x2 y2
+    set area 0
+    foreach other $rects {
+        lassign $other a1 b1 a2 b2
+        set width [expr {min($x2, $a2) - max($x1, $a1)}]
+        set height [expr {min($y2, $b2) - max($y1, $b1)}]
+        if {$width > 0 && $height > 0} {
+            set area [expr {$area + $width * $height}]
+        }
+    }
+    return $area
+}
+
+# Tell whether disjoint rectangles cover a rectangle wholly
+proc covers {rects rect} {
+    lassign $rect x1 y1 x2 y2
+    expr {[covered_area $rect $rects] == ($x2 - $x1) * ($y2 - $y1)}
+}
+
+# List each finger's contacts into the gate bus, and the fingers that lack one
+# A finger's contact on one side is the polycont across the finger's whole
+# length of gate, with mcon on it and metal1 over both. The port check asks
+# the gate label to lie on metal1 over every upper contact.
+proc gate_contacts {cell} {
+    set contacts [saved_rects $cell polycont]
+    set mcons [saved_rects $cell viali]
+    set metal1 [concat [saved_rects $cell metal1] $mcons [saved_rects $cell via1]]
+    set gate_port {}
+    foreach entry [lew::cell_property $cell lew_ports] {
+        if {[lindex $entry 0] eq "g"} {
+            set gate_port [lrange $entry 2 5]
+        }
+    }
+    set report {}
+    set finger 0
+    foreach gate [lsort -integer -index 0 [saved_rects $cell nmos]] {
+        lassign $gate x1 y1 x2 y2
+        set sides {}
+        foreach contact $contacts {
+            lassign $contact c1 d1 c2 d2
+            if {$c1 > $x1 || $c2 < $x2} {
+                continue
+            }
+            set head [list $x1 $d1 $x2 $d2]
+            if {![covers $mcons $head] || ![covers $metal1 $head]} {
+                continue
+            }
+            if {$d1 >= $y2} {
+                lappend sides above
+                if {$gate_port ne "" && [covers [list $gate_port] $head] && [covers $metal1 $gate_port]} {
+                    lappend sides port
+                }
+            } elseif {$d2 <= $y1} {
+                lappend sides below
+            }
+        }
+        lappend report $finger [lsort -unique $sides]
+        incr finger
+    }
+    return $report
+}
+
+# Keep the fingers whose contacts differ from the expected sides
+proc wrong_fingers {report expected} {
+    set wrong {}
+    foreach {finger sides} $report {
+        if {$sides ne $expected} {
+            lappend wrong $finger $sides
+        }
+    }
+    return $wrong
+}
+
+# every finger contacted into the gate bus
+foreach {fingers width} {1 0.42 2 4 7 4 24 4} {
+    test bus-one-end-$fingers "each of $fingers fingers is contacted into the upper bus under the gate port" -body {
+        set cell [lew::rfmos -kit sky130 -dev nfet_01v8 -w $width -l 0.15 -nf $fingers -gate one_end -name g_bus_one_$fingers]
+        set report [gate_contacts $cell]
+        list [expr {[llength $report] / 2}] [wrong_fingers $report {above port}]
+    } -result [list $fingers {}]
+
+    test bus-both-ends-$fingers "each of $fingers fingers is contacted into both buses" -body {
+        set cell [lew::rfmos -kit sky130 -dev nfet_01v8 -w $width -l 0.15 -nf $fingers -gate both_ends -name g_bus_both_$fingers]
+        set report [gate_contacts $cell]
+        list [expr {[llength $report] / 2}] [wrong_fingers $report {above below port}]
+    } -result [list $fingers {}]
+}
+
+# Erase part of the contacts, so that the check shows it can fail
+test bus-lost-contact {a finger whose upper contact is cut is named} -body {
+    set cell [lew::rfmos -kit sky130 -dev nfet_01v8 -w 4 -l 0.15 -nf 7 -gate both_ends -name g_bus_cut]
+    set gate [lindex [lsort -integer -index 0 [saved_rects $cell nmos]] 3]
+    set contact [lindex [lsort -integer -index 1 -decreasing [saved_rects $cell polycont]] 0]
+    load $cell
+    lew::set_box [lindex $gate 0] [lindex $contact 1] [lindex $gate 2] [lindex $contact 3]
+    erase viali
+    paint metal1
+    wrong_fingers [gate_contacts $cell] {above below port}
+} -result {3 below}
+
+test bus-port-moved {a gate port off the bus is found} -body {
+    set cell [lew::rfmos -kit sky130 -dev nfet_01v8 -w 4 -l 0.15 -nf 2 -gate one_end -name g_bus_port]
+    set ports [lmap entry [lew::cell_property $cell lew_ports] {
+        if {[lindex $entry 0] eq "g"} {
+            lassign $entry name key x1 y1 x2 y2
+            list $name $key $x1 [expr {$y1 - 2000}] $x2 [expr {$y2 - 2000}]
+        } else {
+            set entry
+        }
+    }]
+    load $cell
+    property lew_ports $ports
+    wrong_fingers [gate_contacts $cell] {above port}
+} -result {0 above 1 above}
+
 # grid
 test grid-odd-sizes {odd sizes leave no vertex off the 5 nm grid} -body {
     lew::rfmos -kit sky130 -dev nfet_01v8 -w 0.425 -l 0.155 -nf 1 -gate both_ends -name g_grid_1
@@ -58,6 +175,6 @@ test grid-odd-sizes {odd sizes leave no vertex off the 5 nm grid} -body {
 test ports-labelled {drain, gate and source are labelled on metal} -body {
     lew::rfmos -kit sky130 -dev nfet_01v8 -w 1 -l 0.15 -nf 2 -name g_ports
     lsort -unique [lmap entry [lew::cell_property g_ports lew_ports] {lrange $entry 0 1}]
-} -result {{d m2} {g m1} {s m1}}
+} -result {{d m2} {g m1} {s m2}}
 
 cleanupTests

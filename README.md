@@ -43,15 +43,15 @@ You load the package into Magic started with the kit's rcfile, for example `magi
 | `lew::ring -kit K -type ptap\|ntap -around CELL -dnw 0\|1 ?-name CELL?` | a new cell holding CELL inside a closed tap ring |
 | `lew::block NAME -kit K -from FILE` | reads and checks a sizing file, then stops, because drawing the core from it is not built yet |
 
-In `lew::rfmos` the fingers stand side by side, with source and drain regions alternating from a source at the left. The source strips run down on metal1 to a source bar, and the drain strips rise on metal2 to a drain bar, so the two never share a layer. The gate is strapped in poly and local interconnect above the fingers, and also below them with `-gate both_ends`, and ends in a metal1 pad at the left.
+In `lew::rfmos` the fingers stand side by side, with source and drain regions alternating from a source at the left. The source strips run down on metal2 to a source bar, and the drain strips rise on metal2 to a drain bar. Above the fingers, each finger's poly meets a poly strap that is contacted along its whole length through local interconnect and mcon into a metal1 gate bus 1 um wide, so every finger has its own contacts into the bus. With `-gate both_ends` a second strap and bus lie below the fingers, and a metal1 link at the left joins the two buses. The gate port is the upper bus.
 
 `lew::ring -dnw 1` puts a deep n-well under the p-tap ring and the enclosed devices, and closes the tub with an n-well ring that carries its own n-tap ring. The new cell labels the ports of the enclosed cell again at its own top level.
 
 | Port | Layer | Cell | Meaning |
 |---|---|---|---|
 | d | metal2 | rfmos | drain bar |
-| g | metal1 | rfmos | gate pad |
-| s | metal1 | rfmos | source bar |
+| g | metal1 | rfmos | upper gate bus |
+| s | metal2 | rfmos | source bar |
 | b | metal1 | ring | p-tap ring, the body of the enclosed devices |
 | nw | metal1 | ring with `-dnw 1` | n-well ring over the edge of the deep n-well |
 
@@ -75,20 +75,51 @@ Every value is checked before anything is drawn. An unknown kit such as `nokit`,
 
 Cells ending in `_one` strap the gate on one end, and the others on both ends. The schematics in `xschem/gallery/sky130/` are typed out by `xschem/gallery/make_schematics.tcl` from the same list, and a test holds them equal to a fresh run of that script.
 
-`signoff/lew_cells_sky130.toml` signs the gallery off. It measures `rfmos_nf24_one` after extraction with wire resistance, with the bench `benches/gallery/rfmos_char.sp` at VGS 0.8 V and VDS 0.9 V. The drain current must lie within 3% of the schematic's, and the transit frequency must reach 80% of the schematic's. Both limits come from a schematic run at tt.
+`signoff/lew_cells_sky130.toml` signs the gallery off. It extracts `rfmos_nf24_one` and `rfmos_nf24_both` with wire resistance and measures them with the benches `benches/gallery/rfmos_char.sp` and `benches/gallery/rfmos_char_both.sp` at VGS 0.8 V and VDS 0.9 V. The drain current of `rfmos_nf24_one` must lie within 3% of the schematic's, and its transit frequency must reach 80% of the schematic's. Both limits come from a schematic run at tt. The gate and source resistance rows are the project's own and hold both cells.
 
-| Figure | Schematic | Extracted | Limit |
-|---|---|---|---|
-| drain current | 1681.9 uA | 1639.4 uA | 1631.4 to 1732.4 uA |
-| transit frequency | 28.83 GHz | 27.62 GHz | at least 23.06 GHz |
+| Figure | Cell | Schematic | Extracted | Limit |
+|---|---|---|---|---|
+| `id_ua`, drain current | `rfmos_nf24_one` | 1681.9 uA | 1638.9 uA | 1631.4 to 1732.4 uA |
+| `ft_ghz`, transit frequency | `rfmos_nf24_one` | 28.83 GHz | 26.87 GHz | at least 23.06 GHz |
+| `rg_ohm`, gate resistance | `rfmos_nf24_one` | 0.53 ohm | 32.6 ohm | at most 45 ohm |
+| `rg_ohm`, gate resistance | `rfmos_nf24_both` | 0.53 ohm | 16.5 ohm | at most 25 ohm |
+| `rs_ohm`, source resistance | `rfmos_nf24_one` | 0.76 ohm | 1.86 ohm | at most 2.5 ohm |
+| `rs_ohm`, source resistance | `rfmos_nf24_both` | 0.76 ohm | 1.90 ohm | at most 2.5 ohm |
 
 The schematic figures come from `signoff sim signoff/lew_cells_sky130.toml rfmos --schematic --corner tt`, and the extracted ones from `signoff run signoff/lew_cells_sky130.toml` at tt. A second estimate of the schematic's transit frequency comes from one ngspice operating-point run of the same device at tt. With gm = 20.16 mS and Cgg = 117.9 fF (the intrinsic 70.6 fF plus the overlap capacitances), gm / (2 pi Cgg) gives 27.2 GHz, 6% under the bench's figure.
+
+### Gate and source resistance
+
+`rg_ohm` is Re(1/Y11) at 2.44 GHz with the drain shorted, taken whole. The kit models carry no gate resistance, so the schematic reads only 0.53 ohm. After extraction the figure holds the gate wiring, the source resistance and that floor. `rs_ohm` is the series source resistance that lowers a bare kit device of the same 24 fingers to the cell's drain current. The bench finds it from the current drop and from the fall of the bare device's current when its source is raised by 1 mV, which is gm + gmb + gds. The bare device carries no nrs or nrd, as the extracted fingers do not, so on the schematic `rs_ohm` reads the 0.76 ohm that the kit model adds for the schematic's nrs and nrd.
+
+The hand estimates below use the sheet and contact resistances of the kit's Magic extraction rules (poly 48.2 ohm/sq, metal1 and metal2 0.125 ohm/sq, diffusion 120 ohm/sq, 152 ohm per poly contact cut, 185 ohm per diffusion contact cut, 9.3 ohm per mcon cut and 4.5 ohm per via1 cut). The gate estimate matches the extraction only when it counts half of each finger's poly over the channel, as for a gate joined at the middle of its finger. Left out, that term would bring the estimate down to a quarter of the extracted figure. The extraction therefore reads higher than the distributed gate resistance of the finger, which is a third of the finger's poly from one end and a twelfth from both.
+
+| Part of the gate path, one end | Per finger | 24 fingers |
+|---|---|---|
+| half the channel poly, 2 um at 0.15 um | 643 ohm | 26.8 ohm |
+| poly from the channel edge to the contacts, 0.19 um at 0.15 um | 61 ohm | 2.5 ohm |
+| 30 poly contact cuts along the 10.04 um strap | 122 ohm | 5.1 ohm |
+| 28 mcon cuts and the metal1 bus | | 0.8 ohm |
+| sum | | 35.2 ohm |
+
+With both ends the two paths are in parallel, which gives 17.7 ohm. Adding the source resistance and the 0.53 ohm floor, the estimate of `rg_ohm` is 37.6 ohm on one end and 20.1 ohm on both, against 32.6 ohm and 16.5 ohm extracted. The extraction reads 13% and 18% lower.
+
+| Part of the source path | Each strip | Series source resistance |
+|---|---|---|
+| 11 diffusion contact cuts on a 4 um strip | 16.8 ohm | 1.34 ohm |
+| 11 mcon cuts | 0.85 ohm | 0.07 ohm |
+| 12 via1 cuts | 0.38 ohm | 0.03 ohm |
+| metal2 strip down to the bar | 0.77 ohm | 0.06 ohm |
+| diffusion from the contacts to the gate, 0.055 um | 1.65 ohm a finger | 0.07 ohm |
+| sum | | 1.57 ohm |
+
+Eleven inner source strips each feed two fingers and the two end strips one, so each strip's resistance counts 46/576 times in the series source resistance. The estimate of 1.57 ohm stands against 1.86 ohm and 1.90 ohm extracted, 16% and 17% lower. The drain strips have the same contacts and lower the current a little through gds, which the estimate leaves out.
 
 ## Ring and tub rule
 
 The ring and tub rule checks that each MOSFET is enclosed by its guard rings. It reads a GDS file with KLayout, flattens the top cell, and takes every gate (poly over diffusion that is not tap) as one MOSFET. You run it as `$PYTHON_EXE rules/ring_tub.py --kit sky130 --gds FILE.gds --top CELL`.
 
-Each gate must lie wholly inside the hole of a closed p-tap ring, where p-tap is tap under p+ implant and outside n-well. When you add `--dnw`, each gate must also lie wholly over deep n-well and inside the hole of a closed n-well ring. A ring counts only when its merged shape encloses a hole, so a gap of a single grid step, or sides that touch only at a corner, leave the ring open.
+Each gate must lie wholly inside the hole of a closed p-tap ring, where p-tap is tap under p+ implant and outside n-well. When you add `--dnw`, each gate must also lie wholly over deep n-well and inside the hole of a closed n-well ring, and the tub must be closed, with the whole hole of that n-well ring over deep n-well, so that the p-well inside meets no substrate. A ring counts only when its merged shape encloses a hole, so a gap of a single grid step, or sides that touch only at a corner, leave the ring open. Deep n-well cut back to a margin around the gates, or stopping one grid step inside the ring's inner edge, leaves the tub open.
 
 For each gate that breaks a condition, the rule prints one line with the gate's centre and box in um and the condition that failed, and it exits non-zero. It also fails, with a message, when the GDS file is missing or unreadable, the top cell is absent, the kit is unknown, or the layout holds no MOSFET. Only `sky130` is known at present, and the layers of each kit sit in one table at the top of the script.
 
