@@ -12,25 +12,25 @@ The run below was made with ``taskset -c 0,1 bash .ci/run`` on a machine of 8 co
      - Seconds
    * - install (tool check, gnuplot and tcllib where missing, pytest and scikit-rf from PyPI)
      - 1.6
-   * - tests (``make test``, 555 tests)
-     - 14.3
+   * - tests (``make test``, 568 tests)
+     - 14.1
    * - sizing (``make sizing`` on both kits and the check of the committed constants and sizing files)
-     - 49.5
+     - 50.4
    * - layout (11 gallery cells)
-     - 0.5
-   * - netlist (11 schematics)
      - 0.6
+   * - netlist (11 schematics)
+     - 0.7
    * - ring and tub rule (11 cells)
-     - 2.3
+     - 2.7
    * - ``signoff run signoff/lew_cells_sky130.toml``, with 3 faults
-     - 12.7
+     - 14.2
    * - ``signoff run signoff/lna_core_sky130.toml``
-     - 0.8
+     - 1.8
    * - ``signoff run signoff/lna_core_ihp.toml``
-     - 1.0
+     - 1.3
    * - all signoff runs, side by side
-     - 12.7
+     - 14.2
    * - total
-     - 81.4
+     - 84.3
 
 No stage is heavy yet. The sizing stage is the largest. It spends most of its time loading the SKY130 models, once for each of its six sweeps, the resistor deck, the stage decks and the agreement run, at about 5 s a load on one core. The two core runs are short because the core has no schematic, bench or layout, so they only note their open rows. The design review expects the transient benches (tran and iip3) on SG13G2 and the faults planted in the extracted cores to carry most of the budget once they exist.
