@@ -9,7 +9,7 @@ MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 GALLERY := $(wildcard layout/gallery_$(KIT).tcl)
 
-.PHONY: all layout netlist ringcheck signoff signoff-gallery signoff-core sizing speed test clean check-kit
+.PHONY: all layout netlist core-schematic matching ringcheck signoff signoff-gallery signoff-core sizing speed test clean check-kit
 
 all: signoff
 
@@ -31,6 +31,19 @@ netlist: check-kit
 	    echo "netlist: $$cell"; \
 	    bash xschem/netlist.sh xschem/gallery/$(KIT)/$$cell.sch $(BUILD)/netlist/$$cell.spice || exit 1; \
 	done
+	@if [ -f xschem/lna_core_$(KIT).sch ]; then \
+	    echo "netlist: lna_core"; \
+	    bash xschem/netlist.sh xschem/lna_core_$(KIT).sch $(BUILD)/netlist/lna_core.spice lna_core; \
+	fi
+
+# Type out the core schematic from the sizing file
+core-schematic: check-kit
+	tclsh xschem/make_core.tcl $(KIT)
+
+# Compute the bench matching networks from the core at tt
+matching: check-kit
+	@test -f $(BUILD)/netlist/lna_core.spice || $(MAKE) --no-print-directory netlist KIT=$(KIT)
+	$(PYTHON_EXE) benches/match.py $(KIT) $(BUILD)/netlist/lna_core.spice benches/match_$(KIT).spice --work $(BUILD)/match
 
 # Run the ring and tub rule on every gallery cell
 ringcheck: layout

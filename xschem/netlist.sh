@@ -10,11 +10,12 @@ fail() {
 }
 
 # Check the arguments and tools
-if [ $# -ne 2 ]; then
-    fail "usage: xschem/netlist.sh SCH OUT"
+if [ $# -lt 2 ] || [ $# -gt 3 ]; then
+    fail "usage: xschem/netlist.sh SCH OUT ?SUBCKT?"
 fi
 schematic=$1
 output=$2
+subckt=${3:-}
 [ -r "$schematic" ] || fail "cannot read the schematic $schematic"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 rcfile=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
@@ -68,6 +69,11 @@ if [ "$devices" -lt 0 ]; then
 fi
 if [ "$devices" -eq 0 ]; then
     fail "the .subckt $cell of $schematic holds no device"
+fi
+
+# Rename the subcircuit where the cell's name differs from the file's
+if [ -n "$subckt" ]; then
+    sed -i "s/^\.subckt $cell /.subckt $subckt /" "$netlist"
 fi
 
 # Move the netlist into place

@@ -1,0 +1,200 @@
+# LNA core schematic writer
+
+set script_dir [file dirname [file normalize [info script]]]
+set root [file dirname $script_dir]
+set script_name xschem/make_core.tcl
+source [file join $root lew sizing.tcl]
+
+# Report an error and stop
+proc fail {message} {
+    puts stderr "make_core: $message"
+    exit 1
+}
+
+# Ports in the order of the lna_core subcircuit
+set ports {rfin src rfout vload vdd vss}
+
+# Name each device, its sizing entry and its nets
+# The nets follow the symbol's pins, which are drain, gate, source and body
+# for a transistor, plus, minus and body for a resistor (res_generic_po has
+# no body pin), and top and bottom for a capacitor.
+set devices {
+    M1  m1  {node rfin src vss}
+    M2  m2  {rfout gate2 node vss}
+    M3  m3  {reference reference vss vss}
+    R1  r1  {vload reference vss}
+    R2  r2  {reference rfin vss}
+    RB1 rb1 {vload gate2 vss}
+    RB2 rb2 {gate2 vss vss}
+    RD  rd  {rfout vload vss}
+    RF  rf  {vdd vload}
+    CF  cf  {vload vss}
+    CG  cg  {gate2 vss}
+    C1  c1  {rfin src}
+}
+
+# Symbols and pin places of each kit
+# Each pin place is the offset of the pin from the symbol's origin.
+set symbols {
+    sky130 {
+        transistor {
+            sky130_fd_pr__nfet_01v8 {symbol sky130_fd_pr/nfet_01v8.sym pins {D {20 -30} G {-20 0} S {20 30} B {20 0}}}
+        }
+        resistor {
+            sky130_fd_pr__res_xhigh_po {symbol sky130_fd_pr/res_xhigh_po_WIDTH.sym pins {P {0 -30} M {0 30} B {-20 0}}}
+            sky130_fd_pr__res_generic_po {symbol sky130_fd_pr/res_generic_po.sym pins {P {0 -30} M {0 30}}}
+        }
+        capacitor {
+            sky130_fd_pr__cap_mim_m3_1 {symbol sky130_fd_pr/cap_mim_m3_1.sym pins {c0 {0 -30} c1 {0 30}}}
+        }
+    }
+}
+
+# Format a length in m as um
+proc um {metres} {
+    return [format %.6g [expr {$metres * 1e6}]]
+}
+
+# Write the attributes of one kit device
+proc attributes {kit kind name entry} {
+    set model [dict get $entry model]
+    switch -- $kit,$kind {
+        sky130,transistor {
+            # Write the finger at its width with mult and m equal to the
+            # finger count, so that mismatch is drawn for each finger.
+            set width [um [dict get $entry finger_width]]
+            return [join [list "name=$name" "W=$width" "L=[um [dict get $entry length]]" "nf=1" \
+                "mult=[dict get $entry fingers]" \
+                "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"" "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"" \
+                "as=\"'int((nf+2)/2) * W/nf * 0.29'\"" "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"" \
+                "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"" "sa=0 sb=0 sd=0" \
+                "model=[string map {sky130_fd_pr__ {}} $model]" "spiceprefix=X"] \n]
+        }
+        sky130,resistor {
+            set short [string map {sky130_fd_pr__ {}} $model]
+            if {$model eq "sky130_fd_pr__res_xhigh_po"} {
+                set short ${short}_[width_tag [dict get $entry width]]
+                return [join [list "name=$name" "L=[um [dict get $entry length]]" \
+                    "model=$short" "spiceprefix=X" "mult=1"] \n]
+            }
+            return [join [list "name=$name" "W=[um [dict get $entry width]]" "L=[um [dict get $entry length]]" \
+                "model=$short" "spiceprefix=X" "mult=1"] \n]
+        }
+        sky130,capacitor {
+            return [join [list "name=$name" "model=[string map {sky130_fd_pr__ {}} $model]" \
+                "W=[um [dict get $entry width]]" "L=[um [dict get $entry length]]" \
+                "MF=[dict get $entry count]" "spiceprefix=X"] \n]
+        }
+    }
+    fail "kit $kit has no $kind symbols"
+}
+
+# Name the kit's fixed width of res_xhigh_po
+proc width_tag {metres} {
+    set width [um $metres]
+    foreach tag {0p35 0p69 1p41 2p85 5p73} {
+        if {[string map {p .} $tag] == $width} {
+            return $tag
+        }
+    }
+    fail "res_xhigh_po has no symbol of width $width um"
+}
+
+# Find a symbol and its pins for a device
+proc symbol_of {kit kind entry} {
+    set model [dict get $entry model]
+    set table [dict get $::symbols $kit $kind]
+    if {![dict exists $table $model]} {
+        fail "kit $kit has no symbol for $model"
+    }
+    set found [dict get $table $model]
+    set symbol [dict get $found symbol]
+    if {[string match *WIDTH* $symbol]} {
+        set symbol [string map [list WIDTH [width_tag [dict get $entry width]]] $symbol]
+    }
+    return [list $symbol [dict get $found pins]]
+}
+
+# Kind of each sizing entry
+proc kind_of {key} {
+    switch -glob -- $key {
+        m* {return transistor}
+        r* {return resistor}
+        c* {return capacitor}
+    }
+    fail "entry $key has no kind"
+}
+
+# Write the schematic of one kit
+proc write_core {kit sizing_file output} {
+    if {![dict exists $::symbols $kit]} {
+        fail "kit $kit has no core symbols yet (known: [join [dict keys $::symbols] {, }])"
+    }
+    if {[catch {lew::read_sizing $sizing_file $kit} sizing]} {
+        fail $sizing
+    }
+
+    set lines {}
+    lappend lines "v {xschem version=3.4.7 file_version=1.2"
+    lappend lines "* Generated by $::script_name from sizing/lna_$kit.tcl."
+    lappend lines "* Run the script again instead of editing this file."
+    lappend lines "}"
+    lappend lines "G {}" "K {}" "V {}" "S {}" "E {}"
+    lappend lines "T {lna_core, $kit} 0 -300 0 0 0.6 0.6 {}"
+    lappend lines "T {cascode LNA core for 2.44 GHz, sized by the method in sizing/lna_$kit.tcl} 0 -250 0 0 0.3 0.3 {}"
+
+    # ports
+    set y -150
+    set number 1
+    foreach port $::ports {
+        lappend lines "C {devices/iopin.sym} 0 $y 0 0 {name=p$number lab=$port sim_pinnumber=$number}"
+        incr y 30
+        incr number
+    }
+
+    # devices on a grid, each pin wired to a net label
+    set column 0
+    set label 1
+    foreach {name key nets} $::devices {
+        if {![dict exists $sizing $key]} {
+            continue
+        }
+        set entry [dict get $sizing $key]
+        set kind [kind_of $key]
+        lassign [symbol_of $kit $kind $entry] symbol pins
+        if {[llength $nets] != [dict size $pins]} {
+            fail "$name has [llength $nets] nets for the [dict size $pins] pins of $symbol"
+        }
+        set x [expr {300 + 250 * ($column % 6)}]
+        set y [expr {-100 + 250 * ($column / 6)}]
+        lappend lines "C {$symbol} $x $y 0 0 {[attributes $kit $kind $name $entry]\n}"
+        foreach {pin offset} $pins net $nets {
+            lassign $offset dx dy
+            set px [expr {$x + $dx}]
+            set py [expr {$y + $dy}]
+            set side [expr {$dx < 0 ? -1 : 1}]
+            set lx [expr {$px + 40 * $side}]
+            lappend lines "N $px $py $lx $py {lab=$net}"
+            set flip [expr {$side < 0 ? 0 : 1}]
+            lappend lines "C {devices/lab_pin.sym} $lx $py 0 $flip {name=l$label sig_type=std_logic lab=$net}"
+            incr label
+        }
+        incr column
+    }
+
+    set channel [open $output w]
+    puts -nonewline $channel [join $lines \n]\n
+    close $channel
+    puts "make_core: wrote $output"
+}
+
+# Run
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    fail "usage: tclsh $script_name KIT ?OUTPUT?"
+}
+set kit [lindex $argv 0]
+set output [lindex $argv 1]
+if {$output eq ""} {
+    set output [file join $root xschem lna_core_$kit.sch]
+}
+write_core $kit [file join $root sizing lna_$kit.tcl] $output
