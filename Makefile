@@ -9,7 +9,7 @@ MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 GALLERY := $(wildcard layout/gallery_$(KIT).tcl)
 
-.PHONY: all layout netlist core-schematic matching ringcheck signoff signoff-gallery signoff-core sizing speed test clean check-kit
+.PHONY: all layout netlist core-schematic matching margins ringcheck signoff signoff-gallery signoff-core sizing speed test clean check-kit
 
 all: signoff
 
@@ -44,6 +44,11 @@ core-schematic: check-kit
 matching: check-kit
 	@test -f $(BUILD)/netlist/lna_core.spice || $(MAKE) --no-print-directory netlist KIT=$(KIT)
 	$(PYTHON_EXE) benches/match.py $(KIT) $(BUILD)/netlist/lna_core.spice benches/match_$(KIT).spice --work $(BUILD)/match
+
+# Check the M1 and M2 saturation margins at the low-supply ss points
+margins: check-kit
+	@test -f $(BUILD)/netlist/lna_core.spice || $(MAKE) --no-print-directory netlist KIT=$(KIT)
+	tclsh benches/margins.tcl $(KIT) $(BUILD)/netlist/lna_core.spice $(BUILD)/margins
 
 # Run the ring and tub rule on every gallery cell
 ringcheck: layout

@@ -95,6 +95,8 @@ def read_result(path):
         words = line.split()
         if not words:
             continue
+        if ended:
+            raise MatchError(f"{path} line {number} follows the end line: {line}")
         if words == ["end"]:
             ended = True
             continue

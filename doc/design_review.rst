@@ -21,7 +21,7 @@ First review
      - ngspice 45 adds 27 K to a resistor's ``temp=``, so ``temp=16.85`` reads 317 K at every corner. nf_diff came out 0.16 to 0.24 dB on trial SG13G2 stages.
      - blocker
      - The source and load are noiseless, F = 1 + inoise^2 / (4 k 290 K 50 ohm), and the ``.sp`` figure is referred to 290 K.
-     - Open: the attenuator test at -40 C and 85 C comes with the noise bench (``lewrfcells:bench:noise``).
+     - ``tests/benches/test_noise_method.py``, which runs the noise bench's own lines on a 3 dB pad at -40 C and 85 C by both methods, and the nf_xcheck rows on the SKY130 schematic (0.077 dB at most). Open: the same rows after extraction and on SG13G2.
    * - 2
      - The resistor-referenced bias moves more than budgeted.
      - Trial SG13G2 mirrors rose 34% from tt to ff and fell 28% at ss, so a 3.8 mA tt current fails idd at ff.
@@ -33,19 +33,19 @@ First review
      - Returned to ground, the shunt inductor at ``rfin`` took the gate to 0 V and idd fell to 0.20 mA.
      - blocker
      - The inductor reaches ground through an ideal DC block of at least 100 times the series capacitor.
-     - Open: the gate voltage check of every bench (``lewrfcells:bench:gate_bias``).
+     - Every bench returns the input shunt inductor through ``cblock``, and the rows ``gate_bias_sp``, ``gate_bias_noise`` and ``gate_bias_psrr`` hold the M1 gate of each bench within 50 mV of the op bench's span (``doc/benches.rst``).
    * - 4
      - Matching values from the prediction cannot match.
      - With abs(S11) = 0.93, a 10 degree error left S11 at -2.2 dB.
      - serious
      - The bench values are computed from ngspice ``.sp`` of the core at tt by a committed script.
-     - Open: the s11 rows and the generator's test on a known load (``lewrfcells:bench:matching``).
+     - ``benches/match.py`` and its tests on known loads in ``tests/benches/test_match.py``. The s11 row on the SKY130 schematic reads -13.2 dB at worst. Open: the recheck on the extracted netlist.
    * - 5
      - The decoupling gives under 20 dB of rejection at 2.44 GHz at ff.
      - 40 pF with 15 ohm gave 17.4 dB at ff, and 15.8 to 17.5 dB after extraction.
      - blocker
      - The rejection is budgeted as the ff filter less the extracted transfer from ``vload`` with 1 dB to spare, RF is about 30 ohm and CF about 40 pF.
-     - Open: the psrr_2g44 rows and the fault that removes the decap (``lewrfcells:fault:*_decap_removed``).
+     - The psrr_2g44 row on the SKY130 schematic (33.3 dB at ff) and the fault ``decap_removed``, which it catches at 12.3 dB. Open: the rows after extraction and on SG13G2.
    * - 6
      - SKY130 ``nf`` > 1 simulates another device than the drawn fingers.
      - W 96 um nf 24 gave 546 uA where 24 fingers of 4 um gave 410 uA.
@@ -125,7 +125,7 @@ Findings 13 to 16 of the plan came from measuring the first primitives and a tri
      - Trial sizes had K min of 0.1 to 0.25 between 0.1 and 1 GHz, and 1 kohm across the load gave 0.94 at ff on SKY130.
      - blocker
      - RD from ``rfout`` to ``vload`` inside the core, sized for K min of at least 1.1 at every corner.
-     - The chosen points hold RD of 600 ohm and have K of 3.4 and 2.9 at 2.44 GHz in the method. Open: the k and delta rows over the sweep (``lna_core_*:spec:k``).
+     - The k and delta rows on the SKY130 schematic, with a least K of 2.30 at ff from 0.1 to 10 GHz. Open: the rows after extraction and on SG13G2 (``lna_core_*:spec:k``).
    * - 14
      - The rfmos gate resistance is too high for an LNA input.
      - The extracted 24-finger rfmos had 238 ohm (one end) and 154 ohm (both ends).
@@ -137,13 +137,13 @@ Findings 13 to 16 of the plan came from measuring the first primitives and a tri
      - On SG13G2 at ss, -40 C and 1.08 V, M1 kept 48 mV of VDS against a 184 mV edge.
      - blocker
      - The divider ratio comes from the bias sweep, and M1 VDS - VDSAT of at least 50 mV is a column of that sweep.
-     - The bias sweep, which fails under 50 mV at any corner. A plain divider holds it on both kits, with 183 mV (SKY130) and 59 mV (SG13G2) at the least.
+     - The bias sweep, which fails under 50 mV at any corner. A plain divider holds it on both kits, with 183 mV (SKY130) and 59 mV (SG13G2) at the least. ``make margins`` runs the same check on the SKY130 schematic, with 215 mV for M1 at ss and 85 C and 266 mV at ss, -40 C and 1.62 V. Open: the SG13G2 schematic.
    * - 16
      - The 100 MHz rejection had little margin with a 3 pF output capacitor.
      - 3 pF into 50 ohm attenuates 100 MHz by about 20.5 dB.
      - serious
      - Output series capacitor of 1.5 pF or less, with the RF-CF filter adding at least 2 dB.
-     - Open: the psrr_100m rows (``lewrfcells:bench:psrr``).
+     - The matching generator stops past 1.5 pF and gives 0.43 pF on SKY130. The psrr_100m row on the SKY130 schematic reads 40.7 dB at ff, and ``tests/benches/test_rejection.py`` holds it to a hand calculation. Open: the rows after extraction and on SG13G2.
 
 Findings from the sizing runs
 -----------------------------

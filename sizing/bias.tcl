@@ -249,10 +249,13 @@ proc bias::write_file {file text} {
 # Results
 
 # Read the figures of one corner
-proc bias::read_corner {file corner} {
-    variable figures
+# Another bench may name its own figures, and its own word for a corner.
+proc bias::read_corner {file corner {figures ""} {word corner}} {
+    if {$figures eq ""} {
+        set figures $bias::figures
+    }
     if {![file isfile $file]} {
-        error "corner $corner: result $file is missing"
+        error "$word $corner: result $file is missing"
     }
     set channel [open $file]
     set lines [split [string trim [read $channel]] \n]
@@ -264,13 +267,13 @@ proc bias::read_corner {file corner} {
     foreach line $lines {
         incr number
         if {[catch {llength $line} count] || $count != 2} {
-            error "corner $corner: $file line $number is garbled: $line"
+            error "$word $corner: $file line $number is garbled: $line"
         }
         lassign $line name value
         switch -- $name {
             corner - end {
                 if {$value ne $corner} {
-                    error "corner $corner: $file line $number names corner $value"
+                    error "$word $corner: $file line $number names $word $value"
                 }
                 if {$name eq "end"} {
                     set ended 1
@@ -279,23 +282,23 @@ proc bias::read_corner {file corner} {
             }
         }
         if {$name ni $figures} {
-            error "corner $corner: $file line $number names an unknown figure $name"
+            error "$word $corner: $file line $number names an unknown figure $name"
         }
         if {[dict exists $values $name]} {
-            error "corner $corner: $file line $number gives $name a second time"
+            error "$word $corner: $file line $number gives $name a second time"
         }
         if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
-            error "corner $corner: $file line $number has $name \"$value\", not a number"
+            error "$word $corner: $file line $number has $name \"$value\", not a number"
         }
         dict set values $name $value
     }
     foreach figure $figures {
         if {![dict exists $values $figure]} {
-            error "corner $corner: $file gives no $figure"
+            error "$word $corner: $file gives no $figure"
         }
     }
     if {!$ended} {
-        error "corner $corner: $file stops before its end line"
+        error "$word $corner: $file stops before its end line"
     }
     return $values
 }

@@ -1,0 +1,333 @@
+The LNA core and its benches
+============================
+
+This guide covers the schematic of the LNA core, the four benches that measure every binding row of the specification, the matching networks that the benches put around the core, and the checks of the figures that signoff does not simulate again. Only SKY130 has a schematic so far. Unless a section says otherwise, every figure comes from ``signoff run signoff/lna_core_sky130.toml`` on this revision, which runs the benches on the schematic because the core has no layout yet.
+
+The core schematic
+------------------
+
+``xschem/lna_core_sky130.sch`` is typed out by ``xschem/make_core.tcl`` from the chosen point in ``sizing/lna_sky130.tcl``. You do not edit it. You change the sizing file, run ``make core-schematic KIT=sky130`` and commit both. ``make netlist KIT=sky130`` then writes ``build/sky130/netlist/lna_core.spice`` with the subcircuit ``lna_core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - rfin
+     - gate of M1, biased inside through R2
+   * - src
+     - source of M1, where the bench degeneration inductor returns
+   * - rfout
+     - drain of M2
+   * - vload
+     - filtered internal rail, where the bench load inductor returns
+   * - vdd
+     - supply, 1.8 V
+   * - vss
+     - ground and body
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kit device
+     - Size
+     - Between
+   * - M1
+     - nfet_01v8
+     - 40 fingers of 4 um x 0.15 um
+     - drain at the cascode node, gate rfin, source src
+   * - M2
+     - nfet_01v8
+     - 16 fingers of 4 um x 0.15 um
+     - drain rfout, gate on the divider, source at the cascode node
+   * - M3
+     - nfet_01v8
+     - 2 fingers of 4 um x 0.15 um, diode
+     - reference node to vss
+   * - R1
+     - res_xhigh_po, 1.41 um
+     - 2.585 um, 3.87 kohm
+     - vload to the reference node
+   * - R2
+     - res_xhigh_po, 1.41 um
+     - 6.735 um, 10.0 kohm
+     - reference node to rfin
+   * - RB1, RB2
+     - res_xhigh_po, 1.41 um
+     - 1.755 um and 23.565 um, 2.64 kohm and 34.9 kohm
+     - divider from vload to vss, M2 gate at the middle
+   * - CG
+     - cap_mim_m3_1
+     - 2 units of 30 um x 30 um
+     - M2 gate to vss
+   * - RF
+     - res_generic_po, 5 um
+     - 10.255 um, 100 ohm
+     - vdd to vload
+   * - CF
+     - cap_mim_m3_1
+     - 12 units of 30 um x 30 um
+     - vload to vss
+   * - RD
+     - res_xhigh_po, 5.73 um
+     - 1.61 um, 600 ohm
+     - rfout to vload
+
+Each transistor is written at its finger width with ``mult`` and ``m`` equal to the finger count, so that every finger draws its own mismatch. The point needs no C1. A test of ``make test`` holds every size of the netlist equal to the sizing file and the committed schematic equal to a fresh run of its generator.
+
+RD damps the load for stability. The sizing method chose 600 ohm, and the benches give a least K of 2.90 at tt, 4.03 at ss and 2.30 at ff from 0.1 to 10 GHz, above the 1.1 of the plan's budget at every corner. No other value was tried.
+
+The benches
+-----------
+
+The benches are plain ngspice decks in ``benches/``. Each instantiates ``lna_core``, feeds it from ``{vdd}`` through one supply source, and prints its figures as ``name = number``. Every bench also prints ``vg1_v``, the M1 gate voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Analysis
+     - Figures
+   * - op
+     - ``benches/op.sp``
+     - ``op``
+     - ``idd_ma``, ``vg1_v``
+   * - sp
+     - ``benches/sp.sp``
+     - ``sp`` at 2.44 GHz and from 0.1 to 10 GHz, 50 ohm ports
+     - ``ga_db``, ``s11_db``, ``s12_db``, ``s21_db``, ``s22_db``, ``k_min``, ``delta_max``, ``vg1_v``
+   * - noise
+     - ``benches/noise.sp``
+     - ``noise`` and ``sp ... 1`` at 2.44 GHz
+     - ``nf_db``, ``nf_sp_db``, ``nf_diff_db``, ``vg1_v``
+   * - psrr
+     - ``benches/psrr.sp``
+     - ``ac`` at 100 MHz and 2.44 GHz with 1 V of ripple
+     - ``rej_100m_db``, ``rej_2g44_db``, ``vg1_v``
+
+``ga_db`` is 10 log10 of abs(S21)^2 / (1 - abs(S22)^2) at 2.44 GHz. The sp bench writes K as ((1 - abs(S11)^2)(1 - abs(S22)^2) + abs(S12 S21)^2 - 2 Re(S11 S22 conj(S12 S21))) / (2 abs(S12 S21)), which is the textbook form with its terms gathered. The input network puts a transmission zero near 330 MHz, and there the textbook form lost its digits in ngspice and read 0 at one point of the sweep.
+
+In the psrr bench the ripple source sits between the supply source and the ``vdd`` pin with no impedance, because the digital logic shares the rail. Both ports are terminated in 50 ohm, and each rejection is 20 log10 of the ripple over the voltage across the output load.
+
+Matching networks
+-----------------
+
+Every bench puts the same ideal networks around the core. They live only in the benches, and they are the same at every corner and mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Element
+     - SKY130 value
+   * - ``cin``
+     - series capacitor from the input port to rfin
+     - 0.280 pF
+   * - ``lin``
+     - shunt inductor at rfin
+     - 8.26 nH
+   * - ``cblock``
+     - ideal DC block from ``lin`` to ground, 100 times ``cin``
+     - 28.0 pF
+   * - ``ls``
+     - degeneration inductor from src to ground
+     - 0.5 nH
+   * - ``ld``
+     - load inductor from rfout to vload
+     - 9.04 nH
+   * - ``cout``
+     - series capacitor from rfout to the output port
+     - 0.430 pF
+
+``benches/match.py`` writes these values into ``benches/match_sky130.spice``, which the configuration includes in every run. You regenerate it with ``make matching KIT=sky130`` whenever the core changes. The script simulates the core at tt with ``ls`` in place, a 1 mH choke from rfout to vload and 1 F blocks at both ports, reads its S-parameters at 2.44 GHz, and designs each L-section for the port it faces, with the other port's network in place. It repeats the two designs until they settle. It stops when a conductance cannot be matched by a shunt inductor and a series capacitor, or when ``cout`` comes out over 1.5 pF. ``ls`` comes from the bench entry of the sizing file.
+
+The sizing method's own conjugate match, 49.7 + j246.7 ohm at the source and 357.4 + j233.9 ohm at the load from ``sizing/lna_sky130.tcl``, is given for comparison only. The benches do not use it.
+
+Noise figure
+------------
+
+The noise bench holds two copies of the core with the same networks. The first copy is driven for ``.noise`` from a source whose 50 ohm resistor is noiseless (``noisy=0``), and its 50 ohm load is noiseless too. Its noise factor is F = 1 + inoise^2 / (4 k 290 K 50 ohm), so ``nf_db`` is referred to a source at 290 K at every corner. A resistor's own ``temp=`` cannot place the source at 290 K, because ngspice adds 27 K to it.
+
+The second copy sits between two ports for ``sp`` with noise. ngspice refers that noise figure to the simulation temperature T, which a B source reads with ``temper``. The bench converts it with F290 = 1 + (FT - 1) T / 290 into ``nf_sp_db``, and ``nf_diff_db`` is the difference between the two figures.
+
+Gate bias rows
+--------------
+
+The rows ``gate_bias_sp``, ``gate_bias_noise`` and ``gate_bias_psrr`` are the project's own. They hold the M1 gate of each bench between 0.76 V and 0.88 V. The op bench puts the gate at 0.812 V to 0.825 V at the three corners, and the band leaves 50 mV on each side of that span. A DC path of about 150 kohm from the gate to ground would move it out of the band, and an input network that shorts the gate bias reads 0 V.
+
+Results
+-------
+
+The table holds every binding row on the schematic. The mismatch rows run 30 samples with fixed seeds at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+   * - ga
+     - at least 10 dB
+     - 20.77
+     - 19.59
+     - 21.54
+     - 9.59 dB
+   * - nf
+     - at most 3.5 dB
+     - 0.595
+     - 1.032
+     - 0.318
+     - 2.47 dB
+   * - nf_xcheck
+     - at most 0.1 dB
+     - 0.059
+     - 0.053
+     - 0.077
+     - 0.023 dB
+   * - s11
+     - at most -10 dB
+     - -21.24
+     - -13.16
+     - -20.71
+     - 3.16 dB
+   * - k
+     - above 1
+     - 2.90
+     - 4.03
+     - 2.30
+     - 1.30
+   * - delta
+     - below 1
+     - 0.9997
+     - 0.9998
+     - 0.9997
+     - 0.0002
+   * - idd
+     - at most 5 mA
+     - 2.985
+     - 2.116
+     - 4.260
+     - 0.74 mA
+   * - psrr_100m
+     - at least 20 dB
+     - 42.24
+     - 44.17
+     - 40.72
+     - 20.72 dB
+   * - psrr_2g44
+     - at least 20 dB
+     - 35.08
+     - 37.12
+     - 33.32
+     - 13.32 dB
+   * - s12 (stretch)
+     - at most -30 dB
+     - -38.30
+     - -40.61
+     - -36.58
+     - 6.58 dB
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least over 30 samples
+     - Greatest over 30 samples
+   * - idd_mc
+     - at most 5 mA
+     - 2.735 mA
+     - 3.168 mA
+   * - ga_mc
+     - at least 10 dB
+     - 20.57 dB
+     - 20.99 dB
+
+The delta row has the least margin. Below about 1 GHz the series capacitors of both networks reflect almost all power, so abs(S11) and abs(S22) both approach 1, and abs(S11 S22 - S12 S21) approaches 1 from below at 100 MHz. The core's losses keep it under 1.
+
+The gains lie far above the 10 dB row because the bench matches both ports, while the sizing method's targets of 12.5 dB at tt and 10 dB at ss were set between plain 50 ohm ports.
+
+Saturation margins
+------------------
+
+``make margins KIT=sky130`` runs the op bench's circuit on the schematic netlist at two slow points, with the divider ratio of the sizing file, and prints VDS - VDSAT of M1 and M2. ``benches/margins.tcl`` fails when either margin is under 50 mV at either point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Supply
+     - Temperature
+     - idd
+     - vload
+     - M1 margin
+     - M2 margin
+   * - ss_hot (ss, high passives)
+     - 1.62 V
+     - 85 C
+     - 2.116 mA
+     - 1.362 V
+     - 215.3 mV
+     - 864.7 mV
+   * - ss_cold_low (ss, high passives)
+     - 1.62 V
+     - -40 C
+     - 1.950 mA
+     - 1.407 V
+     - 266.3 mV
+     - 947.7 mV
+
+M1 has the least margin, 215 mV at ss and 85 C. The plain divider holds both devices in saturation, so no replica leg is needed.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result
+   * - CS fingers halved
+     - ``tests/faults/sky130_cs_fingers_halved.patch``, on the sizing file and the schematic
+     - ``spec:ga``
+     - not caught, GA stays at 11.6 dB at ss, so the fault is open in ``signoff/pending``
+   * - CS fingers halved, on the match
+     - the same patch
+     - ``spec:s11``
+     - caught, S11 rises to -0.7 dB
+   * - decap removed
+     - ``tests/faults/sky130_decap_removed.patch``, on the schematic
+     - ``spec:psrr_2g44``
+     - caught, 12.3 dB at ff
+
+Halving M1 halves its current through the mirror and detunes the input match, but the matched benches leave 11.6 dB to 15.9 dB of GA, over the 10 dB row. The design is not weakened to make the ga row catch it. The same patch is caught by the s11 row, which is listed as a second fault.
+
+Checks of the bench figures
+---------------------------
+
+``make test`` holds the figures that signoff does not simulate again against a second calculation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - What it holds
+   * - ``tests/benches/test_noise_method.py``
+     - the noise bench's own control lines on a matched 3 dB pad at -40 C and 85 C, by both methods, within 0.05 dB of F = 1 + (L - 1) T / 290
+   * - ``tests/benches/test_sp_figures.py``
+     - GA, K min and delta max of the sp bench at tt against scikit-rf on the same S-parameters
+   * - ``tests/benches/test_rejection.py``
+     - ``rej_100m_db`` at tt against a hand calculation of the RF-CF filter and the output coupling, within 3 dB
+   * - ``tests/benches/test_match.py``
+     - the matching generator on known loads, within 1% of the hand values, and its refusal of missing or garbled results
+   * - ``tests/benches/schematic.test``
+     - the schematic against the sizing file and its generator
+   * - ``tests/benches/margins.test``
+     - the saturation margin check

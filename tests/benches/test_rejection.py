@@ -1,0 +1,241 @@
+# Supply rejection at 100 MHz against a hand value
+
+import functools
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff" / "lna_core_sky130.toml"
+NETLIST = ROOT / "build" / "sky130" / "netlist" / "lna_core.spice"
+SIZING = ROOT / "sizing" / "lna_sky130.tcl"
+MATCHING = ROOT / "benches" / "match_sky130.spice"
+OUT = ROOT / "build" / "tests" / "benches" / "rejection"
+
+BENCH = "psrr"
+CORNER = "tt"
+FIGURE = "rej_100m_db"
+FREQUENCY = 100e6
+LOAD = 50.0
+TOLERANCE_DB = 3.0
+
+# MIM density of cap_mim_m3_1, area term only
+MIM_FARADS_PER_SQUARE_METRE = 2.0e-15 / 1e-12
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def within(value, reference, tolerance=TOLERANCE_DB):
+    return abs(value - reference) <= tolerance
+
+
+def parse_number(text, what):
+    if not NUMBER.fullmatch(text):
+        raise ValueError(f"{what} is not a number: {text!r}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def hand_rejection_db(rf, cf, ld, cout, frequency=FREQUENCY, load=LOAD):
+    # Hand value of the ripple over the load voltage
+    # The ripple divides between RF and the node vload, where CF shunts the
+    # branch of ld, cout and the load; the load then takes its share of the
+    # branch voltage. RD, the bias network and the M2 drain are left out,
+    # being hundreds of ohms or more beside the 5.7 ohm of ld.
+    #   branch = j w ld + 1 / (j w cout) + load
+    #   node   = (1 / (j w cf)) parallel branch
+    #   ratio  = node / (rf + node) * load / branch
+    #   rejection = -20 log10 |ratio|
+    omega = 2 * math.pi * frequency
+    branch = 1j * omega * ld + 1 / (1j * omega * cout) + load
+    shunt = 1 / (1j * omega * cf)
+    node = shunt * branch / (shunt + branch)
+    ratio = node / (rf + node) * load / branch
+    return -20 * math.log10(abs(ratio))
+
+
+def read_sizing_entry(text, name):
+    # Take the key and value pairs of one flat entry
+    found = re.findall(rf"^{re.escape(name)}\s+\{{([^{{}}]*)\}}\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"sizing file holds {len(found)} entries {name}, expected 1")
+    words = found[0].split()
+    if len(words) % 2:
+        raise ValueError(f"sizing entry {name} has an odd word count")
+    return dict(zip(words[0::2], words[1::2]))
+
+
+def filter_values(sizing_text, matching_text):
+    # Read RF and the CF array from the sizing file
+    rf_entry = read_sizing_entry(sizing_text, "rf")
+    cf_entry = read_sizing_entry(sizing_text, "cf")
+    values = {}
+    for entry, key, what in ((rf_entry, "ohms", "rf"), (cf_entry, "count", "cf"),
+                             (cf_entry, "width", "cf"), (cf_entry, "length", "cf")):
+        if key not in entry:
+            raise ValueError(f"sizing entry {what} has no {key}")
+    values["rf"] = parse_number(rf_entry["ohms"], "rf ohms")
+    values["cf"] = (parse_number(cf_entry["count"], "cf count") * parse_number(cf_entry["width"], "cf width")
+                    * parse_number(cf_entry["length"], "cf length") * MIM_FARADS_PER_SQUARE_METRE)
+
+    # Read ld and cout from the matching include
+    for name in ("ld", "cout"):
+        found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", matching_text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"matching include sets {name} {len(found)} times, expected 1")
+        values[name] = parse_number(found[0], name)
+    return values
+
+
+def read_signoff_figure(text, bench, corner, name):
+    # Find the bench's one line of figures
+    lines = re.findall(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", text, re.MULTILINE)
+    if len(lines) != 1:
+        raise ValueError(f"signoff printed {len(lines)} lines for {bench} at {corner}, expected 1")
+
+    # Take the one figure
+    printed = {}
+    for item in lines[0].split(","):
+        key, equals, value = item.strip().partition("=")
+        if not equals:
+            raise ValueError(f"unparsed item {item.strip()!r} in the {bench} line")
+        printed[key.strip()] = value.strip()
+    if name not in printed:
+        raise ValueError(f"{bench} printed no {name}")
+    return parse_number(printed[name], name)
+
+
+def run_signoff(netlist=NETLIST):
+    # Refuse a run that cannot start
+    if shutil.which("signoff") is None:
+        raise RuntimeError("signoff is not on the path")
+    if not netlist.is_file():
+        raise RuntimeError(f"{netlist} is missing; run make netlist KIT=sky130 first")
+
+    # Run the psrr bench at tt into a folder of the test's own
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), BENCH, "--schematic",
+               "--corner", CORNER, "--samples", "0", "--out", str(OUT / "signoff")]
+    print("running", " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    print(result.stdout, result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"signoff sim {BENCH} exited with {result.returncode}")
+    return result.stdout
+
+
+@functools.lru_cache(maxsize=None)
+def simulated():
+    return read_signoff_figure(run_signoff(), BENCH, CORNER, FIGURE)
+
+
+@functools.lru_cache(maxsize=None)
+def design_values():
+    values = filter_values(SIZING.read_text(), MATCHING.read_text())
+    print("filter at tt:", ", ".join(f"{name} {value:.5g}" for name, value in values.items()))
+    return values
+
+
+# Hand value against the bench
+def test_hand_value_matches_bench():
+    bench = simulated()
+    hand = hand_rejection_db(**design_values())
+    print(f"{FIGURE}: bench {bench:.3f} dB, hand {hand:.3f} dB")
+    assert within(hand, bench)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("element", ["rf", "cf", "cout"])
+def test_factor_of_two_is_caught(element, factor):
+    bench = simulated()
+    values = dict(design_values())
+    values[element] *= factor
+    hand = hand_rejection_db(**values)
+    print(f"{element} times {factor:g}: hand {hand:.3f} dB, bench {bench:.3f} dB, apart {hand - bench:+.3f} dB")
+    assert not within(hand, bench)
+
+
+def test_hand_value_of_known_filter():
+    # Check the formula on a 1 kohm, 1 nF filter and a 10 fF output capacitor
+    # The 10 fF branch barely loads vload, so the two stages multiply.
+    omega = 2 * math.pi * FREQUENCY
+    low_pass = abs(1 / (1 + 1j * omega * 1e3 * 1e-9))
+    output = abs(LOAD / (LOAD + 1 / (1j * omega * 1e-14)))
+    expected = -20 * math.log10(low_pass * output)
+    value = hand_rejection_db(rf=1e3, cf=1e-9, ld=1e-15, cout=1e-14)
+    print(f"known filter: {value:.4f} dB against {expected:.4f} dB")
+    assert value == pytest.approx(expected, abs=0.001)
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("running against", tmp_path / "lna_core.spice")
+    with pytest.raises(RuntimeError, match="missing"):
+        run_signoff(tmp_path / "lna_core.spice")
+
+
+# Comparison limits
+@pytest.mark.parametrize("offset, passes", [
+    (2.99, True), (-2.99, True), (3.01, False), (-3.01, False),
+])
+def test_comparison_limit(offset, passes):
+    print(f"hand value off by {offset} dB")
+    assert within(42.0 + offset, 42.0) is passes
+
+
+# Readers
+SIZING_CASE = """\
+rf {model sky130_fd_pr__res_generic_po width 5e-06 length 1.0255e-05 ohms 99.978}
+cf {model sky130_fd_pr__cap_mim_m3_1 width 3e-05 length 3e-05 count 12 farads 2e-11}
+"""
+MATCHING_CASE = ".param ld = 9.03781e-09\n.param cout = 4.2998e-13\n"
+
+
+def test_reader_takes_filter_values():
+    values = filter_values(SIZING_CASE, MATCHING_CASE)
+    print(values)
+    assert values["rf"] == 99.978
+    assert values["cf"] == pytest.approx(21.6e-12, rel=1e-12)
+    assert values["ld"] == 9.03781e-09
+    assert values["cout"] == 4.2998e-13
+
+
+@pytest.mark.parametrize("sizing, matching, message", [
+    (SIZING_CASE.splitlines()[1], MATCHING_CASE, "0 entries rf"),
+    (SIZING_CASE.replace("ohms 99.978", "99.978"), MATCHING_CASE, "odd word count"),
+    (SIZING_CASE.replace("ohms", "farads"), MATCHING_CASE, "no ohms"),
+    (SIZING_CASE.replace("count 12", "count twelve"), MATCHING_CASE, "cf count is not a number"),
+    (SIZING_CASE, MATCHING_CASE.splitlines()[0], "sets cout 0 times"),
+    (SIZING_CASE, MATCHING_CASE + ".param cout = 1e-12\n", "sets cout 2 times"),
+    (SIZING_CASE, MATCHING_CASE.replace("9.03781e-09", "9.03781e-09nH"), "ld is not a number"),
+], ids=["no-rf", "odd-words", "no-ohms", "word-count", "no-cout", "two-cout", "unit-suffix"])
+def test_reader_refuses_missing_or_garbled_value(sizing, matching, message):
+    print("reading", repr(sizing), repr(matching))
+    with pytest.raises(ValueError, match=message):
+        filter_values(sizing, matching)
+
+
+SIGNOFF_LINE = "psrr tt: vg1_v=0.82451, rej_100m_db=42.244, rej_2g44_db=35.081\n"
+
+
+def test_signoff_reader_takes_figure():
+    value = read_signoff_figure(SIGNOFF_LINE, BENCH, CORNER, FIGURE)
+    print(FIGURE, value)
+    assert value == 42.244
+
+
+@pytest.mark.parametrize("text, message", [
+    (SIGNOFF_LINE.replace("rej_100m_db=42.244, ", ""), "no rej_100m_db"),
+    (SIGNOFF_LINE.replace("42.244", "42,244"), "unparsed item"),
+    (SIGNOFF_LINE.replace("42.244", "4e2.2"), "not a number"),
+    ("", "0 lines"),
+], ids=["missing", "comma", "garbled", "no-line"])
+def test_signoff_reader_refuses_missing_or_garbled_figure(text, message):
+    print("reading", repr(text))
+    with pytest.raises(ValueError, match=message):
+        read_signoff_figure(text, BENCH, CORNER, FIGURE)
