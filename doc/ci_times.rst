@@ -11,26 +11,28 @@ The run below was made with ``taskset -c 0,1 bash .ci/run`` on a machine of 8 co
    * - Stage
      - Seconds
    * - install (tool check, gnuplot and tcllib where missing, pytest and scikit-rf from PyPI)
-     - 1.6
-   * - tests (``make test``, 568 tests)
-     - 14.1
+     - 1.4
+   * - tests (``make test``, 735 tests)
+     - 18.4
    * - sizing (``make sizing`` on both kits and the check of the committed constants and sizing files)
-     - 50.4
+     - 47.6
    * - layout (11 gallery cells)
+     - 0.5
+   * - netlist (11 gallery schematics and the SKY130 core)
      - 0.6
-   * - netlist (11 schematics)
-     - 0.7
+   * - core (the core schematic and matching include typed out again and compared, ``make margins``)
+     - 4.1
    * - ring and tub rule (11 cells)
-     - 2.7
+     - 1.9
    * - ``signoff run signoff/lew_cells_sky130.toml``, with 3 faults
-     - 14.2
-   * - ``signoff run signoff/lna_core_sky130.toml``
-     - 1.8
+     - 21.4
+   * - ``signoff run signoff/lna_core_sky130.toml``, four benches at three corners, 30 mismatch samples of two benches and 3 faults
+     - 23.8
    * - ``signoff run signoff/lna_core_ihp.toml``
-     - 1.3
+     - 1.4
    * - all signoff runs, side by side
-     - 14.2
+     - 23.8
    * - total
-     - 84.3
+     - 98.3
 
-No stage is heavy yet. The sizing stage is the largest. It spends most of its time loading the SKY130 models, once for each of its six sweeps, the resistor deck, the stage decks and the agreement run, at about 5 s a load on one core. The two core runs are short because the core has no schematic, bench or layout, so they only note their open rows. The design review expects the transient benches (tran and iip3) on SG13G2 and the faults planted in the extracted cores to carry most of the budget once they exist.
+No stage is heavy yet. The sizing stage is the largest. It spends most of its time loading the SKY130 models, once for each of its six sweeps, the resistor deck, the stage decks and the agreement run, at about 5 s a load on one core. The SKY130 core run simulates its schematic only, because the core has no layout yet, and the SG13G2 core run only notes its open rows. The design review expects the transient benches (tran and iip3) on SG13G2 and the faults planted in the extracted cores to carry most of the budget once they exist.

@@ -97,7 +97,7 @@ The second review read the plan and the specification and simulated nothing. Bot
      - On SG13G2 at ss, 1.08 V and -40 C, the M2 gate-source voltage rises by nearly 90 mV against 85 C, so the M1 drain falls and M1 can leave saturation while the current falls and op passes more easily.
      - serious
      - Each crossing runs op, sp, noise and psrr on the extracted core, and every binding row must hold there before the corners count as closed.
-     - Open: ``lewrfcells:crossings:binding_rows``.
+     - ``make margins`` holds M1 and M2 in saturation on the SKY130 schematic at ss, -40 C and 1.62 V (266 mV for M1), and the benches run op, sp, noise and psrr at tt, ss and ff. Open: the crossings on the extracted core (``lewrfcells:crossings:binding_rows``).
    * - 2
      - The crossings leave out fast, hot and high supply, where the supply current is greatest.
      - With 3.4 mA at tt and a rise of 44% at ff, 4.90 mA is left with 2% below 5 mA, and warming from -40 C to 85 C lowers VGS of the reference by about 60 mV, which takes the current to about 5.3 mA.
