@@ -3,22 +3,19 @@
 import functools
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from signoff_figures import CORNER, NETLIST, parse_number, read_signoff_figures, run_signoff
+
 
 ROOT = Path(__file__).resolve().parents[2]
-CONFIG = ROOT / "signoff" / "lna_core_sky130.toml"
-NETLIST = ROOT / "build" / "sky130" / "netlist" / "lna_core.spice"
 SIZING = ROOT / "sizing" / "lna_sky130.tcl"
 MATCHING = ROOT / "benches" / "match_sky130.spice"
 OUT = ROOT / "build" / "tests" / "benches" / "rejection"
 
 BENCH = "psrr"
-CORNER = "tt"
 FIGURE = "rej_100m_db"
 FREQUENCY = 100e6
 LOAD = 50.0
@@ -27,20 +24,10 @@ TOLERANCE_DB = 3.0
 # MIM density of cap_mim_m3_1, area term only
 MIM_FARADS_PER_SQUARE_METRE = 2.0e-15 / 1e-12
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 def within(value, reference, tolerance=TOLERANCE_DB):
     return abs(value - reference) <= tolerance
-
-
-def parse_number(text, what):
-    if not NUMBER.fullmatch(text):
-        raise ValueError(f"{what} is not a number: {text!r}")
-    value = float(text)
-    if not math.isfinite(value):
-        raise ValueError(f"{what} is not finite: {text!r}")
-    return value
 
 
 def hand_rejection_db(rf, cf, ld, cout, frequency=FREQUENCY, load=LOAD):
@@ -94,45 +81,10 @@ def filter_values(sizing_text, matching_text):
     return values
 
 
-def read_signoff_figure(text, bench, corner, name):
-    # Find the bench's one line of figures
-    lines = re.findall(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", text, re.MULTILINE)
-    if len(lines) != 1:
-        raise ValueError(f"signoff printed {len(lines)} lines for {bench} at {corner}, expected 1")
-
-    # Take the one figure
-    printed = {}
-    for item in lines[0].split(","):
-        key, equals, value = item.strip().partition("=")
-        if not equals:
-            raise ValueError(f"unparsed item {item.strip()!r} in the {bench} line")
-        printed[key.strip()] = value.strip()
-    if name not in printed:
-        raise ValueError(f"{bench} printed no {name}")
-    return parse_number(printed[name], name)
-
-
-def run_signoff(netlist=NETLIST):
-    # Refuse a run that cannot start
-    if shutil.which("signoff") is None:
-        raise RuntimeError("signoff is not on the path")
-    if not netlist.is_file():
-        raise RuntimeError(f"{netlist} is missing; run make netlist KIT=sky130 first")
-
-    # Run the psrr bench at tt into a folder of the test's own
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), BENCH, "--schematic",
-               "--corner", CORNER, "--samples", "0", "--out", str(OUT / "signoff")]
-    print("running", " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    print(result.stdout, result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"signoff sim {BENCH} exited with {result.returncode}")
-    return result.stdout
-
-
 @functools.lru_cache(maxsize=None)
 def simulated():
-    return read_signoff_figure(run_signoff(), BENCH, CORNER, FIGURE)
+    output, _ = run_signoff(BENCH, OUT / "signoff")
+    return read_signoff_figures(output, BENCH, CORNER, [FIGURE])[FIGURE]
 
 
 @functools.lru_cache(maxsize=None)
@@ -176,7 +128,7 @@ def test_hand_value_of_known_filter():
 def test_missing_netlist_fails(tmp_path):
     print("running against", tmp_path / "lna_core.spice")
     with pytest.raises(RuntimeError, match="missing"):
-        run_signoff(tmp_path / "lna_core.spice")
+        run_signoff(BENCH, tmp_path / "signoff", tmp_path / "lna_core.spice")
 
 
 # Comparison limits
@@ -224,7 +176,7 @@ SIGNOFF_LINE = "psrr tt: vg1_v=0.82451, rej_100m_db=42.244, rej_2g44_db=35.081\n
 
 
 def test_signoff_reader_takes_figure():
-    value = read_signoff_figure(SIGNOFF_LINE, BENCH, CORNER, FIGURE)
+    value = read_signoff_figures(SIGNOFF_LINE, BENCH, CORNER, [FIGURE])[FIGURE]
     print(FIGURE, value)
     assert value == 42.244
 
@@ -238,4 +190,4 @@ def test_signoff_reader_takes_figure():
 def test_signoff_reader_refuses_missing_or_garbled_figure(text, message):
     print("reading", repr(text))
     with pytest.raises(ValueError, match=message):
-        read_signoff_figure(text, BENCH, CORNER, FIGURE)
+        read_signoff_figures(text, BENCH, CORNER, [FIGURE])
