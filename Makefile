@@ -23,18 +23,19 @@ layout: check-kit
 	@mkdir -p $(BUILD)
 	LEW_KIT=$(KIT) LEW_BUILD=$(BUILD) $(MAGIC) layout/build.tcl </dev/null
 
-# Netlist the gallery schematics
+# Netlist the gallery schematics and the core
+# A kit without a gallery netlists its core alone.
 netlist: check-kit
-	@test -n "$(GALLERY)" || { echo "make: kit $(KIT) has no gallery yet (see signoff/pending)"; exit 1; }
 	@mkdir -p $(BUILD)/netlist
-	@for cell in $$(tclsh layout/cells.tcl $(KIT) | cut -d' ' -f1); do \
-	    echo "netlist: $$cell"; \
-	    bash xschem/netlist.sh xschem/gallery/$(KIT)/$$cell.sch $(BUILD)/netlist/$$cell.spice || exit 1; \
-	done
-	@if [ -f xschem/lna_core_$(KIT).sch ]; then \
-	    echo "netlist: lna_core"; \
-	    bash xschem/netlist.sh xschem/lna_core_$(KIT).sch $(BUILD)/netlist/lna_core.spice lna_core; \
+	@test -n "$(GALLERY)" || echo "make: kit $(KIT) has no gallery yet (see signoff/pending)"
+	@if [ -n "$(GALLERY)" ]; then \
+	    for cell in $$(tclsh layout/cells.tcl $(KIT) | cut -d' ' -f1); do \
+	        echo "netlist: $$cell"; \
+	        KIT=$(KIT) bash xschem/netlist.sh xschem/gallery/$(KIT)/$$cell.sch $(BUILD)/netlist/$$cell.spice || exit 1; \
+	    done; \
 	fi
+	@echo "netlist: lna_core"
+	KIT=$(KIT) bash xschem/netlist.sh xschem/lna_core_$(KIT).sch $(BUILD)/netlist/lna_core.spice lna_core
 
 # Type out the core schematic from the sizing file
 core-schematic: check-kit

@@ -5,13 +5,23 @@ namespace eval margins {
     variable root [file dirname $here]
 
     # Kits: model files past the corner library, ngspice environment, .spiceinit
+    # and whether vload is held to the plan's headroom budget
     # The schematic draws the fixed-width xhigh_po resistors, which SKY130
     # defines in its rescap wrapper file and not in the continuous models.
+    # The SG13G2 .spiceinit loads the OSDI models through $PDK, which this
+    # machine sets to sky130A, so the SG13G2 runs set PDK themselves.
     variable kits {
         sky130 {
             includes {$PDK_ROOT/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice}
             environment {}
             spiceinit {}
+            vload_check 0
+        }
+        ihp {
+            includes {}
+            environment {PDK=ihp-sg13g2}
+            spiceinit {ihp-sg13g2/libs.tech/ngspice/.spiceinit}
+            vload_check 1
         }
     }
 
@@ -122,11 +132,13 @@ proc margins::collect {folder} {
 }
 
 # Judge the margins against the plan's limit
-proc margins::check {results} {
+proc margins::check {results {kit sky130}} {
     variable points
     set rows [dict get $results rows]
     set failures [dict get $results failures]
     set limit [dict get $bias::limits margin]
+    set vload_check [dict get [kit $kit] vload_check]
+    set vload_limit [dict get $bias::limits vload]
     set summary [dict create]
 
     # Check each point
@@ -143,6 +155,10 @@ proc margins::check {results} {
                 lappend failures [format "point %s: %s VDS - VDSAT %.1f mV under %.1f mV" $point \
                     [string toupper $device] [expr {$margin * 1e3}] [expr {$limit * 1e3}]]
             }
+        }
+        set vload [dict get $rows $point vload]
+        if {$vload_check && $vload < $vload_limit} {
+            lappend failures [format "point %s: vload %.4f V under %.4f V" $point $vload $vload_limit]
         }
     }
 
@@ -279,7 +295,7 @@ proc margins::main {argv} {
     # Read, judge and report
     set results [collect $folder]
     dict set results failures [concat $run_failures [dict get $results failures]]
-    set verdict [check $results]
+    set verdict [check $results $kit]
     set lines [table $kit $netlist $verdict]
     foreach line $lines {
         puts $line

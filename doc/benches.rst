@@ -1,12 +1,12 @@
 The LNA core and its benches
 ============================
 
-This guide covers the schematic of the LNA core, the four benches that measure every binding row of the specification, the matching networks that the benches put around the core, and the checks of the figures that signoff does not simulate again. Only SKY130 has a schematic so far. Unless a section says otherwise, every figure comes from ``signoff run signoff/lna_core_sky130.toml`` on this revision, which runs the benches on the schematic because the core has no layout yet.
+This guide covers the schematic of the LNA core, the four benches that measure every binding row of the specification, the matching networks that the benches put around the core, and the checks of the figures that signoff does not simulate again. Both kits have a schematic, and the same benches serve both. The SKY130 core is described first, and the SG13G2 core follows in its own section. Unless a section says otherwise, every figure comes from ``signoff run signoff/lna_core_sky130.toml`` or ``signoff run signoff/lna_core_ihp.toml`` on this revision, which run the benches on the schematic because the cores have no layout yet.
 
 The core schematic
 ------------------
 
-``xschem/lna_core_sky130.sch`` is typed out by ``xschem/make_core.tcl`` from the chosen point in ``sizing/lna_sky130.tcl``. You do not edit it. You change the sizing file, run ``make core-schematic KIT=sky130`` and commit both. ``make netlist KIT=sky130`` then writes ``build/sky130/netlist/lna_core.spice`` with the subcircuit ``lna_core``.
+``xschem/lna_core_sky130.sch`` is typed out by ``xschem/make_core.tcl`` from the chosen point in ``sizing/lna_sky130.tcl``. You do not edit it. You change the sizing file, run ``make core-schematic KIT=sky130`` and commit both. ``make netlist KIT=sky130`` then writes ``build/sky130/netlist/lna_core.spice`` with the subcircuit ``lna_core``. The ports are the same on both kits.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The core schematic
    * - vload
      - filtered internal rail, where the bench load inductor returns
    * - vdd
-     - supply, 1.8 V
+     - supply, 1.8 V on SKY130 and 1.2 V on SG13G2
    * - vss
      - ground and body
 
@@ -122,28 +122,35 @@ Every bench puts the same ideal networks around the core. They live only in the 
    * - Parameter
      - Element
      - SKY130 value
+     - SG13G2 value
    * - ``cin``
      - series capacitor from the input port to rfin
      - 0.280 pF
+     - 0.453 pF
    * - ``lin``
      - shunt inductor at rfin
      - 8.26 nH
+     - 4.70 nH
    * - ``cblock``
      - ideal DC block from ``lin`` to ground, 100 times ``cin``
      - 28.0 pF
+     - 45.3 pF
    * - ``ls``
      - degeneration inductor from src to ground
+     - 0.5 nH
      - 0.5 nH
    * - ``ld``
      - load inductor from rfout to vload
      - 9.04 nH
+     - 7.51 nH
    * - ``cout``
      - series capacitor from rfout to the output port
      - 0.430 pF
+     - 0.456 pF
 
-``benches/match.py`` writes these values into ``benches/match_sky130.spice``, which the configuration includes in every run. You regenerate it with ``make matching KIT=sky130`` whenever the core changes. The script simulates the core at tt with ``ls`` in place, a 1 mH choke from rfout to vload and 1 F blocks at both ports, reads its S-parameters at 2.44 GHz, and designs each L-section for the port it faces, with the other port's network in place. It repeats the two designs until they settle. It stops when a conductance cannot be matched by a shunt inductor and a series capacitor, or when ``cout`` comes out over 1.5 pF. ``ls`` comes from the bench entry of the sizing file.
+``benches/match.py`` writes these values into ``benches/match_sky130.spice`` and ``benches/match_ihp.spice``, which each kit's configuration includes in every run. You regenerate one with ``make matching KIT=sky130`` or ``make matching KIT=ihp`` whenever that core changes. The script simulates the core at tt with ``ls`` in place, a 1 mH choke from rfout to vload and 1 F blocks at both ports, reads its S-parameters at 2.44 GHz, and designs each L-section for the port it faces, with the other port's network in place. It repeats the two designs until they settle. It stops when a conductance cannot be matched by a shunt inductor and a series capacitor, or when ``cout`` comes out over 1.5 pF. ``ls`` comes from the bench entry of the sizing file.
 
-The sizing method's own conjugate match, 49.7 + j246.7 ohm at the source and 357.4 + j233.9 ohm at the load from ``sizing/lna_sky130.tcl``, is given for comparison only. The benches do not use it.
+The sizing method's own conjugate match is given for comparison only, and the benches do not use it. It is 49.7 + j246.7 ohm at the source and 357.4 + j233.9 ohm at the load in ``sizing/lna_sky130.tcl``, and 30.6 + j116.6 ohm and 225.7 + j237.7 ohm in ``sizing/lna_ihp.tcl``.
 
 Noise figure
 ------------
@@ -309,6 +316,196 @@ Faults
 
 Halving M1 halves its current through the mirror and detunes the input match, but the matched benches leave 11.6 dB to 15.9 dB of GA, over the 10 dB row. The design is not weakened to make the ga row catch it. The same patch is caught by the s11 row, which is listed as a second fault.
 
+The SG13G2 core
+---------------
+
+``xschem/lna_core_ihp.sch`` comes from ``sizing/lna_ihp.tcl`` by the same generator (``make core-schematic KIT=ihp``), with the same ports and topology. ``make netlist KIT=ihp`` netlists it with the kit's xschemrc into ``build/ihp/netlist/lna_core.spice``. Each transistor is one device of the total width with ``ng`` equal to the finger count, as the sizing decks simulate it, and the body of each rppd resistor is vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kit device
+     - Size
+   * - M1
+     - sg13_lv_nmos
+     - 72 fingers of 4 um x 0.13 um (w 288 um, ng 72)
+   * - M2
+     - sg13_lv_nmos
+     - 40 fingers of 4 um x 0.13 um
+   * - M3
+     - sg13_lv_nmos
+     - 2 fingers of 4 um x 0.13 um, diode
+   * - R1, R2
+     - rppd, 1 um
+     - 24.2 um and 38.65 um, 6.29 kohm and 10.0 kohm
+   * - RB1, RB2
+     - rppd, 1 um
+     - 22.505 um and 85.545 um, 5.85 kohm and 22.0 kohm
+   * - RF
+     - rppd, 20 um
+     - 2.04 um, 30 ohm
+   * - RD
+     - rppd, 2 um
+     - 4.37 um, 600 ohm
+   * - CF
+     - cap_cmim
+     - 30 units of 30 um x 30 um, about 40 pF
+   * - CG
+     - cap_cmim
+     - 2 units of 30 um x 30 um
+
+CF takes 27000 um2 of cap_cmim, and the whole core is expected to fit the 40000 um2 of the area row without MOS capacitance under the MIM. The schematic therefore holds none. The layout will show whether the area asks for it.
+
+SG13G2 models
+~~~~~~~~~~~~~
+
+This machine sets ``PDK=sky130A``, and the kit's ``.spiceinit`` loads the OSDI models through ``$PDK``, so a run that uses it as it is loses the PSP model and stops. Every SG13G2 run of the project's own copies the kit's ``.spiceinit`` into its folder and sets ``PDK=ihp-sg13g2`` (``benches/match.py``, ``benches/margins.tcl`` and the sizing scripts). signoff's own runs get the models another way. signoff writes a start-up file of its own that loads every OSDI file of the kit by path, points ngspice at it through ``SPICE_USERINIT_DIR``, and sets ``PDK=ihp-sg13g2``.
+
+``tests/benches/test_ihp_models.py`` holds both. It runs the op bench's circuit on the SG13G2 netlist with the kit's ``.spiceinit`` and lists M1, whose model header reads PSP103VA, and shows that the same run with ``PDK=sky130A`` loses it. It then runs ``signoff sim`` on the op bench at tt and asks for the same supply current within 0.1%, which only the PSP model gives.
+
+SG13G2 results
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+   * - ga
+     - at least 10 dB
+     - 17.91
+     - 16.11
+     - 18.97
+     - 6.11 dB
+   * - nf
+     - at most 3.5 dB
+     - 1.005
+     - 1.561
+     - 0.624
+     - 1.94 dB
+   * - nf_xcheck
+     - at most 0.1 dB
+     - 3e-7
+     - 5e-7
+     - 2e-7
+     - 0.1 dB
+   * - s11
+     - at most -10 dB
+     - -23.26
+     - -12.23
+     - -18.25
+     - 2.23 dB
+   * - k
+     - above 1
+     - 1.43
+     - 1.48
+     - 1.55
+     - 0.43
+   * - delta
+     - below 1
+     - 0.99984
+     - 0.99985
+     - 0.99984
+     - 0.00015
+   * - idd
+     - at most 5 mA
+     - 2.817
+     - 1.907
+     - 3.964
+     - 1.04 mA
+   * - psrr_100m
+     - at least 20 dB
+     - 38.98
+     - 39.63
+     - 38.43
+     - 18.43 dB
+   * - psrr_2g44
+     - at least 20 dB
+     - 28.86
+     - 29.90
+     - 27.78
+     - 7.78 dB
+   * - s12 (stretch)
+     - at most -30 dB
+     - -30.98
+     - -30.27
+     - -32.53
+     - 0.27 dB
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least over 30 samples
+     - Greatest over 30 samples
+   * - idd_mc
+     - at most 5 mA
+     - 2.533 mA
+     - 2.997 mA
+   * - ga_mc
+     - at least 10 dB
+     - 17.48 dB
+     - 18.15 dB
+
+The two noise figures agree within 1e-6 dB on SG13G2, against 0.05 dB to 0.08 dB on SKY130. The attenuator of the noise test reads alike by both methods, so the SKY130 difference lies in how the two analyses take the noise of the BSIM4 devices. It has not been traced further. The gate-bias rows hold the SG13G2 gate between 0.48 V and 0.59 V, 50 mV beyond the op bench's 0.535 V to 0.538 V.
+
+SG13G2 headroom
+~~~~~~~~~~~~~~~
+
+``make margins KIT=ihp`` runs the same check at 1.08 V. It also fails when vload falls under the 1.0 V of the plan's headroom budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Supply
+     - Temperature
+     - idd
+     - vload
+     - M1 margin
+     - M2 margin
+   * - ss_hot (ss, high passives)
+     - 1.08 V
+     - 85 C
+     - 1.907 mA
+     - 1.018 V
+     - 75.5 mV
+     - 617.5 mV
+   * - ss_cold_low (ss, high passives)
+     - 1.08 V
+     - -40 C
+     - 1.639 mA
+     - 1.027 V
+     - 67.4 mV
+     - 705.5 mV
+
+The divider ratio of the bias sweep holds both devices with 67 mV to spare at the least, so no replica leg is needed on SG13G2 either.
+
+SG13G2 faults
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result
+   * - CS fingers halved
+     - ``tests/faults/ihp_cs_fingers_halved.patch``
+     - ``spec:ga``
+     - caught, 8.83 dB at ss
+   * - decap removed
+     - ``tests/faults/ihp_decap_removed.patch``
+     - ``spec:psrr_2g44``
+     - caught, 7.18 dB at ss
+
 Checks of the bench figures
 ---------------------------
 
@@ -328,6 +525,8 @@ Checks of the bench figures
    * - ``tests/benches/test_match.py``
      - the matching generator on known loads, within 1% of the hand values, and its refusal of missing or garbled results
    * - ``tests/benches/schematic.test``
-     - the schematic against the sizing file and its generator
+     - both schematics against their sizing files and their generator
    * - ``tests/benches/margins.test``
-     - the saturation margin check
+     - the saturation margin check and the SG13G2 vload budget
+   * - ``tests/benches/test_ihp_models.py``
+     - the PSP model of the SG13G2 M1, in the project's own runs and in signoff's

@@ -21,13 +21,13 @@ First review
      - ngspice 45 adds 27 K to a resistor's ``temp=``, so ``temp=16.85`` reads 317 K at every corner. nf_diff came out 0.16 to 0.24 dB on trial SG13G2 stages.
      - blocker
      - The source and load are noiseless, F = 1 + inoise^2 / (4 k 290 K 50 ohm), and the ``.sp`` figure is referred to 290 K.
-     - ``tests/benches/test_noise_method.py``, which runs the noise bench's own lines on a 3 dB pad at -40 C and 85 C by both methods, and the nf_xcheck rows on the SKY130 schematic (0.077 dB at most). Open: the same rows after extraction and on SG13G2.
+     - ``tests/benches/test_noise_method.py``, which runs the noise bench's own lines on a 3 dB pad at -40 C and 85 C by both methods, and the nf_xcheck rows on both schematics (0.077 dB at most on SKY130, under 1e-6 dB on SG13G2). Open: the same rows after extraction.
    * - 2
      - The resistor-referenced bias moves more than budgeted.
      - Trial SG13G2 mirrors rose 34% from tt to ff and fell 28% at ss, so a 3.8 mA tt current fails idd at ff.
      - blocker
      - The tt current is set per kit from a sweep of the bias network over all corners and crossings, and GA and NF are closed at 0.65 times the tt current.
-     - The bias sweep of ``make sizing`` (``sizing/bias.tcl``, tables in ``doc/sizing.rst``), which sets 3.0 mA on SKY130 and 2.8 mA on SG13G2, and the chosen points, which meet GA and NF at 0.65 times the tt current. Open: the idd and ga rows of both kits.
+     - The bias sweep of ``make sizing`` (``sizing/bias.tcl``, tables in ``doc/sizing.rst``), which sets 3.0 mA on SKY130 and 2.8 mA on SG13G2, and the chosen points, which meet GA and NF at 0.65 times the tt current. The idd and ga rows hold on both schematics at tt, ss and ff (GA 19.6 dB and 16.1 dB at ss). Open: the rows after extraction.
    * - 3
      - The input shunt inductor shorts the M1 gate bias.
      - Returned to ground, the shunt inductor at ``rfin`` took the gate to 0 V and idd fell to 0.20 mA.
@@ -45,7 +45,7 @@ First review
      - 40 pF with 15 ohm gave 17.4 dB at ff, and 15.8 to 17.5 dB after extraction.
      - blocker
      - The rejection is budgeted as the ff filter less the extracted transfer from ``vload`` with 1 dB to spare, RF is about 30 ohm and CF about 40 pF.
-     - The psrr_2g44 row on the SKY130 schematic (33.3 dB at ff) and the fault ``decap_removed``, which it catches at 12.3 dB. Open: the rows after extraction and on SG13G2.
+     - The psrr_2g44 rows on both schematics (33.3 dB on SKY130 and 27.8 dB on SG13G2, both at ff) and the faults ``decap_removed``, which they catch at 12.3 dB and 7.2 dB. Open: the rows after extraction.
    * - 6
      - SKY130 ``nf`` > 1 simulates another device than the drawn fingers.
      - W 96 um nf 24 gave 546 uA where 24 fingers of 4 um gave 410 uA.
@@ -75,7 +75,7 @@ First review
      - This machine sets ``PDK=sky130A``, and the kit's ``.spiceinit`` loads its OSDI files through ``$PDK``.
      - serious
      - Every SG13G2 run sets ``PDK=ihp-sg13g2`` or loads the OSDI files by path.
-     - ``tests/sizing/sweep.test``: the SG13G2 sweep run with ``PDK=sky130A`` in the environment shows the PSP model in its log, and the same deck with the kit's ``.spiceinit`` alone does not. The bench runs of SG13G2 are open (``lewrfcells:bench:op`` and the other bench rows).
+     - ``tests/sizing/sweep.test``: the SG13G2 sweep run with ``PDK=sky130A`` in the environment shows the PSP model in its log, and the same deck with the kit's ``.spiceinit`` alone does not. ``tests/benches/test_ihp_models.py`` shows the PSP model of M1 in the project's own bench runs, its loss with ``PDK=sky130A``, and signoff's op run at tt giving the same supply current within 0.1%.
 
 Second review
 -------------
@@ -97,7 +97,7 @@ The second review read the plan and the specification and simulated nothing. Bot
      - On SG13G2 at ss, 1.08 V and -40 C, the M2 gate-source voltage rises by nearly 90 mV against 85 C, so the M1 drain falls and M1 can leave saturation while the current falls and op passes more easily.
      - serious
      - Each crossing runs op, sp, noise and psrr on the extracted core, and every binding row must hold there before the corners count as closed.
-     - ``make margins`` holds M1 and M2 in saturation on the SKY130 schematic at ss, -40 C and 1.62 V (266 mV for M1), and the benches run op, sp, noise and psrr at tt, ss and ff. Open: the crossings on the extracted core (``lewrfcells:crossings:binding_rows``).
+     - ``make margins`` holds M1 and M2 in saturation on both schematics at ss, -40 C and low supply (266 mV for M1 on SKY130, 67.4 mV on SG13G2), and the benches run op, sp, noise and psrr at tt, ss and ff. Open: the crossings on the extracted core (``lewrfcells:crossings:binding_rows``).
    * - 2
      - The crossings leave out fast, hot and high supply, where the supply current is greatest.
      - With 3.4 mA at tt and a rise of 44% at ff, 4.90 mA is left with 2% below 5 mA, and warming from -40 C to 85 C lowers VGS of the reference by about 60 mV, which takes the current to about 5.3 mA.
@@ -125,7 +125,7 @@ Findings 13 to 16 of the plan came from measuring the first primitives and a tri
      - Trial sizes had K min of 0.1 to 0.25 between 0.1 and 1 GHz, and 1 kohm across the load gave 0.94 at ff on SKY130.
      - blocker
      - RD from ``rfout`` to ``vload`` inside the core, sized for K min of at least 1.1 at every corner.
-     - The k and delta rows on the SKY130 schematic, with a least K of 2.30 at ff from 0.1 to 10 GHz. Open: the rows after extraction and on SG13G2 (``lna_core_*:spec:k``).
+     - The k and delta rows on both schematics, with a least K from 0.1 to 10 GHz of 2.30 on SKY130 (ff) and 1.43 on SG13G2 (tt). Open: the rows after extraction (``lna_core_*:spec:k``).
    * - 14
      - The rfmos gate resistance is too high for an LNA input.
      - The extracted 24-finger rfmos had 238 ohm (one end) and 154 ohm (both ends).
@@ -137,13 +137,13 @@ Findings 13 to 16 of the plan came from measuring the first primitives and a tri
      - On SG13G2 at ss, -40 C and 1.08 V, M1 kept 48 mV of VDS against a 184 mV edge.
      - blocker
      - The divider ratio comes from the bias sweep, and M1 VDS - VDSAT of at least 50 mV is a column of that sweep.
-     - The bias sweep, which fails under 50 mV at any corner. A plain divider holds it on both kits, with 183 mV (SKY130) and 59 mV (SG13G2) at the least. ``make margins`` runs the same check on the SKY130 schematic, with 215 mV for M1 at ss and 85 C and 266 mV at ss, -40 C and 1.62 V. Open: the SG13G2 schematic.
+     - The bias sweep, which fails under 50 mV at any corner. A plain divider holds it on both kits, with 183 mV (SKY130) and 59 mV (SG13G2) at the least. ``make margins`` runs the same check on both schematics. M1 keeps 215 mV (ss, 85 C) and 266 mV (ss, -40 C, 1.62 V) on SKY130, and 75.5 mV and 67.4 mV at 1.08 V on SG13G2, where vload stays at 1.018 V or more.
    * - 16
      - The 100 MHz rejection had little margin with a 3 pF output capacitor.
      - 3 pF into 50 ohm attenuates 100 MHz by about 20.5 dB.
      - serious
      - Output series capacitor of 1.5 pF or less, with the RF-CF filter adding at least 2 dB.
-     - The matching generator stops past 1.5 pF and gives 0.43 pF on SKY130. The psrr_100m row on the SKY130 schematic reads 40.7 dB at ff, and ``tests/benches/test_rejection.py`` holds it to a hand calculation. Open: the rows after extraction and on SG13G2.
+     - The matching generator stops past 1.5 pF and gives 0.43 pF on SKY130 and 0.46 pF on SG13G2. The psrr_100m rows read 40.7 dB (SKY130) and 38.4 dB (SG13G2) at ff on the schematics, and ``tests/benches/test_rejection.py`` holds the SKY130 figure to a hand calculation. Open: the rows after extraction.
 
 Findings from the sizing runs
 -----------------------------

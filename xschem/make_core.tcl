@@ -16,8 +16,9 @@ set ports {rfin src rfout vload vdd vss}
 
 # Name each device, its sizing entry and its nets
 # The nets follow the symbol's pins, which are drain, gate, source and body
-# for a transistor, plus, minus and body for a resistor (res_generic_po has
-# no body pin), and top and bottom for a capacitor.
+# for a transistor, plus, minus and body for a resistor, and top and bottom
+# for a capacitor. A resistor whose symbol has no body pin takes its body net
+# as an attribute (rppd) or leaves it out (res_generic_po).
 set devices {
     M1  m1  {node rfin src vss}
     M2  m2  {rfout gate2 node vss}
@@ -27,7 +28,7 @@ set devices {
     RB1 rb1 {vload gate2 vss}
     RB2 rb2 {gate2 vss vss}
     RD  rd  {rfout vload vss}
-    RF  rf  {vdd vload}
+    RF  rf  {vdd vload vss}
     CF  cf  {vload vss}
     CG  cg  {gate2 vss}
     C1  c1  {rfin src}
@@ -42,10 +43,21 @@ set symbols {
         }
         resistor {
             sky130_fd_pr__res_xhigh_po {symbol sky130_fd_pr/res_xhigh_po_WIDTH.sym pins {P {0 -30} M {0 30} B {-20 0}}}
-            sky130_fd_pr__res_generic_po {symbol sky130_fd_pr/res_generic_po.sym pins {P {0 -30} M {0 30}}}
+            sky130_fd_pr__res_generic_po {symbol sky130_fd_pr/res_generic_po.sym pins {P {0 -30} M {0 30}} body none}
         }
         capacitor {
             sky130_fd_pr__cap_mim_m3_1 {symbol sky130_fd_pr/cap_mim_m3_1.sym pins {c0 {0 -30} c1 {0 30}}}
+        }
+    }
+    ihp {
+        transistor {
+            sg13_lv_nmos {symbol sg13g2_pr/sg13_lv_nmos.sym pins {D {20 -30} G {-20 0} S {20 30} B {20 0}}}
+        }
+        resistor {
+            rppd {symbol sg13g2_pr/rppd.sym pins {P {0 -30} M {0 30}} body attribute}
+        }
+        capacitor {
+            cap_cmim {symbol sg13g2_pr/cap_cmim.sym pins {c0 {0 -30} c1 {0 30}}}
         }
     }
 }
@@ -56,7 +68,7 @@ proc um {metres} {
 }
 
 # Write the attributes of one kit device
-proc attributes {kit kind name entry} {
+proc attributes {kit kind name entry {body ""}} {
     set model [dict get $entry model]
     switch -- $kit,$kind {
         sky130,transistor {
@@ -85,6 +97,24 @@ proc attributes {kit kind name entry} {
                 "W=[um [dict get $entry width]]" "L=[um [dict get $entry length]]" \
                 "MF=[dict get $entry count]" "spiceprefix=X"] \n]
         }
+        ihp,transistor {
+            # Write one device of the total width with ng fingers, as the
+            # sizing decks simulate it.
+            set fingers [dict get $entry fingers]
+            set width [format %.6g [expr {[dict get $entry finger_width] * 1e6 * $fingers}]]
+            return [join [list "name=$name" "l=[um [dict get $entry length]]u" "w=${width}u" \
+                "ng=$fingers" "m=1" "model=$model" "spiceprefix=X"] \n]
+        }
+        ihp,resistor {
+            # The body is an attribute of the symbol, not a pin.
+            return [join [list "name=$name" "w=[format %.6g [dict get $entry width]]" \
+                "l=[format %.6g [dict get $entry length]]" "model=$model" "body=$body" \
+                "spiceprefix=X" "b=0" "m=1"] \n]
+        }
+        ihp,capacitor {
+            return [join [list "name=$name" "model=$model" "w=[format %.6g [dict get $entry width]]" \
+                "l=[format %.6g [dict get $entry length]]" "m=[dict get $entry count]" "spiceprefix=X"] \n]
+        }
     }
     fail "kit $kit has no $kind symbols"
 }
@@ -112,7 +142,11 @@ proc symbol_of {kit kind entry} {
     if {[string match *WIDTH* $symbol]} {
         set symbol [string map [list WIDTH [width_tag [dict get $entry width]]] $symbol]
     }
-    return [list $symbol [dict get $found pins]]
+    set body pin
+    if {[dict exists $found body]} {
+        set body [dict get $found body]
+    }
+    return [list $symbol [dict get $found pins] $body]
 }
 
 # Kind of each sizing entry
@@ -161,13 +195,18 @@ proc write_core {kit sizing_file output} {
         }
         set entry [dict get $sizing $key]
         set kind [kind_of $key]
-        lassign [symbol_of $kit $kind $entry] symbol pins
+        lassign [symbol_of $kit $kind $entry] symbol pins body_kind
+        set body ""
+        if {$body_kind ne "pin" && $kind eq "resistor"} {
+            set body [lindex $nets end]
+            set nets [lrange $nets 0 end-1]
+        }
         if {[llength $nets] != [dict size $pins]} {
             fail "$name has [llength $nets] nets for the [dict size $pins] pins of $symbol"
         }
         set x [expr {300 + 250 * ($column % 6)}]
         set y [expr {-100 + 250 * ($column / 6)}]
-        lappend lines "C {$symbol} $x $y 0 0 {[attributes $kit $kind $name $entry]\n}"
+        lappend lines "C {$symbol} $x $y 0 0 {[attributes $kit $kind $name $entry $body]\n}"
         foreach {pin offset} $pins net $nets {
             lassign $offset dx dy
             set px [expr {$x + $dx}]

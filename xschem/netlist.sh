@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Schematic netlist, SKY130
+# Schematic netlist
 
 set -euo pipefail
 
@@ -18,7 +18,15 @@ output=$2
 subckt=${3:-}
 [ -r "$schematic" ] || fail "cannot read the schematic $schematic"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
-rcfile=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
+# Pick the kit's xschemrc
+# The SG13G2 xschemrc finds its symbols through $PDK, which this machine sets
+# to sky130A, so the SG13G2 run sets it itself.
+kit=${KIT:-sky130}
+case "$kit" in
+    sky130) rcfile=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc ;;
+    ihp) rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc; export PDK=ihp-sg13g2 ;;
+    *) fail "KIT=$kit is not a kit of this project (sky130, ihp)" ;;
+esac
 [ -r "$rcfile" ] || fail "cannot read the kit's xschemrc at $rcfile"
 command -v xschem >/dev/null || fail "xschem is not on PATH"
 cell=$(basename "$schematic" .sch)

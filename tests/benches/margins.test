@@ -75,6 +75,24 @@ proc judge {path} {
 
 # Limits
 
+# Check vload just past the SG13G2 headroom budget, and its absence on SKY130
+foreach point {ss_hot ss_cold_low} {
+    test margins-$point-vload-above "SG13G2 vload at $point passes at 1.001 V" -body {
+        set path [run_folder $point-vload-above [list $point {vload 1.001}]]
+        dict get [margins::check [margins::collect $path] ihp] failures
+    } -result {}
+
+    test margins-$point-vload-below "SG13G2 vload at $point fails at 0.999 V" -body {
+        set path [run_folder $point-vload-below [list $point {vload 0.999}]]
+        dict get [margins::check [margins::collect $path] ihp] failures
+    } -result [list "point $point: vload 0.9990 V under 1.0000 V"]
+}
+
+test margins-vload-sky130 {SKY130 has no vload budget} -body {
+    set path [run_folder vload-sky130 {ss_hot {vload 0.5}}]
+    dict get [margins::check [margins::collect $path] sky130] failures
+} -result {}
+
 # Check each margin just past the limit on both sides
 foreach point {ss_hot ss_cold_low} {
     foreach device {m1 m2} {
@@ -190,13 +208,13 @@ test margins-bench-missing {a missing op bench fails} -body {
 
 test margins-nokit {an unknown kit is refused} -body {
     margins::kit nokit
-} -returnCodes error -result {kit nokit is not a kit of this bench (sky130)}
+} -returnCodes error -result {kit nokit is not a kit of this bench (sky130, ihp)}
 
 test margins-nokit-command {the script refuses an unknown kit and exits non-zero} -body {
     set status [catch {exec tclsh [file join $root benches margins.tcl] nokit core.spice \
         [file join $folder nokit]} output]
     list $status $output
-} -result {1 {margins: kit nokit is not a kit of this bench (sky130)}}
+} -result {1 {margins: kit nokit is not a kit of this bench (sky130, ihp)}}
 
 test margins-missing-netlist {the script fails on a missing netlist} -body {
     set status [catch {exec tclsh [file join $root benches margins.tcl] sky130 \

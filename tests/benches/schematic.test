@@ -43,7 +43,7 @@ proc netlist_devices {text} {
 }
 
 # List where a netlist differs from the sizing file
-proc size_differences {devices sizing} {
+proc size_differences {devices sizing {kit sky130}} {
     set differences {}
     set expected {
         XM1 m1 transistor XM2 m2 transistor XM3 m3 transistor
@@ -62,13 +62,27 @@ proc size_differences {devices sizing} {
         }
         set entry [dict get $sizing $key]
         set device [dict get $devices $name]
-        switch -- $kind {
-            transistor {
+        switch -- $kit,$kind {
+            ihp,transistor {
+                set fingers [dict get $entry fingers]
+                set wanted [list model [dict get $entry model] \
+                    w [format %.6gu [expr {[dict get $entry finger_width] * 1e6 * $fingers}]] \
+                    l [format %.6gu [expr {[dict get $entry length] * 1e6}]] ng $fingers m 1]
+            }
+            ihp,resistor {
+                set wanted [list model [dict get $entry model] w [dict get $entry width] \
+                    l [dict get $entry length] b 0 m 1]
+            }
+            ihp,capacitor {
+                set wanted [list model [dict get $entry model] w [dict get $entry width] \
+                    l [dict get $entry length] m [dict get $entry count]]
+            }
+            sky130,transistor {
                 set wanted [list model [dict get $entry model] w [expr {[dict get $entry finger_width] * 1e6}] \
                     l [expr {[dict get $entry length] * 1e6}] nf 1 \
                     mult [dict get $entry fingers] m [dict get $entry fingers]]
             }
-            resistor {
+            sky130,resistor {
                 set model [dict get $entry model]
                 set width [expr {[dict get $entry width] * 1e6}]
                 if {$model eq "sky130_fd_pr__res_xhigh_po"} {
@@ -78,7 +92,7 @@ proc size_differences {devices sizing} {
                     set wanted [list model $model w $width l [expr {[dict get $entry length] * 1e6}] m 1]
                 }
             }
-            capacitor {
+            sky130,capacitor {
                 set wanted [list model [dict get $entry model] w [expr {[dict get $entry width] * 1e6}] \
                     l [expr {[dict get $entry length] * 1e6}] m [dict get $entry count]]
             }
@@ -109,42 +123,44 @@ proc schematic_text {path} {
     return $text
 }
 
-set sizing_file [file join $root sizing lna_sky130.tcl]
-set committed [file join $root xschem lna_core_sky130.sch]
+# Type out and netlist the core of each kit once
+# The SG13G2 netlist needs KIT=ihp, which picks that kit's xschemrc.
 set folder [file join [tcltest::configure -tmpdir] schematic]
-file mkdir $folder
+foreach kit {sky130 ihp} {
+    file mkdir [file join $folder $kit]
+    puts "schematic: typing out and netlisting the $kit core in [file join $folder $kit]"
+    set sizing_file($kit) [file join $root sizing lna_$kit.tcl]
+    set committed($kit) [file join $root xschem lna_core_$kit.sch]
+    set typed($kit) [file join $folder $kit lna_core_$kit.sch]
+    set netlist($kit) [file join $folder $kit lna_core.spice]
+    set make_status($kit) [catch {exec tclsh [file join $root xschem make_core.tcl] $kit $typed($kit) 2>@1} make_output($kit)]
+    set netlist_status($kit) [catch {exec env KIT=$kit bash [file join $root xschem netlist.sh] $committed($kit) $netlist($kit) lna_core 2>@1} netlist_output($kit)]
 
-# Type out and netlist the core once
-puts "schematic: typing out and netlisting the SKY130 core in $folder"
-set typed [file join $folder lna_core_sky130.sch]
-set netlist [file join $folder lna_core.spice]
-set make_status [catch {exec tclsh [file join $root xschem make_core.tcl] sky130 $typed 2>@1} make_output]
-set netlist_status [catch {exec bash [file join $root xschem netlist.sh] $committed $netlist lna_core 2>@1} netlist_output]
+    test schematic-typed-$kit "the committed $kit schematic equals a fresh run of its generator" -body {
+        if {$make_status($kit)} {
+            error $make_output($kit)
+        }
+        expr {[schematic_text $typed($kit)] eq [schematic_text $committed($kit)]}
+    } -result 1
 
-test schematic-typed {the committed schematic equals a fresh run of its generator} -body {
-    if {$make_status} {
-        error $make_output
-    }
-    expr {[schematic_text $typed] eq [schematic_text $committed]}
-} -result 1
+    test schematic-sizes-$kit "every device of the $kit netlist has the size of the sizing file" -body {
+        if {$netlist_status($kit)} {
+            error $netlist_output($kit)
+        }
+        size_differences [netlist_devices [schematic_text $netlist($kit)]] [lew::read_sizing $sizing_file($kit) $kit] $kit
+    } -result {}
 
-test schematic-sizes {every device of the netlist has the size of the sizing file} -body {
-    if {$netlist_status} {
-        error $netlist_output
-    }
-    size_differences [netlist_devices [schematic_text $netlist]] [lew::read_sizing $sizing_file sky130]
-} -result {}
-
-test schematic-ports {the core subcircuit has the plan's ports in order} -body {
-    if {$netlist_status} {
-        error $netlist_output
-    }
-    regexp -line {^\.subckt lna_core (.*)$} [schematic_text $netlist] -> ports
-    string trim $ports
-} -result {rfin src rfout vload vdd vss}
+    test schematic-ports-$kit "the $kit core subcircuit has the plan's ports in order" -body {
+        if {$netlist_status($kit)} {
+            error $netlist_output($kit)
+        }
+        regexp -line {^\.subckt lna_core (.*)$} [schematic_text $netlist($kit)] -> ports
+        string trim $ports
+    } -result {rfin src rfout vload vdd vss}
+}
 
 # Damage the netlist, so that the comparison shows it can fail
-set sizing [lew::read_sizing $sizing_file sky130]
+set sizing [lew::read_sizing $sizing_file(sky130) sky130]
 set sample {
 .subckt lna_core rfin src rfout vload vdd vss
 XM1 node rfin src vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 mult=40 m=40
@@ -191,5 +207,15 @@ test compare-resistor {a resistor of another length and one of another width are
 test compare-garbled {a size that is not a number is named} -body {
     size_differences [netlist_devices [string map {L=1.755 L=abc} $sample]] $sizing
 } -result {{XRB1: l is abc, the sizing file asks 1.755}}
+
+test compare-ihp-fingers {a halved SG13G2 M1 is named} -body {
+    set text [string map {{w=288u l=0.13u ng=72} {w=144u l=0.13u ng=36}} [schematic_text $netlist(ihp)]]
+    size_differences [netlist_devices $text] [lew::read_sizing $sizing_file(ihp) ihp] ihp
+} -result {{XM1: w is 144u, the sizing file asks 288u} {XM1: ng is 36, the sizing file asks 72}}
+
+test compare-ihp-resistor {an SG13G2 resistor of another length is named} -body {
+    set text [string map {l=2.42e-05 l=2.5e-05} [schematic_text $netlist(ihp)]]
+    size_differences [netlist_devices $text] [lew::read_sizing $sizing_file(ihp) ihp] ihp
+} -result {{XR1: l is 2.5e-05, the sizing file asks 2.42e-05}}
 
 cleanupTests

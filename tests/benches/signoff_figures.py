@@ -46,15 +46,15 @@ def read_signoff_figures(text, bench, corner, names):
     return figures
 
 
-def run_signoff(bench, out, netlist=NETLIST):
+def run_signoff(bench, out, netlist=NETLIST, config=CONFIG):
     # Refuse a run that cannot start
     if shutil.which("signoff") is None:
         raise RuntimeError("signoff is not on the path")
     if not netlist.is_file():
-        raise RuntimeError(f"{netlist} is missing; run make netlist KIT=sky130 first")
+        raise RuntimeError(f"{netlist} is missing; run make netlist first")
 
     # Run the one bench at tt into a folder of the test's own
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--schematic",
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--schematic",
                "--corner", CORNER, "--samples", "0", "--out", str(out)]
     print("running", " ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)

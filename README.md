@@ -2,7 +2,7 @@
 
 lewrfcells is a library of RF layout primitives for Magic, written in Tcl, for the SKY130 and SG13G2 process kits. Its commands live in the namespace `lew` and draw every shape themselves from a rule table for each kit. The library is proved on one 2.44 GHz cascode LNA core that shares its die with digital logic. The core is sized with the S-parameter and gm/ID method of *A Novel Design and Optimization Approach for Low Noise Amplifiers (LNA) Based on MOST Scattering Parameters and the gm/ID Ratio*, drawn in xschem, laid out from the primitives and signed off after extraction on both kits.
 
-Today the library draws `lew::rfmos` and `lew::ring` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The SKY130 core has a schematic, typed out from its sizing file, and four benches that hold every binding row on that schematic at tt, ss and ff and over 30 mismatch samples. The core's layout, the SG13G2 schematic and the other primitives are not built yet. Every part that is still open is a row in `signoff/pending`.
+Today the library draws `lew::rfmos` and `lew::ring` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The core has a schematic on each kit, typed out from its sizing file, and four benches that hold every binding row on both schematics at tt, ss and ff and over 30 mismatch samples. The core's layout and the other primitives are not built yet. Every part that is still open is a row in `signoff/pending`.
 
 ## Getting started
 
@@ -27,14 +27,14 @@ Every target takes `KIT=sky130` (the default) or `KIT=ihp`. Outputs go to `build
 | `netlist` | `build/<kit>/netlist/<cell>.spice`, netlisted by xschem from `xschem/gallery/<kit>/`, and `build/<kit>/netlist/lna_core.spice` from `xschem/lna_core_<kit>.sch` |
 | `core-schematic` | `xschem/lna_core_<kit>.sch`, typed out from `sizing/lna_<kit>.tcl` |
 | `matching` | `benches/match_<kit>.spice`, the bench matching networks computed from the core at tt (see `doc/benches.rst`) |
-| `margins` | VDS - VDSAT of M1 and M2 on the core schematic at ss, 85 C and at ss, -40 C, low supply, failing under 50 mV |
+| `margins` | VDS - VDSAT of M1 and M2 on the core schematic at ss, 85 C and at ss, -40 C, low supply, failing under 50 mV (and on SG13G2 under 1.0 V of vload) |
 | `ringcheck` | the ring and tub rule on every gallery cell |
 | `signoff` | `signoff run` on the gallery and on the LNA core of the kit |
 | `sizing` | the sweeps and maps under `build/sizing/<kit>/`, the constants and resistor kinds in `sizing/<kit>/`, the chosen point `sizing/lna_<kit>.tcl`, the bias network over the corners and the agreement with ngspice (see `doc/sizing.rst`) |
 | `speed` | the time of the Tcl method against ngspice on part of the map, a report that gates nothing |
 | `test` | the Tcl tests inside Magic and in tclsh, and the Python tests |
 
-SG13G2 has no gallery yet, so `make layout KIT=ihp` stops with a message, and `make signoff KIT=ihp` runs only the core's configuration. `make sizing` runs on both kits.
+SG13G2 has no gallery yet, so `make layout KIT=ihp` stops with a message, `make netlist KIT=ihp` netlists only the core, and `make signoff KIT=ihp` runs only the core's configuration. `make sizing` runs on both kits.
 
 ## Using the library
 
@@ -136,19 +136,21 @@ The gallery configuration plants three faults of the specification in a copy of 
 | deep n-well dropped | `dnw_dropped.patch` | `make ringcheck`, on `ring_dnw` |
 | kit `nokit` | `nokit.patch` | `make layout`, with an error that names nokit |
 
-The SKY130 core configuration plants two more, on the schematic until the core has a layout.
+Each core configuration plants two more, on the schematic until the core has a layout.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| CS fingers halved | `sky130_cs_fingers_halved.patch` | `spec:ga` | not caught, GA stays at 11.6 dB at ss, and the fault is open in `signoff/pending` |
-| CS fingers halved, judged on the match | `sky130_cs_fingers_halved.patch` | `spec:s11` | caught |
-| decap removed | `sky130_decap_removed.patch` | `spec:psrr_2g44` | caught |
+| SKY130 CS fingers halved | `sky130_cs_fingers_halved.patch` | `spec:ga` | not caught, GA stays at 11.6 dB at ss, and the fault is open in `signoff/pending` |
+| SKY130 CS fingers halved, judged on the match | `sky130_cs_fingers_halved.patch` | `spec:s11` | caught |
+| SKY130 decap removed | `sky130_decap_removed.patch` | `spec:psrr_2g44` | caught |
+| SG13G2 CS fingers halved | `ihp_cs_fingers_halved.patch` | `spec:ga` | caught |
+| SG13G2 decap removed | `ihp_decap_removed.patch` | `spec:psrr_2g44` | caught |
 
 ## Tests and CI
 
-`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, rfmos and ring geometry, the generated schematics), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (the core schematic against its sizing file and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation and the matching generator). It then prints the total.
+`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, rfmos and ring geometry, the generated schematics), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator and the SG13G2 device model). It then prints the total.
 
-`.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when a regenerated constant or sizing file differs from the committed one, builds every layout and netlist, types out the core schematic and its matching include again and fails when either differs from the committed one, runs `make margins`, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
+`.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when a regenerated constant or sizing file differs from the committed one, builds every layout and netlist, types out both core schematics and their matching includes again and fails when one differs from the committed file, runs `make margins` on both kits, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
 
 ## Further reading
 
