@@ -54,7 +54,8 @@ margins: check-kit
 # Run the ring and tub rule on every gallery cell
 ringcheck: layout
 	@status=0; \
-	while read cell dnw; do \
+	while read cell dnw mosfets; do \
+	    if [ "$$mosfets" != 1 ]; then echo "ringcheck: $$cell holds no MOSFET, so the rule does not apply"; continue; fi; \
 	    flag=""; [ "$$dnw" = 1 ] && flag="--dnw"; \
 	    $(PYTHON_EXE) rules/ring_tub.py --kit $(KIT) --gds $(BUILD)/gds/$$cell.gds --top $$cell $$flag || status=1; \
 	done < <(tclsh layout/cells.tcl $(KIT)); \

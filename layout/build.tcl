@@ -6,6 +6,27 @@ set out $env(LEW_BUILD)
 lappend auto_path [file normalize lew]
 package require lew
 
+# Draw the device of one gallery cell under a name
+# A stack's -cs and -cg hold the rfmos options of its two devices, which are
+# drawn first as cells of their own.
+proc draw_device {kit device name} {
+    set kind [lindex $device 0]
+    set options [lrange $device 1 end]
+    if {$kind eq "stack"} {
+        set cs [dict get $options -cs]
+        set cg [dict get $options -cg]
+        set options [dict remove $options -cs -cg]
+        lew::rfmos -kit $kit -dev [dict get $options -dev] {*}$cs -name ${name}_cs
+        lew::rfmos -kit $kit -dev [dict get $options -dev] {*}$cg -name ${name}_cg
+        lappend options -cs ${name}_cs -cg ${name}_cg
+    }
+    if {[namespace which -command ::lew::$kind] eq ""} {
+        error "the gallery names $kind, which is no lew command"
+    }
+    lew::$kind -kit $kit {*}$options -name $name
+    return $name
+}
+
 # Draw every gallery cell and write its views
 source [file join layout gallery_$kit.tcl]
 file mkdir [file join $out mag] [file join $out gds] [file join $out lef]
@@ -13,16 +34,22 @@ set failed 0
 foreach {cell device ring} $gallery {
     puts "layout: $cell"
     if {[catch {
-        lew::rfmos -kit $gallery_kit {*}$device -name ${cell}_device
-        lew::ring -kit $gallery_kit {*}$ring -around ${cell}_device -name $cell
+        if {[llength $ring]} {
+            draw_device $gallery_kit $device ${cell}_device
+            lew::ring -kit $gallery_kit {*}$ring -around ${cell}_device -name $cell
+        } else {
+            draw_device $gallery_kit $device $cell
+        }
         load $cell
         gds write [file join $out gds $cell]
         lef write [file join $out lef $cell]
         set here [pwd]
         cd [file join $out mag]
-        foreach name [list ${cell}_device $cell] {
-            load $name
-            save $name
+        foreach name [cellname list allcells] {
+            if {[string match ${cell}* $name]} {
+                load $name
+                save $name
+            }
         }
         cd $here
     } message]} {

@@ -1,6 +1,7 @@
 # Gallery cell list
 
-# Print each gallery cell with its deep n-well flag
+# Print each gallery cell with its deep n-well flag and its MOSFET flag
+# The ring and tub rule runs on the cells that hold MOSFETs.
 set kit [lindex $argv 0]
 set list [file join [file dirname [info script]] gallery_$kit.tcl]
 if {![file exists $list]} {
@@ -13,5 +14,6 @@ foreach {cell device ring} $gallery {
     if {[dict exists $ring -dnw]} {
         set dnw [dict get $ring -dnw]
     }
-    puts "$cell $dnw"
+    set mosfets [expr {[lindex $device 0] in {rfmos stack mirror}}]
+    puts "$cell $dnw $mosfets"
 }

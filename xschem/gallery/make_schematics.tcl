@@ -64,75 +64,79 @@ proc option_dict {cell what words known} {
     return $options
 }
 
+# Read the kinds of gallery cell
+# Each file under kinds/ defines, for one lew command, the procs
+# kinds::NAME::check, which checks a cell's options and returns its entry,
+# kinds::NAME::describe, which gives one line of text, and
+# kinds::NAME::devices, which returns the device lines of the schematic.
+foreach kind_file [lsort [glob -directory [file join $script_dir kinds] *.tcl]] {
+    source $kind_file
+}
+
 # Check one gallery entry and return its device and ports
-proc cell_entry {cell rfmos ring} {
+# The entry holds the kind's own ports and the ring's, b and, over deep
+# n-well, nw. A cell without a ring has only the kind's ports.
+proc cell_entry {cell device ring} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
         fail "cell name '$cell' is not a plain identifier"
     }
-    set device [option_dict $cell rfmos $rfmos {-dev -w -l -nf -gate}]
-    set ring [option_dict $cell ring $ring {-type -dnw}]
-    foreach option {-dev -w -l -nf} {
-        if {![dict exists $device $option]} {
-            fail "$cell: the rfmos has no $option"
-        }
+    if {[catch {llength $device} count] || $count < 1} {
+        fail "$cell: the device is not a list of a kind and its options"
     }
-
-    # device, sizes and finger count
-    set dev [dict get $device -dev]
-    if {$dev ne "nfet_01v8"} {
-        fail "$cell: device $dev has no schematic here (only nfet_01v8)"
+    set kind [lindex $device 0]
+    if {[namespace which -command ::kinds::${kind}::check] eq ""} {
+        fail "$cell: kind $kind has no schematic here (kinds: [join [lsort [namespace children ::kinds]] {, }])"
     }
-    foreach option {-w -l} {
-        set value [dict get $device $option]
-        if {![string is double -strict $value] || $value <= 0} {
-            fail "$cell: $option $value is not a positive length in um"
-        }
-    }
-    set fingers [dict get $device -nf]
-    if {![string is integer -strict $fingers] || $fingers < 1} {
-        fail "$cell: -nf $fingers is not a finger count of 1 or more"
-    }
-    set gate one_end
-    if {[dict exists $device -gate]} {
-        set gate [dict get $device -gate]
-    }
-    if {$gate ni {one_end both_ends}} {
-        fail "$cell: -gate $gate is neither one_end nor both_ends"
-    }
+    set entry [::kinds::${kind}::check $cell [lrange $device 1 end]]
+    dict set entry kind $kind
 
     # ring type and deep n-well
-    set type ptap
-    if {[dict exists $ring -type]} {
-        set type [dict get $ring -type]
-    }
-    if {$type ne "ptap"} {
-        fail "$cell: ring type $type has no schematic here (the body port b is a p-tap ring)"
-    }
+    set ring [option_dict $cell ring $ring {-type -dnw}]
+    dict set entry ring [dict size $ring]
     set dnw 0
-    if {[dict exists $ring -dnw]} {
-        set dnw [dict get $ring -dnw]
+    if {[dict size $ring]} {
+        set type ptap
+        if {[dict exists $ring -type]} {
+            set type [dict get $ring -type]
+        }
+        if {$type ne "ptap"} {
+            fail "$cell: ring type $type has no schematic here (the body port b is a p-tap ring)"
+        }
+        if {[dict exists $ring -dnw]} {
+            set dnw [dict get $ring -dnw]
+        }
+        if {$dnw ni {0 1}} {
+            fail "$cell: -dnw $dnw is neither 0 nor 1"
+        }
+        dict lappend entry ports b
+        if {$dnw} {
+            dict lappend entry ports nw
+        }
     }
-    if {$dnw ni {0 1}} {
-        fail "$cell: -dnw $dnw is neither 0 nor 1"
-    }
-    set ports {d g s b}
-    if {$dnw} {
-        lappend ports nw
-    }
-    return [dict create width [dict get $device -w] length [dict get $device -l] \
-        fingers $fingers gate $gate dnw $dnw ports $ports]
+    dict set entry dnw $dnw
+    return $entry
 }
 
 # Describe a cell in one line
 proc description {entry} {
-    dict with entry {}
-    set count [expr {$fingers == 1 ? "1 finger" : "$fingers fingers"}]
-    set ends [expr {$gate eq "one_end" ? "one end" : "both ends"}]
-    set text "nfet_01v8, $count of $width um x $length um, gate strapped at $ends, in a p-tap ring"
-    if {$dnw} {
+    set text [::kinds::[dict get $entry kind]::describe $entry]
+    if {[dict get $entry ring]} {
+        append text ", in a p-tap ring"
+    }
+    if {[dict get $entry dnw]} {
         append text " over deep n-well with its n-well ring on nw"
     }
     return $text
+}
+
+# Wire one pin of a symbol to a net label
+# Returns the wire and label lines, and counts the labels in ::label.
+proc pin_label {x y net side} {
+    set end [expr {$x + 60 * $side}]
+    set flip [expr {$side < 0 ? 0 : 1}]
+    incr ::label
+    return [list "N $x $y $end $y {lab=$net}" \
+        "C {devices/lab_pin.sym} $end $y 0 $flip {name=l$::label sig_type=std_logic lab=$net}"]
 }
 
 # Type out the schematic of one cell
@@ -159,35 +163,10 @@ proc schematic_text {cell entry gallery_name} {
         incr y 30
     }
 
-    # Place the device at the finger width with nf = 1 and mult equal to the
-    # finger count. The kit models give another current for nf > 1 than for
-    # the same fingers in parallel, and the extracted layout holds the fingers.
-    lappend lines "C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1"
-    lappend lines "W=[dict get $entry width]"
-    lappend lines "L=[dict get $entry length]"
-    lappend lines "nf=1"
-    lappend lines "mult=[dict get $entry fingers]"
-    lappend lines {ad="'int((nf+1)/2) * W/nf * 0.29'"}
-    lappend lines {pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"}
-    lappend lines {as="'int((nf+2)/2) * W/nf * 0.29'"}
-    lappend lines {ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
-    lappend lines {nrd="'0.29 / W'" nrs="'0.29 / W'"}
-    lappend lines "sa=0 sb=0 sd=0"
-    lappend lines "model=nfet_01v8"
-    lappend lines "spiceprefix=X"
-    lappend lines "}"
-
-    # wires and labels on drain, gate, source and body
-    lappend lines "N 420 -30 420 -60 {lab=d}"
-    lappend lines "N 420 -60 520 -60 {lab=d}"
-    lappend lines "N 320 0 380 0 {lab=g}"
-    lappend lines "N 420 30 420 60 {lab=s}"
-    lappend lines "N 420 60 520 60 {lab=s}"
-    lappend lines "N 420 0 520 0 {lab=b}"
-    lappend lines "C {devices/lab_pin.sym} 520 -60 0 1 {name=l1 sig_type=std_logic lab=d}"
-    lappend lines "C {devices/lab_pin.sym} 320 0 0 0 {name=l2 sig_type=std_logic lab=g}"
-    lappend lines "C {devices/lab_pin.sym} 520 60 0 1 {name=l3 sig_type=std_logic lab=s}"
-    lappend lines "C {devices/lab_pin.sym} 520 0 0 1 {name=l4 sig_type=std_logic lab=b}"
+    # devices with their net labels
+    set ::label 0
+    set body [expr {[dict get $entry ring] ? "b" : ""}]
+    lappend lines {*}[::kinds::[dict get $entry kind]::devices $entry $body]
     return "[join $lines \n]\n"
 }
 
@@ -211,14 +190,14 @@ if {$kit ne "sky130"} {
     fail "$gallery_name: kit $kit has no schematics here (only sky130)"
 }
 if {[catch {llength $gallery} count] || $count == 0 || $count % 3 != 0} {
-    fail "$gallery_name: the gallery is not a list of cell, rfmos options and ring options"
+    fail "$gallery_name: the gallery is not a list of cell, device and ring options"
 }
 set entries [dict create]
-foreach {cell rfmos ring} $gallery {
+foreach {cell device ring} $gallery {
     if {[dict exists $entries $cell]} {
         fail "$gallery_name: cell $cell is listed twice"
     }
-    dict set entries $cell [cell_entry $cell $rfmos $ring]
+    dict set entries $cell [cell_entry $cell $device $ring]
 }
 
 # Write one schematic a cell
