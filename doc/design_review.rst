@@ -57,7 +57,7 @@ First review
      - A two-pair stack extracted as 4 devices and 7 nets against 2 and 6.
      - serious
      - The core uses ``-shared_diff 0``, and ``lew::stack -shared_diff 1`` refuses unequal fingers.
-     - Open: the stack's gallery cell and its refusal test (``lewrfcells:primitive:stack``).
+     - The gallery cells ``stack_shared`` (16 devices, one series pair a finger in the schematic) and ``stack_min_shared`` pass LVS, ``stack_core`` holds the core's unequal sizes with ``-shared_diff 0``, and ``tests/tcl/stack.test`` holds the refusal of unequal fingers, widths and lengths in both orders. Open: SG13G2 (``lewrfcells:primitive:stack``).
    * - 8
      - Two faults could not be caught as written.
      - A build that fails is no catch, and "every ring is closed" holds on a layout with no ring.
@@ -182,7 +182,7 @@ The runs of ``make sizing`` showed three more cases. Each is described in ``doc/
 Findings on the primitives
 --------------------------
 
-A review of the gallery after the first primitives found one more case besides finding 14.
+Finding P1 came from a review of the gallery after the first primitives, besides finding 14, and P2 and P3 came up while the remaining primitives were built.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +200,15 @@ A review of the gallery after the first primitives found one more case besides f
      - serious
      - The whole hole of the n-well ring around each gate must lie over deep n-well.
      - The cases ``dnw_cut_back``, ``dnw_inside_ring_edge`` and ``dnw_at_ring_edge`` in ``tests/rules/test_ring_tub.py``.
+   * - P2
+     - Whole MIM units overshoot a small decap by up to one unit.
+     - Two 30 um units for the 2 pF CG come to 3.64 pF, 82% over, against the gallery's 10%.
+     - serious
+     - ``lew::decap`` takes the fewest 30 um units and cuts them back to the least grid side that reaches the value.
+     - The decap rows of the gallery, within 0.6% of each value. Open: the core schematics still write CF and CG in whole units (``lewrfcells:primitive:block``).
+   * - P3
+     - A Magic test file that stopped on an unbalanced brace hid four of its tests.
+     - ``block.test`` wrote a garbled sizing file with a literal open brace inside a test body, so Tcl read past the test's end, and the Magic test runner counted only the first test.
+     - serious
+     - The brace is written as an escape, and the Magic runner counts a test file that stops as a failed test, as the tclsh runners do.
+     - ``tests/tcl/all.tcl`` and the five tests of ``block.test``.

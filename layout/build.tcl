@@ -1,8 +1,12 @@
 # Gallery layout build
 
-# Read the kit and the output folder from the environment
+# Read the kit, the output folder and the gallery list from the environment
 set kit $env(LEW_KIT)
 set out $env(LEW_BUILD)
+set gallery_file [file join layout gallery_$kit.tcl]
+if {[info exists env(LEW_GALLERY)]} {
+    set gallery_file $env(LEW_GALLERY)
+}
 lappend auto_path [file normalize lew]
 package require lew
 
@@ -28,7 +32,7 @@ proc draw_device {kit device name} {
 }
 
 # Draw every gallery cell and write its views
-source [file join layout gallery_$kit.tcl]
+source $gallery_file
 file mkdir [file join $out mag] [file join $out gds] [file join $out lef]
 set failed 0
 foreach {cell device ring} $gallery {

@@ -4,6 +4,9 @@
 # The ring and tub rule runs on the cells that hold MOSFETs.
 set kit [lindex $argv 0]
 set list [file join [file dirname [info script]] gallery_$kit.tcl]
+if {[llength $argv] > 1} {
+    set list [lindex $argv 1]
+}
 if {![file exists $list]} {
     puts stderr "cells: kit $kit has no gallery list ($list)"
     exit 1

@@ -104,6 +104,7 @@ proc ::lew::options {command table words} {
             device { check_device $command $option $value }
             length { check_length $command $option $value }
             count { check_count $command $option $value [lindex $kind 1] }
+            positive { check_positive $command $option $value [lindex $kind 1] }
             choice { check_choice $command $option $value [lrange $kind 1 end] }
             cell { check_cell $command $option $value }
             name { check_name $command $option $value }
@@ -161,6 +162,13 @@ proc ::lew::check_length {command option value} {
 proc ::lew::check_count {command option value least} {
     if {![string is integer -strict $value] || $value < $least} {
         error "$command: $option $value is not a whole number of at least $least"
+    }
+}
+
+# Check a positive number, given in a unit
+proc ::lew::check_positive {command option value unit} {
+    if {![string is double -strict $value] || $value <= 0 || $value != $value || $value > 1e12} {
+        error "$command: $option $value is not a positive number of $unit"
     }
 }
 
@@ -286,5 +294,9 @@ proc ::lew::bbox {name} {
 # Source the drawing commands
 source [file join $::lew::root rfmos.tcl]
 source [file join $::lew::root ring.tcl]
+source [file join $::lew::root stack.tcl]
+source [file join $::lew::root mirror.tcl]
+source [file join $::lew::root decap.tcl]
+source [file join $::lew::root res.tcl]
 source [file join $::lew::root sizing.tcl]
 source [file join $::lew::root block.tcl]

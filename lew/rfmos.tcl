@@ -32,6 +32,9 @@ proc ::lew::rfmos {args} {
     check_least $command -l ${-l} $least $rule ${-dev}
 
     draw_rfmos ${-name} $device [nm ${-w}] [nm ${-l}] ${-nf} ${-gate}
+
+    # Record the options, which lew::stack reads back
+    magic::property lew_rfmos [list -dev ${-dev} -w ${-w} -l ${-l} -nf ${-nf} -gate ${-gate}]
     return ${-name}
 }
 

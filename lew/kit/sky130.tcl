@@ -94,3 +94,97 @@ namespace eval ::lew::kit::sky130 {
         via1_size 0.26
     }
 }
+
+# Rules, layers and devices of lew::stack
+namespace eval ::lew::kit::sky130 {
+    # widest metal2 at the ordinary spacing
+    dict set rules m2_wide {3.0 m2.3ab}
+}
+
+# Rules, layers and devices of lew::mirror
+namespace eval ::lew::kit::sky130 {
+}
+
+# Rules, layers and devices of lew::decap
+namespace eval ::lew::kit::sky130 {
+    # Model terms of cap_mim_m3_1 at tt
+    # The subcircuit sky130_fd_pr__cap_mim_m3_1 in the kit's
+    # combined/continuous/models_capacitors.spice gives one plate of W x L um
+    #   sw_cap_mim_ca * (W + dw) * (L + dw)
+    # with sw_cap_mim_ca = 2.0 fF/um2 and dw = sw_cap_mim_dw = 0.15 um from
+    # parameters_cap_nom.spice. The model has no perimeter term of its own; the
+    # offset dw acts as one of 0.15 fF for each um of perimeter. A 30 um unit
+    # holds 1.818 pF, and the least unit of 1 um holds 2.645 fF.
+    # The unit side of an array is the sizing's 30 um, which is also the
+    # largest plate that the kit's own device script offers (wmax, lmax); the
+    # kit's rules themselves set no largest plate.
+    dict set devices cap_mim_m3_1 {
+        model sky130_fd_pr__cap_mim_m3_1
+        type capacitor
+        width_min {1.0 capm.1}
+        unit_side 30.0
+        area_density {0.002 sw_cap_mim_ca}
+        width_offset {0.15 sw_cap_mim_dw}
+    }
+
+    # rules of the MIM plate and its contact
+    # Magic draws the contact from capm to metal4 as one mimcc area, and
+    # writes its cuts on a grid of via3.1 squares at via3.2 spacing, standing
+    # the via3.4 border inside it.
+    dict set rules capm_space     {0.84 capm.2a}
+    dict set rules m3_over_capm   {0.14 capm.3}
+    dict set rules capm_over_via3 {0.14 capm.4}
+    dict set rules m3_over_via3   {0.06 via3.4}
+    dict set rules m4_over_via3   {0.065 met4.3}
+    dict set rules via3_size      {0.2 via3.1}
+    dict set rules via3_space     {0.2 via3.2}
+
+    # Magic layers of the plates and the contact
+    dict set layers m3        metal3
+    dict set layers capm      mimcap
+    dict set layers capm_cont mimcc
+    dict set layers m4        metal4
+}
+
+# Rules, layers and devices of lew::res
+namespace eval ::lew::kit::sky130 {
+    # Model terms of res_xhigh_po at tt
+    # The figures come from the subcircuit sky130_fd_pr__res_xhigh_po in the
+    # kit's combined/continuous/models_resistors.spice, with the sheet
+    # resistance sw_sky130_fd_pr__res_xhigh_po_rs = 2000 ohm from
+    # parameters_res_nom.spice, and sw_poly_head_res = 1 and sw_polycd = 0 at
+    # tt. One leg of length L and width W, both in um, is
+    #   2 * 188.2 / (W' + 1.41) + 2000 * (L - 0.0592) / W'
+    # with W' = W - 0.056 - 0.0672 * max(0.69 - W, 0), the last term for the
+    # current crowding of narrow bodies. L is the model's length, which Magic
+    # extracts as the drawn body plus 0.16 um. The kit's device script allows
+    # L down to 0.50 um, but Magic's rules hold the body itself to 0.35 um.
+    dict set devices res_xhigh_po {
+        model sky130_fd_pr__res_xhigh_po
+        type resistor
+        body xres
+        head xres_cont
+        widths {{0.35 0.69 1.41 2.85 5.73} sky130_fd_pr__res_xhigh_po_*}
+        length_min {0.50 lmin}
+        body_min {0.35 poly.1a}
+        sheet {2000.0 sw_sky130_fd_pr__res_xhigh_po_rs}
+        length_offset {0.0592 leff}
+        width_offset {0.056 weff}
+        crowding {0.0672 rbody0}
+        crowding_width {0.69 rbody0}
+        head_ohm_um {188.2 rhead0}
+        head_width {1.41 rhead0}
+        length_extracted {0.16 l=l+0.16}
+    }
+
+    # rules of the poly resistor
+    dict set rules res_space       {0.21 poly.2}
+    dict set rules res_head_length {2.16 licon.1c}
+    dict set rules res_to_diff     {0.48 poly.9}
+
+    # Magic layers of the resistor body and its contacted heads
+    # Magic's GDS writer adds the p+ and URPM implants, the nitride poly cut
+    # and the poly resistor marker to these two layers.
+    dict set layers xres      xpolyres
+    dict set layers xres_cont xpolycontact
+}

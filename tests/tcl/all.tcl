@@ -12,8 +12,25 @@ if {[namespace which -command ::clock] eq ""} {
 package require tcltest
 lappend auto_path [file normalize lew]
 package require lew
-tcltest::configure -testdir [file normalize tests/tcl] -singleproc 1 -verbose {start pass fail error}
+set here [file normalize tests/tcl]
+tcltest::configure -testdir $here -singleproc 1 -verbose {start pass fail error}
 tcltest::configure -tmpdir [file normalize build/tests/tcl]
 file mkdir [tcltest::configure -tmpdir]
-tcltest::runAllTests
+
+# Source every test file in this interpreter
+# runAllTests reports a test file that stops with an error only after the
+# totals, so such a file is caught here and counted as one failed test.
+set tcltest::testSingleFile false
+foreach file [lsort [glob -directory $here *.test]] {
+    set name [file tail $file]
+    puts [tcltest::outputChannel] $name
+    incr tcltest::numTestFiles
+    if {[catch {uplevel #0 [list source -encoding utf-8 $file]} message]} {
+        puts [tcltest::outputChannel] "Test file error: $message"
+        tcltest::test $name-loads "$name runs to its end" -body {
+            error $message
+        }
+    }
+}
+tcltest::cleanupTests 1
 quit -noprompt

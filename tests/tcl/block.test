@@ -14,7 +14,8 @@ test block-reads {a good sizing file is read before the unbuilt drawing stops th
 test block-garbled {a garbled sizing file stops the command with the reader's message} -body {
     set file [file join [tcltest::configure -tmpdir] garbled_sizing.tcl]
     set channel [open $file w]
-    puts $channel "kit sky130\nm1 {model sky130_fd_pr__nfet_01v8 fingers 48"
+    # Write the open brace as an escape, so that this test's own braces balance
+    puts $channel "kit sky130\nm1 \x7bmodel sky130_fd_pr__nfet_01v8 fingers 48"
     close $channel
     refusal {lew::block t_garbled -kit sky130 -from $file}
 } -match glob -result {lew::read_sizing: *garbled_sizing.tcl: the entries do not form a list*}

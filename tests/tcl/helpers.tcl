@@ -46,6 +46,9 @@ proc saved_rects {cell layer} {
     set file [open [file join $folder $cell.mag]]
     set text [read $file]
     close $file
+    # Magic leaves magscale out when every edge lies on its 10 nm lambda
+    set numerator 1
+    set denominator 1
     regexp {magscale (\d+) (\d+)} $text -> numerator denominator
     set scale [expr {10.0 * $numerator / $denominator}]
     set rects {}

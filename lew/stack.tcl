@@ -1,0 +1,296 @@
+# lew::stack CS-CG cascode
+
+# Draw the CS-CG cascode of two rfmos cells
+# With -shared_diff 0 both cells are placed, CG above CS, and a metal2 strap
+# joins the CS drain bar to the CG source bar at the cascode node x. With
+# -shared_diff 1 one diffusion row is drawn anew from the sizes of the two
+# cells: each finger is a series pair of a CS and a CG gate on the same
+# diffusion, and the cascode node between them carries no contact.
+proc ::lew::stack {args} {
+    set command lew::stack
+    set table {
+        -kit         {kit {}}
+        -dev         {device {}}
+        -cs          {cell {}}
+        -cg          {cell {}}
+        -shared_diff {{choice 0 1} {}}
+        -name        {name {}}
+    }
+    set cs_at [lsearch -exact $args -cs]
+    set cg_at [lsearch -exact $args -cg]
+    if {[lsearch -exact $args -name] < 0 && $cs_at >= 0 && $cg_at >= 0} {
+        lappend args -name "stack_[lindex $args $cs_at+1]_[lindex $args $cg_at+1]"
+    }
+    set options [options $command $table $args]
+    dict with options {}
+
+    # read both devices back
+    set cs [stacked_device $command -cs ${-cs} ${-dev}]
+    set cg [stacked_device $command -cg ${-cg} ${-dev}]
+
+    # draw the row or place the cells
+    if {${-shared_diff}} {
+        foreach {option what} {-nf {finger count} -w {finger width} -l {length}} {
+            set cs_value [dict get $cs $option]
+            set cg_value [dict get $cg $option]
+            if {$cs_value != $cg_value} {
+                error "$command: -shared_diff 1 needs the same $what in both cells, but -cs ${-cs} has $option $cs_value and -cg ${-cg} has $option $cg_value"
+            }
+        }
+        set device [dict get [set ::lew::kit::${::lew::active}::devices] ${-dev}]
+        draw_shared_stack ${-name} $device [nm [dict get $cs -w]] [nm [dict get $cs -l]] [dict get $cs -nf]
+    } else {
+        draw_split_stack ${-name} ${-cs} ${-cg} $cs $cg
+    }
+
+    # Record the options
+    magic::property lew_stack [list -dev ${-dev} -cs ${-cs} -cg ${-cg} -shared_diff ${-shared_diff}]
+    return ${-name}
+}
+
+# Read the options and ports of an rfmos cell
+# Returns the cell's rfmos options with its ports added under the key ports,
+# a dictionary from port name to its key and box.
+proc ::lew::stacked_device {command option cell dev} {
+    set recorded [cell_property $cell lew_rfmos]
+    if {$recorded eq ""} {
+        error "$command: $option $cell is no rfmos cell (it has no lew_rfmos property)"
+    }
+    if {[catch {dict size $recorded}]} {
+        error "$command: $option $cell has a garbled lew_rfmos property: $recorded"
+    }
+    foreach key {-dev -w -l -nf -gate} {
+        if {![dict exists $recorded $key]} {
+            error "$command: $option $cell has no $key in its lew_rfmos property"
+        }
+    }
+    foreach key {-w -l} {
+        set value [dict get $recorded $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$command: $option $cell has $key $value in its lew_rfmos property, which is no positive length in um"
+        }
+    }
+    set fingers [dict get $recorded -nf]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "$command: $option $cell has -nf $fingers in its lew_rfmos property, which is no finger count"
+    }
+    if {[dict get $recorded -dev] ne $dev} {
+        error "$command: $option $cell holds [dict get $recorded -dev], not the -dev $dev of the stack"
+    }
+
+    # ports d, g and s on metal
+    set ports {}
+    foreach entry [cell_property $cell lew_ports] {
+        if {[llength $entry] == 6} {
+            dict set ports [lindex $entry 0] [lrange $entry 1 end]
+        }
+    }
+    foreach port {d g s} {
+        if {![dict exists $ports $port]} {
+            error "$command: $option $cell has no port $port in its lew_ports property"
+        }
+    }
+    dict set recorded ports $ports
+    return $recorded
+}
+
+# Place the two cells and strap the cascode node
+# The CG cell sits with its source bar on the CS drain bar, the two bars
+# centred on each other. The strap covers both bars over the wider of them.
+proc ::lew::draw_split_stack {name cs_cell cg_cell cs cg} {
+    lassign [dict get $cs ports d] key drain_x1 drain_y1 drain_x2 drain_y2
+    lassign [dict get $cg ports s] key source_x1 source_y1 source_x2 source_y2
+
+    # offset of the CG cell
+    set shift_x [on_grid [expr {($drain_x1 + $drain_x2 - $source_x1 - $source_x2) / 2}]]
+    set shift_y [expr {$drain_y2 - $source_y1}]
+
+    start_cell $name
+    magic::getcell $cs_cell child 0 0 parent 0 0
+    magic::getcell $cg_cell child 0 0 parent [expr {$shift_x / 1000.0}] [expr {$shift_y / 1000.0}]
+
+    # cascode strap on metal2
+    set strap [list [expr {min($drain_x1, $source_x1 + $shift_x)}] $drain_y1 \
+        [expr {max($drain_x2, $source_x2 + $shift_x)}] [expr {$source_y2 + $shift_y}]]
+    rect m2 {*}$strap
+
+    # Label the ports on metal of this cell
+    # Each port box is painted again here over the cell's own bar or bus,
+    # because Magic joins a label only to paint of the cell that holds it.
+    set ports {}
+    foreach {port cell_ports inner dx dy} [list d $cg d $shift_x $shift_y g2 $cg g $shift_x $shift_y \
+            g1 $cs g 0 0 s $cs s 0 0] {
+        lassign [dict get $cell_ports ports $inner] key x1 y1 x2 y2
+        dict set ports $port [list $key [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        rect {*}[dict get $ports $port]
+    }
+    dict set ports x [list m2 {*}$strap]
+
+    # Widen the CS source bar into a source strap
+    # The bar alone, fed at its middle, cost the 40-finger CS about 0.4% of
+    # its drain current after extraction. The strap stops at the widest
+    # metal2 that keeps the ordinary spacing.
+    lassign [dict get $ports s] key x1 y1 x2 y2
+    set y1 [expr {$y2 - [rule_nm m2_wide]}]
+    rect m2 $x1 $y1 $x2 $y2
+    dict set ports s [list m2 $x1 $y1 $x2 $y2]
+
+    # ports in order
+    foreach port {d g2 x g1 s} {
+        port $port {*}[dict get $ports $port]
+    }
+}
+
+# Lay out one diffusion row of series pairs
+# Contact columns alternate source and drain from the left, starting with a
+# source. Between two columns lie two gates with the uncontacted cascode node
+# between them, spaced by poly.2: the CS gate next to the source and the CG
+# gate next to the drain (S g1 x g2 D g2 x g1 S). The CG gates rise to a poly
+# strap above the row and the CS gates fall to one below it. Each strap clears
+# the ends of the other gates by poly.2, is contacted along its length and
+# runs under a metal1 bus; the drain strips rise on metal2 past the upper bus
+# to the drain bar, and the source strips fall past the lower bus to the
+# source bar.
+proc ::lew::draw_shared_stack {name device width length fingers} {
+    set diffusion [dict get $device diffusion]
+    set contact [dict get $device contact]
+
+    # rule values in nm
+    set licon [rule_nm licon_size]
+    set to_gate [rule_nm licon_to_gate]
+    set diff_end [rule_nm diff_over_licon_end]
+    set li_end [rule_nm li_over_licon_end]
+    set mcon_end [rule_nm m1_over_mcon_end]
+    set m1_over [rule_nm m1_over_mcon]
+    set m1_space [rule_nm m1_space]
+    set m2_space [rule_nm m2_space]
+    set via_metal [nm [dict get [set ::lew::kit::${::lew::active}::drawn] via1_size]]
+    set via_end [expr {[rule_nm m1_over_via_end] - [rule_nm m1_over_via]}]
+    set poly_over [rule_nm poly_over_licon]
+    set poly_end [rule_nm poly_over_licon_end]
+    set pc_to_diff [rule_nm polycont_to_diff]
+    set poly_past [rule_nm poly_past_diff]
+    set poly_space [rule_nm poly_space]
+
+    # place the columns so that the outer diffusion meets poly.7
+    set outer [expr {max([rule_nm diff_past_gate], $to_gate + $licon + [rule_nm diff_over_licon])}]
+    set edge [expr {$outer - $to_gate - $licon}]
+    set pitch [expr {$licon + 2 * $to_gate + 2 * $length + $poly_space}]
+    set right [expr {2 * $edge + $fingers * $pitch + $licon}]
+
+    # Place the straps past the other gates' ends
+    # A strap's poly must clear the ends of the gates that do not reach it by
+    # poly.2, which puts its contacts further out than licon.14 alone would.
+    set strap_gap [expr {max($pc_to_diff, $poly_past + $poly_space + $poly_over)}]
+    if {$pitch - $via_metal < max($m1_space, $m2_space)} {
+        error "lew::stack: a pair pitch of $pitch nm leaves metal strips closer than [rule m1_space] um ([rule_name m1_space])"
+    }
+    if {$strap_gap - $m1_over < $m1_space} {
+        error "lew::stack: a gate bus over the poly contacts lies closer than [rule m1_space] um ([rule_name m1_space]) to the strips"
+    }
+
+    start_cell $name
+
+    # diffusion and gates
+    rect $diffusion 0 0 $right $width
+    set top_low [expr {$width + $strap_gap}]
+    set bottom_high [expr {-$strap_gap}]
+    set cs_gates {}
+    set cg_gates {}
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set near [expr {$edge + $licon + $to_gate + $finger * $pitch}]
+        set far [expr {$near + $length + $poly_space}]
+        if {$finger % 2 == 0} {
+            lappend cs_gates $near
+            lappend cg_gates $far
+        } else {
+            lappend cg_gates $near
+            lappend cs_gates $far
+        }
+    }
+    foreach x $cs_gates {
+        rect poly $x [expr {$bottom_high + $poly_over}] [expr {$x + $length}] [expr {$width + $poly_past}]
+    }
+    foreach x $cg_gates {
+        rect poly $x [expr {-$poly_past}] [expr {$x + $length}] [expr {$top_low - $poly_over}]
+    }
+
+    # source and drain columns up to metal1
+    set sources {}
+    set drains {}
+    set overhang [expr {($via_metal - $licon) / 2}]
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set x [expr {$edge + $column * $pitch}]
+        rect $contact $x $diff_end [expr {$x + $licon}] [expr {$width - $diff_end}]
+        rect li $x [expr {$diff_end - $li_end}] [expr {$x + $licon}] [expr {$width - $diff_end + $li_end}]
+        rect mcon $x $diff_end [expr {$x + $licon}] [expr {$width - $diff_end}]
+        set x1 [expr {$x - $overhang}]
+        set x2 [expr {$x + $licon + $overhang}]
+        rect m1 $x1 0 $x2 $width
+        rect via1 $x1 $via_end $x2 [expr {$width - $via_end}]
+        if {$column % 2 == 0} {
+            lappend sources $x1
+        } else {
+            lappend drains $x1
+        }
+    }
+
+    # gate straps and buses
+    # The CG strap lies above the row and the CS strap below it, each under a
+    # metal1 bus as wide as the bars that grows away from the fingers.
+    set bus_width [nm 1.0]
+    set buses {}
+    foreach gates [list $cg_gates $cs_gates] side {above below} {
+        set first [lindex $gates 0]
+        set last [expr {[lindex $gates end] + $length}]
+        if {$last - $first < $licon} {
+            set first [on_grid [expr {($first + $last - $licon) / 2}]]
+            set last [expr {$first + $licon}]
+        }
+        if {$side eq "above"} {
+            set low $top_low
+            set high [expr {$top_low + $licon}]
+        } else {
+            set low [expr {$bottom_high - $licon}]
+            set high $bottom_high
+        }
+        rect poly [expr {$first - $poly_end}] [expr {$low - $poly_over}] [expr {$last + $poly_end}] [expr {$high + $poly_over}]
+        rect polycont $first $low $last $high
+        rect li [expr {$first - $li_end}] $low [expr {$last + $li_end}] $high
+        rect mcon $first $low $last $high
+        if {$side eq "above"} {
+            set bus [list [expr {$first - $mcon_end}] [expr {$low - $m1_over}] [expr {$last + $mcon_end}] [expr {$low - $m1_over + $bus_width}]]
+        } else {
+            set bus [list [expr {$first - $mcon_end}] [expr {$high + $m1_over - $bus_width}] [expr {$last + $mcon_end}] [expr {$high + $m1_over}]]
+        }
+        rect m1 {*}$bus
+        lappend buses $bus
+    }
+    lassign $buses cg_bus cs_bus
+
+    # source strips and strap on metal2
+    # The source bar is as wide as the strap of a stack of two cells.
+    set bar_width [nm 1.0]
+    set source_top [expr {[lindex $cs_bus 1] - $m2_space}]
+    set source_bottom [expr {$source_top - [rule_nm m2_wide]}]
+    foreach x $sources {
+        rect m2 $x $source_bottom [expr {$x + $via_metal}] $width
+    }
+    set source_bar [list [lindex $sources 0] $source_bottom [expr {[lindex $sources end] + $via_metal}] $source_top]
+    rect m2 {*}$source_bar
+
+    # drain strips and bar on metal2
+    set drain_bottom [expr {[lindex $cg_bus 3] + $m2_space}]
+    set drain_top [expr {$drain_bottom + $bar_width}]
+    foreach x $drains {
+        rect m2 $x 0 [expr {$x + $via_metal}] $drain_top
+    }
+    set drain_bar [list [lindex $drains 0] $drain_bottom [expr {[lindex $drains end] + $via_metal}] $drain_top]
+    rect m2 {*}$drain_bar
+
+    # ports
+    port d m2 {*}$drain_bar
+    port g2 m1 {*}$cg_bus
+    port g1 m1 {*}$cs_bus
+    port s m2 {*}$source_bar
+}

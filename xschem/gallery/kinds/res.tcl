@@ -1,0 +1,93 @@
+# Gallery schematic of lew::res
+
+namespace eval kinds::res {}
+
+# Read the kit table and the leg arithmetic of lew::res
+# The schematic takes its leg count and length from the same procs that draw
+# the layout, so that LVS compares like with like.
+namespace eval ::lew {}
+source [file join $root lew kit sky130.tcl]
+source [file join $root lew res.tcl]
+
+# Check the options and return the entry
+proc kinds::res::check {cell words} {
+    set options [option_dict $cell res $words {-dev -r -w}]
+    foreach option {-dev -r} {
+        if {![dict exists $options $option]} {
+            fail "$cell: the res has no $option"
+        }
+    }
+
+    # device, value and width
+    set dev [dict get $options -dev]
+    if {$dev ne "res_xhigh_po"} {
+        fail "$cell: device $dev has no schematic here (only res_xhigh_po)"
+    }
+    set device [dict get $::lew::kit::sky130::devices $dev]
+    set value [dict get $options -r]
+    if {![string is double -strict $value] || $value <= 0 || $value > 1e12} {
+        fail "$cell: -r $value is not a positive number of ohm"
+    }
+    set width 1.41
+    if {[dict exists $options -w]} {
+        set width [dict get $options -w]
+    }
+    if {![string is double -strict $width]} {
+        fail "$cell: -w $width is not a width in um"
+    }
+    if {[catch {::lew::res_width lew::res $device $dev $width} width]} {
+        fail "$cell: $width"
+    }
+
+    # legs
+    set grid [lindex $::lew::kit::sky130::grid 0]
+    lassign [::lew::res_legs $device $value $width $grid] count length exact
+    lassign [::lew::res_least_length $device] least rule
+    if {$exact + 1e-9 < $least} {
+        fail "$cell: -r $value ohm needs a length of [format %.6f $exact] um, under the least length $least um ($rule)"
+    }
+    if {$count > $::lew::res_leg_most} {
+        fail "$cell: -r $value ohm needs $count legs, over the $::lew::res_leg_most legs that lew::res draws"
+    }
+    return [dict create value $value width $width legs $count length $length \
+        ports {plus minus}]
+}
+
+# Describe the device in one line
+proc kinds::res::describe {entry} {
+    dict with entry {}
+    set count [expr {$legs == 1 ? "1 leg" : "$legs legs in series"}]
+    return "res_xhigh_po of $value ohm, $count of $width um x $length um"
+}
+
+# Write one res_xhigh_po leg at a place
+# The symbol of each kit width writes L and mult; the extraction gives each
+# leg as its own device of that width, with plus on P and minus on M.
+proc kinds::res::leg {name x y width length plus minus body} {
+    set symbol res_xhigh_po_[string map {. p} $width]
+    set lines {}
+    lappend lines "C {sky130_fd_pr/$symbol.sym} $x $y 0 0 {name=$name"
+    lappend lines "L=$length"
+    lappend lines "model=$symbol"
+    lappend lines "spiceprefix=X"
+    lappend lines "mult=1"
+    lappend lines "}"
+    lappend lines {*}[pin_label $x [expr {$y - 30}] $plus 1]
+    lappend lines {*}[pin_label $x [expr {$y + 30}] $minus 1]
+    lappend lines {*}[pin_label [expr {$x - 20}] $y $body -1]
+    return $lines
+}
+
+# Write the device lines
+# The legs run in series from plus to minus through the nets n1, n2 and on.
+proc kinds::res::devices {entry body} {
+    dict with entry {}
+    set lines {}
+    for {set index 0} {$index < $legs} {incr index} {
+        set from [expr {$index == 0 ? "plus" : "n$index"}]
+        set to [expr {$index == $legs - 1 ? "minus" : "n[expr {$index + 1}]"}]
+        lappend lines {*}[leg R[expr {$index + 1}] [expr {400 + 200 * $index}] 0 \
+            $width $length $from $to $body]
+    }
+    return $lines
+}

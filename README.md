@@ -2,7 +2,7 @@
 
 lewrfcells is a library of RF layout primitives for Magic, written in Tcl, for the SKY130 and SG13G2 process kits. Its commands live in the namespace `lew` and draw every shape themselves from a rule table for each kit. The library is proved on one 2.44 GHz cascode LNA core that shares its die with digital logic. The core is sized with the S-parameter and gm/ID method of *A Novel Design and Optimization Approach for Low Noise Amplifiers (LNA) Based on MOST Scattering Parameters and the gm/ID Ratio*, drawn in xschem, laid out from the primitives and signed off after extraction on both kits.
 
-Today the library draws `lew::rfmos` and `lew::ring` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The core has a schematic on each kit, typed out from its sizing file, and four benches that hold every binding row on both schematics at tt, ss and ff and over 30 mismatch samples. The core's layout and the other primitives are not built yet. Every part that is still open is a row in `signoff/pending`.
+Today the library draws `lew::rfmos`, `lew::ring`, `lew::stack`, `lew::mirror`, `lew::decap` and `lew::res` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The core has a schematic on each kit, typed out from its sizing file, and four benches that hold every binding row on both schematics at tt, ss and ff and over 30 mismatch samples. The core's layout and the SG13G2 primitives are not built yet. Every part that is still open is a row in `signoff/pending`.
 
 ## Getting started
 
@@ -44,9 +44,21 @@ You load the package into Magic started with the kit's rcfile, for example `magi
 |---|---|
 | `lew::rfmos -kit K -dev D -w W -l L -nf N -gate one_end\|both_ends ?-name CELL?` | a multi-finger MOSFET with N fingers of width W and length L in um |
 | `lew::ring -kit K -type ptap\|ntap -around CELL -dnw 0\|1 ?-name CELL?` | a new cell holding CELL inside a closed tap ring |
+| `lew::stack -kit K -dev D -cs CELL -cg CELL -shared_diff 0\|1 ?-name CELL?` | the CS-CG cascode of two rfmos cells |
+| `lew::mirror -kit K -dev D -ratio A:B -dummies N -centroid 0\|1 -w W -l L ?-name CELL?` | a current mirror of A reference and B output fingers in one row, with N dummies at each end |
+| `lew::decap -kit K -dev D -c PF ?-name CELL?` | an array of MIM units of at least PF picofarads |
+| `lew::res -kit K -dev D -r OHM ?-w W? ?-name CELL?` | a poly resistor of OHM ohms at the kit width W, in series legs |
 | `lew::block NAME -kit K -from FILE` | reads and checks a sizing file, then stops, because drawing the core from it is not built yet |
 
 In `lew::rfmos` the fingers stand side by side, with source and drain regions alternating from a source at the left. The source strips run down on metal2 to a source bar, and the drain strips rise on metal2 to a drain bar. Above the fingers, each finger's poly meets a poly strap that is contacted along its whole length through local interconnect and mcon into a metal1 gate bus 1 um wide, so every finger has its own contacts into the bus. With `-gate both_ends` a second strap and bus lie below the fingers, and a metal1 link at the left joins the two buses. The gate port is the upper bus.
+
+`lew::stack -shared_diff 0` places the CG rfmos over the CS rfmos and straps the CS drain bar to the CG source bar in metal2, which is the cascode port `x`. With `-shared_diff 1` the stack draws one row in which each finger is a CS gate and a CG gate over the same diffusion, with the cascode node as uncontacted diffusion between them. It needs equal finger width, length and count in both cells, and refuses unequal ones with an error that names both.
+
+`lew::mirror` lets each drain column serve two fingers of one device, so A and B must be even, and with `-centroid 1` B must be a multiple of 4, so that whole pairs stand on both sides of the reference. Reference drains rise on metal2 to `dref`, output drains fall on metal2 to `dout`, and the dummies have gate, drain and source on the source net.
+
+`lew::decap` takes the unit capacitance from the kit model of cap_mim_m3_1, 2.0 fF/um2 over the plate grown by 0.15 um on each side. A value up to one 30 um unit is drawn as one unit sized to it. A larger value takes the fewest 30 um units that reach it, cut back to the least grid side that still does, so the array lands within a grid step of the value. Values under one unit of the least side (capm.1) or past the 36 units that fit the core's area budget are refused.
+
+`lew::res` takes the sheet and end resistance from the kit model of res_xhigh_po and draws legs of at most 20 um joined in series in metal1. Widths other than the kit's five and bodies shorter than the least length are refused.
 
 `lew::ring -dnw 1` puts a deep n-well under the p-tap ring and the enclosed devices, and closes the tub with an n-well ring that carries its own n-tap ring. The new cell labels the ports of the enclosed cell again at its own top level.
 
@@ -57,6 +69,10 @@ In `lew::rfmos` the fingers stand side by side, with source and drain regions al
 | s | metal2 | rfmos | source bar |
 | b | metal1 | ring | p-tap ring, the body of the enclosed devices |
 | nw | metal1 | ring with `-dnw 1` | n-well ring over the edge of the deep n-well |
+| d, g2, x, g1, s | metal2, metal1, metal2, metal1, metal2 | stack | CG drain, CG gate, cascode node (only with `-shared_diff 0`), CS gate, CS source |
+| dref, dout, g, s | metal2, metal2, metal1, metal1 | mirror | reference drain, output drain, common gate, source |
+| top, bottom | metal4, metal3 | decap | top plates, bottom plates |
+| plus, minus | metal1 | res | ends of the resistor |
 
 `-w` is the width of one finger. A SKY130 schematic of such a device writes it at the finger width with `m` equal to the finger count, because the kit models give another current for `nf` greater than 1 than for the same fingers in parallel.
 
@@ -64,7 +80,7 @@ Every value is checked before anything is drawn. An unknown kit such as `nokit`,
 
 ## The primitive gallery
 
-`layout/gallery_sky130.tcl` lists the gallery. Each cell holds one `lew::rfmos` of nfet_01v8 inside a `lew::ring`, so that it is DRC-clean on its own.
+`layout/gallery_sky130.tcl` lists the gallery. Each entry names a cell, the lew command and options that draw its device, and the ring around it. Every cell but the decaps holds its device inside a `lew::ring`, so that it is DRC-clean on its own.
 
 | Cells | Finger width | Length | Fingers | Ring |
 |---|---|---|---|---|
@@ -75,6 +91,18 @@ Every value is checked before anything is drawn. An unknown kit such as `nokit`,
 | `rfmos_min` | 0.42 um | 0.15 um | 1 | p-tap |
 | `ring_ptap` | 2 um | 0.15 um | 4 | p-tap |
 | `ring_dnw` | 2 um | 0.15 um | 4 | p-tap in a deep n-well with its n-well ring |
+
+| Cells | Device |
+|---|---|
+| `stack_core` | CS 40 fingers (both ends) and CG 16 fingers of 4 um x 0.15 um, `-shared_diff 0`, the core's sizes |
+| `stack_shared` | 8 and 8 fingers of 4 um x 0.15 um, `-shared_diff 1` |
+| `stack_min_split`, `stack_min_shared` | 1 and 1 finger of 0.42 um x 0.15 um, both settings |
+| `mirror_core` | `-ratio 2:40 -dummies 2 -centroid 1`, 4 um x 0.15 um, the core's M3 to M1 ratio |
+| `mirror_min`, `mirror_min_centred` | `-ratio 2:2 -dummies 0` and `-ratio 2:4 -dummies 1 -centroid 1`, 0.42 um x 0.15 um |
+| `decap_20p`, `decap_2p` | 20 pF and 2 pF, the core's CF and CG, without a ring |
+| `decap_9p`, `decap_0p5`, `decap_min` | 9 pF (a partial row), 0.5 pF (one sized unit) and one unit of 1 um, without a ring |
+| `res_10k`, `res_600`, `res_35k` | 10 kohm at 1.41 um, 600 ohm at 5.73 um and 34.857 kohm at 1.41 um in two legs, the core's R2, RD and RB2 |
+| `res_min` | 3549 ohm at 0.35 um, the least length |
 
 Cells ending in `_one` strap the gate on one end, and the others on both ends. The schematics in `xschem/gallery/sky130/` are typed out by `xschem/gallery/make_schematics.tcl` from the same list, and a test holds them equal to a fresh run of that script.
 
@@ -89,7 +117,24 @@ Cells ending in `_one` strap the gate on one end, and the others on both ends. T
 | `rs_ohm`, source resistance | `rfmos_nf24_one` | 0.76 ohm | 1.86 ohm | at most 2.5 ohm |
 | `rs_ohm`, source resistance | `rfmos_nf24_both` | 0.76 ohm | 1.90 ohm | at most 2.5 ohm |
 
-The schematic figures come from `signoff sim signoff/lew_cells_sky130.toml rfmos --schematic --corner tt`, and the extracted ones from `signoff run signoff/lew_cells_sky130.toml` at tt. A second estimate of the schematic's transit frequency comes from one ngspice operating-point run of the same device at tt. With gm = 20.16 mS and Cgg = 117.9 fF (the intrinsic 70.6 fF plus the overlap capacitances), gm / (2 pi Cgg) gives 27.2 GHz, 6% under the bench's figure.
+The other primitives have rows of their own at tt. The stack and the mirror are extracted with wire resistance, and so are the resistors. The limits of the stack come from its schematic run, and the others from the value asked for.
+
+| Figure | Cell | Schematic | Extracted | Limit |
+|---|---|---|---|---|
+| `id_ua`, drain current at CS gate 0.823 V, CG gate 1.394 V, drain 1.5 V | `stack_core` | 2721.8 uA | 2647.8 uA | 2640.1 to 2803.5 uA, 3% of the schematic |
+| `ratio_error_pct`, output over 20 times the reference, less 1 | `mirror_core` | 0.000% | -0.578% | -2% to 2% |
+| `c_pf`, capacitance at 10 MHz | `decap_20p` | 20.003 pF | 20.081 pF | 20 to 22 pF |
+| `c_pf` | `decap_2p` | 2.0008 pF | 2.0117 pF | 2 to 2.2 pF |
+| `c_pf` | `decap_9p` | 9.000 pF | 9.036 pF | 9 to 9.9 pF |
+| `c_pf` | `decap_0p5` | 0.5002 pF | 0.5034 pF | 0.5 to 0.55 pF |
+| `c_pf` | `decap_min` | 2.645 fF | 2.821 fF | 2.645 to 2.910 fF |
+| `r_ohm`, resistance at 0.1 V | `res_10k` | 9996.2 ohm | 10008 ohm | 9500 to 10500 ohm |
+| `r_ohm` | `res_600` | 599.56 ohm | 602.36 ohm | 570 to 630 ohm |
+| `r_ohm` | `res_35k` | 34852 ohm | 34885 ohm | 33114 to 36600 ohm |
+
+The stack holds its row with the least room, 2.72% under its schematic against 3%. Most of the loss is the CS source path, about 1.2 ohm, of which the diffusion contacts inside the rfmos cell are the greater part. The stack straps the CS source bar with 3 um of metal2, without which the loss was 3.11%.
+
+The schematic figures come from `signoff sim signoff/lew_cells_sky130.toml BENCH --schematic --corner tt`, and the extracted ones from `signoff run signoff/lew_cells_sky130.toml` at tt. A second estimate of the schematic's transit frequency comes from one ngspice operating-point run of the same device at tt. With gm = 20.16 mS and Cgg = 117.9 fF (the intrinsic 70.6 fF plus the overlap capacitances), gm / (2 pi Cgg) gives 27.2 GHz, 6% under the bench's figure.
 
 ### Gate and source resistance
 
@@ -148,7 +193,7 @@ Each core configuration plants two more, on the schematic until the core has a l
 
 ## Tests and CI
 
-`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, rfmos and ring geometry, the generated schematics), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator and the SG13G2 device model). It then prints the total.
+`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, the geometry of every command, the generated schematics), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator and the SG13G2 device model). It then prints the total.
 
 `.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when a regenerated constant or sizing file differs from the committed one, builds every layout and netlist, types out both core schematics and their matching includes again and fails when one differs from the committed file, runs `make margins` on both kits, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
 
