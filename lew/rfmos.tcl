@@ -56,24 +56,10 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     set contact [dict get $device contact]
 
     # rule values in nm
-    set licon [rule_nm licon_size]
-    set to_gate [rule_nm licon_to_gate]
-    set diff_end [rule_nm diff_over_licon_end]
-    set li_end [rule_nm li_over_licon_end]
-    set mcon_end [rule_nm m1_over_mcon_end]
-    set m1_over [rule_nm m1_over_mcon]
-    set m1_space [rule_nm m1_space]
-    set m2_space [rule_nm m2_space]
-    set via_metal [nm [dict get [set ::lew::kit::${::lew::active}::drawn] via1_size]]
-    set via_end [expr {[rule_nm m1_over_via_end] - [rule_nm m1_over_via]}]
-    set poly_over [rule_nm poly_over_licon]
-    set poly_end [rule_nm poly_over_licon_end]
-    set pc_to_diff [rule_nm polycont_to_diff]
-    set poly_past [rule_nm poly_past_diff]
+    set row_rules [finger_rules]
+    dict with row_rules {}
 
     # place the contact columns so that the outer diffusion meets poly.7
-    set outer [expr {max([rule_nm diff_past_gate], $to_gate + $licon + [rule_nm diff_over_licon])}]
-    set edge [expr {$outer - $to_gate - $licon}]
     set region [expr {$licon + 2 * $to_gate}]
     set pitch [expr {$length + $region}]
     set right [expr {2 * $edge + $fingers * $pitch + $licon}]
@@ -195,4 +181,30 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     port d m2 {*}$drain_bar
     port g m1 {*}$top_bus
     port s m2 {*}$source_bar
+}
+
+# Read the rule values of a finger row in nm
+# The row's contact columns are placed so that the outer diffusion meets
+# poly.7, which sets edge, the room left of the first column.
+proc ::lew::finger_rules {} {
+    set licon [rule_nm licon_size]
+    set to_gate [rule_nm licon_to_gate]
+    set outer [expr {max([rule_nm diff_past_gate], $to_gate + $licon + [rule_nm diff_over_licon])}]
+    return [dict create \
+        licon $licon \
+        to_gate $to_gate \
+        diff_end [rule_nm diff_over_licon_end] \
+        li_end [rule_nm li_over_licon_end] \
+        mcon_end [rule_nm m1_over_mcon_end] \
+        m1_over [rule_nm m1_over_mcon] \
+        m1_space [rule_nm m1_space] \
+        m2_space [rule_nm m2_space] \
+        via_metal [nm [dict get [set ::lew::kit::${::lew::active}::drawn] via1_size]] \
+        via_end [expr {[rule_nm m1_over_via_end] - [rule_nm m1_over_via]}] \
+        poly_over [rule_nm poly_over_licon] \
+        poly_end [rule_nm poly_over_licon_end] \
+        pc_to_diff [rule_nm polycont_to_diff] \
+        poly_past [rule_nm poly_past_diff] \
+        outer $outer \
+        edge [expr {$outer - $to_gate - $licon}]]
 }

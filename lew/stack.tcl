@@ -156,25 +156,11 @@ proc ::lew::draw_shared_stack {name device width length fingers} {
     set contact [dict get $device contact]
 
     # rule values in nm
-    set licon [rule_nm licon_size]
-    set to_gate [rule_nm licon_to_gate]
-    set diff_end [rule_nm diff_over_licon_end]
-    set li_end [rule_nm li_over_licon_end]
-    set mcon_end [rule_nm m1_over_mcon_end]
-    set m1_over [rule_nm m1_over_mcon]
-    set m1_space [rule_nm m1_space]
-    set m2_space [rule_nm m2_space]
-    set via_metal [nm [dict get [set ::lew::kit::${::lew::active}::drawn] via1_size]]
-    set via_end [expr {[rule_nm m1_over_via_end] - [rule_nm m1_over_via]}]
-    set poly_over [rule_nm poly_over_licon]
-    set poly_end [rule_nm poly_over_licon_end]
-    set pc_to_diff [rule_nm polycont_to_diff]
-    set poly_past [rule_nm poly_past_diff]
+    set row_rules [finger_rules]
+    dict with row_rules {}
     set poly_space [rule_nm poly_space]
 
     # place the columns so that the outer diffusion meets poly.7
-    set outer [expr {max([rule_nm diff_past_gate], $to_gate + $licon + [rule_nm diff_over_licon])}]
-    set edge [expr {$outer - $to_gate - $licon}]
     set pitch [expr {$licon + 2 * $to_gate + 2 * $length + $poly_space}]
     set right [expr {2 * $edge + $fingers * $pitch + $licon}]
 
