@@ -160,22 +160,14 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     }
     set source_top [expr {$lowest - $m2_space}]
     set source_bottom [expr {$source_top - $bar_width}]
-    foreach x $sources {
-        rect m2 $x $source_bottom [expr {$x + $via_metal}] $width
-    }
-    set source_bar [list [lindex $sources 0] $source_bottom [expr {[lindex $sources end] + $via_metal}] $source_top]
-    rect m2 {*}$source_bar
+    set source_bar [strips_to_bar $sources $via_metal $source_bottom $width $source_bottom $source_top]
 
     # drain strips and bar on metal2
     # The drain bar stands clear of the gate bus, so that the two overlap only
     # where the strips cross it.
     set drain_bottom [expr {[lindex $top_bus 3] + $m2_space}]
     set drain_top [expr {$drain_bottom + $bar_width}]
-    foreach x $drains {
-        rect m2 $x 0 [expr {$x + $via_metal}] $drain_top
-    }
-    set drain_bar [list [lindex $drains 0] $drain_bottom [expr {[lindex $drains end] + $via_metal}] $drain_top]
-    rect m2 {*}$drain_bar
+    set drain_bar [strips_to_bar $drains $via_metal 0 $drain_top $drain_bottom $drain_top]
 
     # ports
     port d m2 {*}$drain_bar
@@ -207,4 +199,15 @@ proc ::lew::finger_rules {} {
         poly_past [rule_nm poly_past_diff] \
         outer $outer \
         edge [expr {$outer - $to_gate - $licon}]]
+}
+
+# Draw metal2 strips from a list of left edges and the bar that joins them
+# Returns the bar's box.
+proc ::lew::strips_to_bar {lefts width strip_low strip_high bar_low bar_high} {
+    foreach x $lefts {
+        rect m2 $x $strip_low [expr {$x + $width}] $strip_high
+    }
+    set bar [list [lindex $lefts 0] $bar_low [expr {[lindex $lefts end] + $width}] $bar_high]
+    rect m2 {*}$bar
+    return $bar
 }

@@ -259,20 +259,12 @@ proc ::lew::draw_shared_stack {name device width length fingers} {
     set bar_width [nm 1.0]
     set source_top [expr {[lindex $cs_bus 1] - $m2_space}]
     set source_bottom [expr {$source_top - [rule_nm m2_wide]}]
-    foreach x $sources {
-        rect m2 $x $source_bottom [expr {$x + $via_metal}] $width
-    }
-    set source_bar [list [lindex $sources 0] $source_bottom [expr {[lindex $sources end] + $via_metal}] $source_top]
-    rect m2 {*}$source_bar
+    set source_bar [strips_to_bar $sources $via_metal $source_bottom $width $source_bottom $source_top]
 
     # drain strips and bar on metal2
     set drain_bottom [expr {[lindex $cg_bus 3] + $m2_space}]
     set drain_top [expr {$drain_bottom + $bar_width}]
-    foreach x $drains {
-        rect m2 $x 0 [expr {$x + $via_metal}] $drain_top
-    }
-    set drain_bar [list [lindex $drains 0] $drain_bottom [expr {[lindex $drains end] + $via_metal}] $drain_top]
-    rect m2 {*}$drain_bar
+    set drain_bar [strips_to_bar $drains $via_metal 0 $drain_top $drain_bottom $drain_top]
 
     # ports
     port d m2 {*}$drain_bar
