@@ -93,24 +93,8 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     }
 
     # source and drain columns up to metal1
-    set sources {}
-    set drains {}
     set overhang [expr {($via_metal - $licon) / 2}]
-    for {set column 0} {$column <= $fingers} {incr column} {
-        set x [expr {$edge + $column * $pitch}]
-        rect $contact $x $diff_end [expr {$x + $licon}] [expr {$width - $diff_end}]
-        rect li $x [expr {$diff_end - $li_end}] [expr {$x + $licon}] [expr {$width - $diff_end + $li_end}]
-        rect mcon $x $diff_end [expr {$x + $licon}] [expr {$width - $diff_end}]
-        set x1 [expr {$x - $overhang}]
-        set x2 [expr {$x + $licon + $overhang}]
-        rect m1 $x1 0 $x2 $width
-        rect via1 $x1 $via_end $x2 [expr {$width - $via_end}]
-        if {$column % 2 == 0} {
-            lappend sources $x1
-        } else {
-            lappend drains $x1
-        }
-    }
+    lassign [contact_columns $contact $width $pitch [expr {$fingers + 1}]] sources drains
 
     # gate straps and buses
     # Each strap is poly contacted along its whole length, under local
@@ -210,4 +194,31 @@ proc ::lew::strips_to_bar {lefts width strip_low strip_high bar_low bar_high} {
     set bar [list [lindex $lefts 0] $bar_low [expr {[lindex $lefts end] + $width}] $bar_high]
     rect m2 {*}$bar
     return $bar
+}
+
+# Draw the contact columns of a finger row up to metal1 and via1
+# Columns alternate from a source at the left. Returns the left edges of the
+# via1 strips of the sources and of the drains.
+proc ::lew::contact_columns {contact width pitch columns} {
+    set row_rules [finger_rules]
+    dict with row_rules {}
+    set overhang [expr {($via_metal - $licon) / 2}]
+    set sources {}
+    set drains {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$edge + $column * $pitch}]
+        rect $contact $x $diff_end [expr {$x + $licon}] [expr {$width - $diff_end}]
+        rect li $x [expr {$diff_end - $li_end}] [expr {$x + $licon}] [expr {$width - $diff_end + $li_end}]
+        rect mcon $x $diff_end [expr {$x + $licon}] [expr {$width - $diff_end}]
+        set x1 [expr {$x - $overhang}]
+        set x2 [expr {$x + $licon + $overhang}]
+        rect m1 $x1 0 $x2 $width
+        rect via1 $x1 $via_end $x2 [expr {$width - $via_end}]
+        if {$column % 2 == 0} {
+            lappend sources $x1
+        } else {
+            lappend drains $x1
+        }
+    }
+    return [list $sources $drains]
 }

@@ -202,24 +202,7 @@ proc ::lew::draw_shared_stack {name device width length fingers} {
     }
 
     # source and drain columns up to metal1
-    set sources {}
-    set drains {}
-    set overhang [expr {($via_metal - $licon) / 2}]
-    for {set column 0} {$column <= $fingers} {incr column} {
-        set x [expr {$edge + $column * $pitch}]
-        rect $contact $x $diff_end [expr {$x + $licon}] [expr {$width - $diff_end}]
-        rect li $x [expr {$diff_end - $li_end}] [expr {$x + $licon}] [expr {$width - $diff_end + $li_end}]
-        rect mcon $x $diff_end [expr {$x + $licon}] [expr {$width - $diff_end}]
-        set x1 [expr {$x - $overhang}]
-        set x2 [expr {$x + $licon + $overhang}]
-        rect m1 $x1 0 $x2 $width
-        rect via1 $x1 $via_end $x2 [expr {$width - $via_end}]
-        if {$column % 2 == 0} {
-            lappend sources $x1
-        } else {
-            lappend drains $x1
-        }
-    }
+    lassign [contact_columns $contact $width $pitch [expr {$fingers + 1}]] sources drains
 
     # gate straps and buses
     # The CG strap lies above the row and the CS strap below it, each under a
