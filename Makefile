@@ -9,7 +9,7 @@ MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 GALLERY := $(wildcard layout/gallery_$(KIT).tcl)
 
-.PHONY: all layout netlist core-schematic matching margins ringcheck signoff signoff-gallery signoff-core sizing speed test clean check-kit
+.PHONY: all layout netlist core-schematic matching margins ringcheck signoff signoff-gallery signoff-core sizing speed test clean check-kit cace mc
 
 all: signoff
 
@@ -103,6 +103,15 @@ speed: check-kit
 
 test:
 	bash tests/run
+
+# Name the open rows of targets that are not built yet
+cace:
+	@echo "make cace: the CACE datasheets are not built yet (signoff/pending lewrfcells:view:datasheet)"
+	@exit 1
+
+mc:
+	@echo "make mc: the mismatch run is not built yet (signoff/pending lewrfcells:mc)"
+	@exit 1
 
 clean:
 	rm -rf build

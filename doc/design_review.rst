@@ -212,3 +212,31 @@ Finding P1 came from a review of the gallery after the first primitives, besides
      - serious
      - The brace is written as an escape, and the Magic runner counts a test file that stops as a failed test, as the tclsh runners do.
      - ``tests/tcl/all.tcl`` and the five tests of ``block.test``.
+
+Review before the core layout
+-----------------------------
+
+A reviewer of the changed plan read the core layout, the users' command lines, the resistor study and the fault analysis. Findings 17 to 23 concern the core's layout and its closure after extraction and are taken up with them. Findings 24 and 25 concern the command lines and are covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The mirror's ratio rules contradicted each other.
+     - "Any A:B" against "equal halves" with ``-centroid 1``. 1:21 cannot be halved, and with 1:20 the reference's drain column touches the first output column of the right half and shorts ``dref``.
+     - minor
+     - ``lew::mirror`` takes any whole A:B. An odd B is refused with ``-centroid 1``, and an odd reference stands between two dummy fingers, the one beside its drain column having ``dref`` as its drain.
+     - The finger orders of ``tests/tcl/mirror.test``, read from the layout and from the extracted nets for 1:20, 1:2, 3:4, 2:5, 3:6 and 2:2, the refusal of 1:21 and 2:5 with ``-centroid 1``, and the gallery cell ``mirror_1_20`` through LVS with its ratio row after extraction.
+   * - 25
+     - Tcl reads a leading zero as octal.
+     - ``010`` passes ``string is double -strict`` and ``expr`` makes it 8, so ``-nf 010`` would draw 8 fingers and ``-c 010p`` give 8 pF. ``0x10`` reads as 16.
+     - minor
+     - Numbers are matched against a decimal form and their leading zeros dropped before ``expr`` sees them. The suffixes follow SPICE, with ``m`` milli and ``meg`` mega, and a trailing unit name is allowed.
+     - ``tests/tcl/limits.test`` (``-nf 010`` draws and extracts 10 fingers, ``0x18``, ``0b11`` and ``0o17`` are refused), the suffix cases of ``decap.test`` (``010p`` gives 10 pF, ``4pF``) and of ``res.test`` (``1M`` refused with the hint to write ``1meg``).

@@ -46,6 +46,9 @@ foreach {cell device ring} $gallery {
         }
         load $cell
         gds write [file join $out gds $cell]
+
+        # Magic's LEF writer always prints three Diagnostic lines for a cell.
+        # They report progress, not a fault.
         lef write [file join $out lef $cell]
         set here [pwd]
         cd [file join $out mag]

@@ -24,6 +24,7 @@ set gallery {
     mirror_core        {mirror -dev nfet_01v8 -ratio 2:40 -dummies 2 -centroid 1 -w 4 -l 0.15}   {-type ptap -dnw 0}
     mirror_min         {mirror -dev nfet_01v8 -ratio 2:2 -dummies 0 -centroid 0 -w 0.42 -l 0.15} {-type ptap -dnw 0}
     mirror_min_centred {mirror -dev nfet_01v8 -ratio 2:4 -dummies 1 -centroid 1 -w 0.42 -l 0.15} {-type ptap -dnw 0}
+    mirror_1_20        {mirror -ratio 1:20 -dummies 2 -centroid 1}   {-type ptap -dnw 0}
     decap_20p {decap -dev cap_mim_m3_1 -c 20}       {}
     decap_2p  {decap -dev cap_mim_m3_1 -c 2}        {}
     decap_9p  {decap -dev cap_mim_m3_1 -c 9}        {}

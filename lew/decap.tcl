@@ -1,12 +1,6 @@
 # lew::decap MIM capacitor array
 
 namespace eval ::lew {
-    # Hold the array to the core's whole area budget
-    # The kit's rules set no largest MIM plate or array, so the largest value
-    # is the most units whose array still fits in the LNA core's area budget
-    # (architecture, Budgets: area, under 40000 um2).
-    variable decap_area_budget 40000.0
-
     # Give each bus a width that takes a row of vias from outside
     variable decap_bus_width 1.0
 }
@@ -22,23 +16,28 @@ namespace eval ::lew {
 proc ::lew::decap {args} {
     set command lew::decap
     set table {
-        -kit  {kit {}}
-        -dev  {device {}}
-        -c    {{positive pF} {}}
+        -kit  {kit}
+        -dev  {{device capacitor}}
+        -c    {{value pF f}}
         -name {name {}}
     }
-    if {[lsearch -exact $args -name] < 0} {
-        lappend args -name [decap_name $args]
+    if {[wants_help $args]} {
+        return [help $command $table [decap_limits]]
     }
     set options [options $command $table $args]
     dict with options {}
 
-    # check the device and the value against the kit
+    # check the value against the kit and the area budget
+    # The kit's rules set no largest MIM plate or array, so the largest value
+    # is the most units whose array still fits in the core's area budget.
     set device [dict get [set ::lew::kit::${::lew::active}::devices] ${-dev}]
-    if {[dict get $device type] ne "capacitor"} {
-        error "$command: -dev ${-dev} is no capacitor but a device of type [dict get $device type]"
-    }
     set plan [decap_plan $command ${-dev} $device ${-c}]
+
+    # name the cell last
+    if {${-name} eq ""} {
+        set -name [decap_name $options]
+    }
+    check_name $command -name ${-name}
 
     draw_decap ${-name} [dict get $plan units] [dict get $plan columns] [nm [dict get $plan side]]
 
@@ -49,15 +48,27 @@ proc ::lew::decap {args} {
 }
 
 # Name a decap from its options
-proc ::lew::decap_name {words} {
+proc ::lew::decap_name {options} {
     set parts decap
     foreach {option prefix} {-dev "" -c c} {
-        set at [lsearch -exact $words $option]
-        if {$at >= 0} {
-            lappend parts [string map {. p - m} $prefix[lindex $words $at+1]]
-        }
+        lappend parts [string map {. p - m + ""} $prefix[dict get $options $option]]
     }
     return [join $parts _]
+}
+
+# Describe the limits of the decap options for the help text
+proc ::lew::decap_limits {} {
+    set limits {}
+    foreach kit $::lew::known_kits {
+        set space [load_kit lew::help $kit]
+        set capacitors [dict keys [dict filter [set ${space}::devices] script {name device} {
+            expr {[dict get $device type] eq "capacitor"}
+        }]]
+        set area [lindex [dict get [set ${space}::limits] decap_area] 0]
+        dict append limits -dev "$kit: [join $capacitors {, }] "
+        dict append limits -c "$kit: one unit of the least side up to an array of [plain $area] um2, in pF or with a SPICE suffix (4p, 4pF) "
+    }
+    return $limits
 }
 
 # Give the capacitance of one square unit of a side in um, in pF
@@ -80,7 +91,7 @@ proc ::lew::decap_array {units side} {
 
 # Give the most units of the unit side that fit in the area budget
 proc ::lew::decap_most_units {side} {
-    variable decap_area_budget
+    set decap_area_budget [lindex [limit decap_area] 0]
     set units 1
     while 1 {
         lassign [decap_array [expr {$units + 1}] $side] columns width height
@@ -93,7 +104,7 @@ proc ::lew::decap_most_units {side} {
 
 # Choose the unit count and side for a value in pF
 proc ::lew::decap_plan {command name device value} {
-    variable decap_area_budget
+    lassign [limit decap_area] decap_area_budget reason
     set grid [lindex [set ::lew::kit::${::lew::active}::grid] 0]
     lassign [dict get $device width_min] least rule
     set unit_side [dict get $device unit_side]
@@ -122,7 +133,7 @@ proc ::lew::decap_plan {command name device value} {
     set most [decap_most_units $unit_side]
     if {$units > $most} {
         lassign [decap_array $units $unit_side] columns width height
-        error "$command: -c $value pF needs $units units of [format %g $unit_side] um, an array of [format %.0f [expr {$width * $height}]] um2, past the core's area budget of [format %.0f $decap_area_budget] um2 (largest value [format %.6g [expr {$most * $unit_pf}]] pF, $most units)"
+        error "$command: -c $value pF needs $units units of [format %g $unit_side] um, an array of [format %.0f [expr {$width * $height}]] um2, past [format %.0f $decap_area_budget] um2, $reason (largest value [format %.6g [expr {$most * $unit_pf}]] pF, $most units)"
     }
     # Shrink the units to the least grid side that still reaches the value
     # Whole units of the full side overshoot by up to one unit, 82% for a

@@ -2,61 +2,52 @@
 
 # Draw a ratioed current mirror in one row of fingers
 # The reference and output fingers share one diffusion with the dummies at
-# both ends. Source and drain columns alternate, so every drain column lies
-# between two fingers of one device and each device is drawn in pairs of
-# fingers. The sources run down on metal1 to a source bar, the reference drains
-# rise on metal2 over the metal1 gate bus to their bar, and the output drains
-# fall on metal2 across the source bar to theirs. The dummies' gates meet a
-# poly strap below the row that is contacted into the source bar.
+# both ends. Source and drain columns alternate within each device, so a drain
+# column lies between two fingers of one device, and an odd count ends in a
+# drain column of its own. The sources run down on metal1 to a source bar, the
+# reference drains rise on metal2 over the metal1 gate bus to their bar, and
+# the output drains fall on metal2 across the source bar to theirs. The
+# dummies' gates meet a poly strap below the row that is contacted into the
+# source bar.
 proc ::lew::mirror {args} {
     set command lew::mirror
     set table {
-        -kit      {kit {}}
-        -dev      {device {}}
-        -dummies  {{count 0} {}}
+        -kit      {kit}
+        -dev      {{device MOSFET} core}
+        -ratio    {ratio}
+        -dummies  {{count 0}}
         -centroid {{choice 0 1} 1}
-        -w        {length {}}
-        -l        {length {}}
+        -w        {length core}
+        -l        {length core}
         -name     {name {}}
     }
-
-    # take the ratio apart from the other options
-    # The option kinds of lew::options hold no ratio, so the ratio is checked
-    # here, after the kit and every other option.
-    if {[llength $args] % 2} {
-        error "$command: options come in pairs, but [llength $args] words were given"
+    if {[wants_help $args]} {
+        return [help $command $table [mirror_limits]]
     }
-    set ratios {}
-    set words {}
-    foreach {option value} $args {
-        if {$option eq "-ratio"} {
-            lappend ratios $value
-        } else {
-            lappend words $option $value
-        }
-    }
-    if {[llength $ratios] > 1} {
-        error "$command: option -ratio is given twice"
-    }
-    if {[lsearch -exact $words -name] < 0} {
-        lappend words -name [mirror_name $args]
-    }
-    set options [options $command $table $words]
+    set options [options $command $table $args]
     dict with options {}
-    if {[llength $ratios] == 0} {
-        error "$command: option -ratio is required"
-    }
-    lassign [mirror_ratio $command [lindex $ratios 0] ${-centroid}] reference output
+    lassign [mirror_ratio $command ${-ratio} ${-centroid}] reference output
 
-    # check sizes against the device rules
+    # check sizes against the device rules and the limits
     set device [dict get [set ::lew::kit::${::lew::active}::devices] ${-dev}]
-    lassign [dict get $device width_min] least rule
-    check_least $command -w ${-w} $least $rule ${-dev}
-    lassign [dict get $device length_min] least rule
-    check_least $command -l ${-l} $least $rule ${-dev}
+    check_finger $command $device ${-dev} ${-w} ${-l}
+    lassign [limit dummies] most reason
+    check_most $command -dummies ${-dummies} $most $reason "dummy fingers at each end"
 
-    set roles [mirror_roles $reference $output ${-dummies} ${-centroid}]
-    draw_mirror ${-name} $device [nm ${-w}] [nm ${-l}] $roles ${-dummies}
+    # Check the row before the finger list is built, so that a huge ratio
+    # stops at once instead of filling memory.
+    set label "-ratio $reference:$output with -dummies ${-dummies}"
+    check_row $command $label [expr {$reference + $output + 2 * ${-dummies}}] ${-l}
+    lassign [mirror_roles $reference $output ${-dummies} ${-centroid}] roles nets
+    check_row $command $label [llength $roles] ${-l}
+
+    # name the cell last
+    if {${-name} eq ""} {
+        set -name [mirror_name $options]
+    }
+    check_name $command -name ${-name}
+
+    draw_mirror ${-name} $device [nm ${-w}] [nm ${-l}] $roles $nets
 
     # record the options
     magic::property lew_mirror [list -dev ${-dev} -ratio $reference:$output \
@@ -65,70 +56,117 @@ proc ::lew::mirror {args} {
 }
 
 # Name a mirror from its options
-proc ::lew::mirror_name {words} {
+proc ::lew::mirror_name {options} {
     set parts mirror
     foreach {option prefix} {-dev "" -ratio r -dummies d -centroid c -w w -l l} {
-        set at [lsearch -exact $words $option]
-        if {$at >= 0} {
-            lappend parts [string map {. p - m : _} $prefix[lindex $words $at+1]]
-        }
+        lappend parts [string map {. p - m : _} $prefix[dict get $options $option]]
     }
     return [join $parts _]
 }
 
+# Describe the limits of the mirror options for the help text
+proc ::lew::mirror_limits {} {
+    set limits [finger_limits]
+    dict unset limits -nf
+    foreach kit $::lew::known_kits {
+        set space [load_kit lew::help $kit]
+        set row [plain [lindex [dict get [set ${space}::limits] row_length] 0]]
+        set dummies [lindex [dict get [set ${space}::limits] dummies] 0]
+        dict append limits -ratio "$kit: whole A:B whose fingers fit a $row um row, B even with -centroid 1 "
+        dict append limits -dummies "$kit: 0 to $dummies at each end "
+    }
+    return $limits
+}
+
 # Check a ratio A:B and return the reference and output finger counts
-# Each device is drawn in pairs of fingers around its drain columns, so both
-# counts must be even. With the reference at the centre, each side holds half
-# of the output fingers in whole pairs, so B must be a multiple of 4.
+# With the reference at the centre, each side holds half of the output
+# fingers, so B must be even there.
 proc ::lew::mirror_ratio {command ratio centroid} {
     if {![regexp {^([1-9][0-9]*):([1-9][0-9]*)$} $ratio -> reference output]} {
         error "$command: -ratio $ratio is not A:B with whole positive finger counts A and B"
     }
-    if {$reference % 2} {
-        error "$command: -ratio $ratio has an odd reference count $reference, but A must be even (2 or more), since each drain column is shared by two fingers of one device"
-    }
-    if {$output % 2} {
-        error "$command: -ratio $ratio has an odd output count $output, but B must be even (2 or more), since each drain column is shared by two fingers of one device"
-    }
-    if {$centroid && $output % 4} {
-        error "$command: -ratio $ratio with -centroid 1 has an output count $output that is no multiple of 4 (4 or more), since each side of the reference holds B/2 fingers in pairs"
+    if {$centroid && $output % 2} {
+        error "$command: -ratio $ratio with -centroid 1 has an odd output count $output, which cannot be split into equal halves on both sides of the reference"
     }
     return [list $reference $output]
 }
 
-# List the role of each finger from left to right
-# A role is dummy, reference or output.
-proc ::lew::mirror_roles {reference output dummies centroid} {
-    set roles [lrepeat $dummies dummy]
-    if {$centroid} {
-        lappend roles {*}[lrepeat [expr {$output / 2}] output]
-        lappend roles {*}[lrepeat $reference reference]
-        lappend roles {*}[lrepeat [expr {$output / 2}] output]
-    } else {
-        lappend roles {*}[lrepeat $reference reference]
-        lappend roles {*}[lrepeat $output output]
+# List the fingers of one device and the nets of its columns
+# Source and drain columns alternate, starting with a source on the given
+# side, so an odd count ends in a drain column on the other side.
+proc ::lew::mirror_device {role count drain source_side} {
+    set nets {}
+    for {set column 0} {$column <= $count} {incr column} {
+        lappend nets [expr {$column % 2 ? $drain : "s"}]
     }
-    lappend roles {*}[lrepeat $dummies dummy]
-    return $roles
+    if {$source_side eq "right"} {
+        set nets [lreverse $nets]
+    }
+    return [list [lrepeat $count $role] $nets]
 }
 
-# Name the net of each source and drain column from left to right
-# The column left of the first real finger is a source, and every second
-# column from there. A drain column takes the net of its two fingers, and
-# every column among the dummies is tied to the source.
-proc ::lew::mirror_columns {roles dummies} {
-    set nets {}
-    set fingers [llength $roles]
-    for {set column 0} {$column <= $fingers} {incr column} {
-        set left [expr {$column > 0 ? [lindex $roles $column-1] : "dummy"}]
-        set right [expr {$column < $fingers ? [lindex $roles $column] : "dummy"}]
-        if {($column - $dummies) % 2 == 0 || ($left eq "dummy" && $right eq "dummy")} {
-            lappend nets s
-        } else {
-            lappend nets [dict get {reference dref output dout} $left]
-        }
+# List a group of dummies and the nets of its columns
+# Every column of the group is a source except one that it shares with a
+# device beside it, which is left open for that device's net.
+proc ::lew::mirror_dummies {count device_side} {
+    set nets [lrepeat $count s]
+    switch -- $device_side {
+        left { set nets [linsert $nets 0 open] }
+        right { lappend nets open }
+        both { set nets [list open open] }
     }
-    return $nets
+    return [list [lrepeat $count dummy] $nets]
+}
+
+# Join groups of fingers into one row
+# Neighbouring groups share the column between them. An open column takes
+# the net of the group beside it, and one still open at a row end is a source.
+proc ::lew::mirror_join {groups} {
+    set roles {}
+    set nets {}
+    foreach group $groups {
+        lassign $group group_roles group_nets
+        if {[llength $group_roles] == 0} {
+            continue
+        }
+        if {[llength $nets] == 0} {
+            set nets $group_nets
+        } else {
+            if {[lindex $nets end] eq "open"} {
+                set nets [lreplace $nets end end [lindex $group_nets 0]]
+            }
+            lappend nets {*}[lrange $group_nets 1 end]
+        }
+        lappend roles {*}$group_roles
+    }
+    return [list $roles [lmap net $nets {expr {$net eq "open" ? "s" : $net}}]]
+}
+
+# List the role of each finger and the net of each column from left to right
+# A role is dummy, reference or output, and a net is s, dref or dout. An odd
+# reference stands between two more dummies at the centre, since its own drain
+# column would otherwise touch the first output column of the right half. In
+# a plain row an odd reference puts its drain column on the outer side, so
+# that it meets the output on a source column.
+proc ::lew::mirror_roles {reference output dummies centroid} {
+    set groups [list [mirror_dummies $dummies right]]
+    if {$centroid} {
+        set half [expr {$output / 2}]
+        lappend groups [mirror_device output $half dout right]
+        if {$reference % 2} {
+            lappend groups [mirror_dummies 1 both]
+        }
+        lappend groups [mirror_device reference $reference dref left]
+        if {$reference % 2} {
+            lappend groups [mirror_dummies 1 both]
+        }
+        lappend groups [mirror_device output $half dout left]
+    } else {
+        lappend groups [mirror_device reference $reference dref right]
+        lappend groups [mirror_device output $output dout left]
+    }
+    lappend groups [mirror_dummies $dummies left]
+    return [mirror_join $groups]
 }
 
 # Group neighbouring fingers of one role into runs of first and last finger
@@ -174,11 +212,10 @@ proc ::lew::mirror_strap {first last low} {
 }
 
 # Lay out the finger row, straps, buses and bars
-proc ::lew::draw_mirror {name device width length roles dummies} {
+proc ::lew::draw_mirror {name device width length roles nets} {
     set diffusion [dict get $device diffusion]
     set contact [dict get $device contact]
     set fingers [llength $roles]
-    set nets [mirror_columns $roles $dummies]
 
     # rule values in nm
     set row_rules [finger_rules]
@@ -251,11 +288,17 @@ proc ::lew::draw_mirror {name device width length roles dummies} {
         mirror_strap [lindex $gates $first] [expr {[lindex $gates $last] + $length}] $lower_low
     }
 
-    # gate strap and bus over the real fingers
-    # The bus is 1 um wide like the bars and grows away from the row.
-    lassign [lindex [mirror_runs $roles {reference output}] 0] first last
-    set strap [mirror_strap [lindex $gates $first] [expr {[lindex $gates $last] + $length}] $upper_low]
-    set bus [lreplace $strap 3 3 [expr {[lindex $strap 1] + $bar_width}]]
+    # gate straps and bus over the real fingers
+    # Dummies at the centre split the real fingers into runs, and each run
+    # takes a strap of its own that ends clear of the dummy poly. The bus is
+    # 1 um wide like the bars, spans every strap and grows away from the row.
+    set straps {}
+    foreach run [mirror_runs $roles {reference output}] {
+        lassign $run first last
+        lappend straps [mirror_strap [lindex $gates $first] [expr {[lindex $gates $last] + $length}] $upper_low]
+    }
+    lassign [lindex $straps 0] bus_left bus_bottom
+    set bus [list $bus_left $bus_bottom [lindex $straps end 2] [expr {$bus_bottom + $bar_width}]]
     rect m1 {*}$bus
 
     # reference drains up to their bar over the gate bus

@@ -6,10 +6,6 @@ namespace eval ::lew {
     # 25 um tall (a leg and its two 2.16 um heads) whatever the value, and its
     # legs lie close together on one temperature and process gradient.
     variable res_leg_limit 20.0
-
-    # Refuse values that would need more legs than this, so that a mistyped
-    # value stops with an error instead of drawing for minutes.
-    variable res_leg_most 50
 }
 
 # Draw a poly resistor of a value, in equal legs joined in series
@@ -20,37 +16,42 @@ namespace eval ::lew {
 proc ::lew::res {args} {
     set command lew::res
     set table {
-        -kit  {kit {}}
-        -dev  {device {}}
-        -r    {{positive ohm} {}}
+        -kit  {kit}
+        -dev  {{device resistor}}
+        -r    {{value ohm {ohm ohms}}}
         -w    {length 1.41}
         -name {name {}}
     }
-    if {[lsearch -exact $args -name] < 0} {
-        lappend args -name [res_name $args]
+    if {[wants_help $args]} {
+        return [help $command $table [res_limits]]
     }
     set options [options $command $table $args]
     dict with options {}
 
-    # check the device and its width
+    # check the width
     set device [dict get [set ::lew::kit::${::lew::active}::devices] ${-dev}]
-    if {![dict exists $device type] || [dict get $device type] ne "resistor"} {
-        error "$command: -dev ${-dev} is not a resistor of kit $::lew::active"
-    }
     set width [res_width $command $device ${-dev} ${-w}]
 
-    # split the value into legs and check their length
+    # split the value into legs and check their length and count
     set grid [lindex [set ::lew::kit::${::lew::active}::grid] 0]
-    set legs [res_legs $device ${-r} $width $grid]
+    lassign [limit res_legs] most reason
+    set legs [res_legs $device ${-r} $width $grid $most]
     lassign $legs count length exact
     lassign [res_least_length $device] least rule
     if {$exact + 1e-9 < $least} {
         set lowest [expr {ceil([res_leg_ohms $device $width $least] * 10) / 10.0}]
-        error "$command: -r ${-r} ohm needs a length of [format %.6f $exact] um, under the least length $least um of ${-dev} ($rule); the least value at -w $width um is $lowest ohm"
+        error "$command: -r ${-r} ohm needs a length of [format %.6f $exact] um, under the least length $least um of ${-dev} ($rule); the least value at -w $width um is $lowest ohm[milli_hint [dict get $args -r]]"
     }
-    if {$count > $::lew::res_leg_most} {
-        error "$command: -r ${-r} ohm needs $count legs at -w $width um, over the $::lew::res_leg_most legs that lew::res draws"
+    if {$count > $most} {
+        set highest [expr {floor($most * [res_leg_ohms $device $width $::lew::res_leg_limit])}]
+        error "$command: -r ${-r} ohm needs $count legs at -w $width um, over $most legs, $reason; the largest value at -w $width um is [plain $highest] ohm"
     }
+
+    # name the cell last
+    if {${-name} eq ""} {
+        set -name [res_name $options]
+    }
+    check_name $command -name ${-name}
 
     draw_res ${-name} $device [nm $width] [nm $length] $count
 
@@ -60,15 +61,30 @@ proc ::lew::res {args} {
 }
 
 # Name a resistor from its options
-proc ::lew::res_name {words} {
+proc ::lew::res_name {options} {
     set parts res
     foreach {option prefix} {-dev "" -r r -w w} {
-        set at [lsearch -exact $words $option]
-        if {$at >= 0} {
-            lappend parts [string map {. p - m} $prefix[lindex $words $at+1]]
-        }
+        lappend parts [string map {. p - m + ""} $prefix[dict get $options $option]]
     }
     return [join $parts _]
+}
+
+# Describe the limits of the resistor options for the help text
+proc ::lew::res_limits {} {
+    set limits {}
+    foreach kit $::lew::known_kits {
+        set space [load_kit lew::help $kit]
+        set resistors [dict filter [set ${space}::devices] script {name device} {
+            expr {[dict get $device type] eq "resistor"}
+        }]
+        set legs [lindex [dict get [set ${space}::limits] res_legs] 0]
+        dict append limits -dev "$kit: [join [dict keys $resistors] {, }] "
+        dict append limits -r "$kit: from one leg of the least length to $legs legs of $::lew::res_leg_limit um, in ohm or with a SPICE suffix (10k, 1meg) "
+        dict for {name device} $resistors {
+            dict append limits -w "$kit $name: [join [lindex [dict get $device widths] 0] {, }] um "
+        }
+    }
+    return $limits
 }
 
 # Match a width to one of the device's widths and return the kit's spelling
@@ -109,14 +125,14 @@ proc ::lew::res_leg_ohms {device width length} {
 # Split a value into the fewest equal legs within the leg limit
 # Returns the leg count, the leg length on the grid and the exact leg length,
 # all lengths being the model's in um. Each leg carries its own two heads.
-proc ::lew::res_legs {device value width grid} {
+proc ::lew::res_legs {device value width grid most} {
     set ohms_at_zero [res_leg_ohms $device $width 0]
     set per_um [expr {[res_leg_ohms $device $width 1] - $ohms_at_zero}]
     set count 0
     while {1} {
         incr count
         set exact [expr {($value / $count - $ohms_at_zero) / $per_um}]
-        if {$exact <= $::lew::res_leg_limit + 1e-9 || $count > $::lew::res_leg_most} {
+        if {$exact <= $::lew::res_leg_limit + 1e-9 || $count > $most} {
             break
         }
     }

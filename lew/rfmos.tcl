@@ -10,26 +10,30 @@
 proc ::lew::rfmos {args} {
     set command lew::rfmos
     set table {
-        -kit  {kit {}}
-        -dev  {device {}}
-        -w    {length {}}
-        -l    {length {}}
-        -nf   {{count 1} {}}
+        -kit  {kit}
+        -dev  {{device MOSFET} core}
+        -w    {length core}
+        -l    {length core}
+        -nf   {{count 1}}
         -gate {{choice one_end both_ends} one_end}
         -name {name {}}
     }
-    if {[lsearch -exact $args -name] < 0} {
-        lappend args -name [rfmos_name $args]
+    if {[wants_help $args]} {
+        return [help $command $table [finger_limits]]
     }
     set options [options $command $table $args]
     dict with options {}
 
-    # check sizes against the device rules
+    # check sizes against the device rules and the row limit
     set device [dict get [set ::lew::kit::${::lew::active}::devices] ${-dev}]
-    lassign [dict get $device width_min] least rule
-    check_least $command -w ${-w} $least $rule ${-dev}
-    lassign [dict get $device length_min] least rule
-    check_least $command -l ${-l} $least $rule ${-dev}
+    check_finger $command $device ${-dev} ${-w} ${-l}
+    check_row $command "-nf ${-nf}" ${-nf} ${-l}
+
+    # name the cell last
+    if {${-name} eq ""} {
+        set -name [rfmos_name $options]
+    }
+    check_name $command -name ${-name}
 
     draw_rfmos ${-name} $device [nm ${-w}] [nm ${-l}] ${-nf} ${-gate}
 
@@ -39,15 +43,35 @@ proc ::lew::rfmos {args} {
 }
 
 # Name an rfmos from its options
-proc ::lew::rfmos_name {words} {
+proc ::lew::rfmos_name {options} {
     set parts rfmos
     foreach {option prefix} {-dev "" -w w -l l -nf nf -gate ""} {
-        set at [lsearch -exact $words $option]
-        if {$at >= 0} {
-            lappend parts [string map {. p - m} $prefix[lindex $words $at+1]]
-        }
+        lappend parts [string map {. p - m} $prefix[dict get $options $option]]
     }
     return [join $parts _]
+}
+
+# Describe the limits of the finger options for the help text
+proc ::lew::finger_limits {} {
+    set limits {}
+    foreach kit $::lew::known_kits {
+        set space [load_kit lew::help $kit]
+        set core [set ${space}::core_finger]
+        set devices [set ${space}::devices]
+        set device [dict get $devices [dict get $core -dev]]
+        set mosfets [dict keys [dict filter $devices script {name entry} {
+            expr {[dict get $entry type] in {nmos pmos}}
+        }]]
+        set row [plain [lindex [dict get [set ${space}::limits] row_length] 0]]
+        dict append limits -dev "$kit: [join $mosfets {, }] "
+        foreach {option key} {-w width -l length} {
+            set low [plain [lindex [dict get $device ${key}_min] 0]]
+            set high [plain [lindex [dict get $device ${key}_max] 0]]
+            dict append limits $option "$kit: $low to $high um, core [dict get $core $option] um "
+        }
+        dict append limits -nf "$kit: 1 to the fingers of a $row um row "
+    }
+    return $limits
 }
 
 # Lay out the fingers, straps, buses and bars

@@ -8,21 +8,34 @@
 proc ::lew::ring {args} {
     set command lew::ring
     set table {
-        -kit    {kit {}}
+        -kit    {kit}
         -type   {{choice ptap ntap} ptap}
-        -around {cell {}}
+        -around {cell}
         -dnw    {{choice 0 1} 0}
         -name   {name {}}
     }
-    set at [lsearch -exact $args -around]
-    if {[lsearch -exact $args -name] < 0 && $at >= 0} {
-        lappend args -name "[lindex $args $at+1]_ring"
+    if {[wants_help $args]} {
+        return [help $command $table {-around {a cell that Magic has loaded}}]
     }
     set options [options $command $table $args]
     dict with options {}
     if {${-dnw} && ${-type} ne "ptap"} {
         error "$command: -dnw 1 needs -type ptap, since the deep n-well isolates a p-well"
     }
+
+    # keep n-channel devices out of an n-tap ring's well
+    if {${-type} eq "ntap"} {
+        set found [held_layers ${-around} [set ::lew::kit::${::lew::active}::nmos_layers]]
+        if {[llength $found]} {
+            error "$command: -type ntap around ${-around} would put its NMOS into n-well (${-around} holds [join $found {, }]); use -type ptap"
+        }
+    }
+
+    # name the cell last
+    if {${-name} eq ""} {
+        set -name ${-around}_ring
+    }
+    check_name $command -name ${-name}
 
     draw_ring ${-name} ${-around} ${-type} ${-dnw}
     return ${-name}
@@ -69,6 +82,9 @@ proc ::lew::draw_ring {name inner type dnw} {
     }
 
     # ports of the enclosed cell, then the rings
+    # Magic prints "Adjusting size of label" for some of these labels, whose
+    # metal lies in the enclosed cell rather than in the ring cell. It is a
+    # note, not an error, and LVS finds each port on its net.
     foreach entry $ports {
         port {*}$entry
     }
@@ -76,6 +92,38 @@ proc ::lew::draw_ring {name inner type dnw} {
     if {$dnw} {
         port nw m1 {*}$well_port
     }
+}
+
+# List the layers of a set that a cell or any cell below it holds
+proc ::lew::held_layers {cell layers} {
+    set current [magic::cellname list self]
+    set found {}
+    set cells [list $cell]
+    set seen {}
+    while {[llength $cells]} {
+        set cells [lassign $cells name]
+        if {$name in $seen} {
+            continue
+        }
+        lappend seen $name
+        magic::load $name -quiet
+        magic::select top cell
+        set box [magic::box values]
+        magic::select clear
+        magic::box values {*}$box
+        magic::select area [join $layers ,]
+        foreach type [lindex [magic::what -list] 0] {
+            if {$type ni $found} {
+                lappend found $type
+            }
+        }
+        magic::select clear
+        lappend cells {*}[magic::cellname list children $name]
+    }
+    if {$current ne ""} {
+        magic::load $current -quiet
+    }
+    return [lsort $found]
 }
 
 # Grow a box given in nm on every side

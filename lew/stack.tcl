@@ -9,17 +9,16 @@
 proc ::lew::stack {args} {
     set command lew::stack
     set table {
-        -kit         {kit {}}
-        -dev         {device {}}
-        -cs          {cell {}}
-        -cg          {cell {}}
-        -shared_diff {{choice 0 1} {}}
+        -kit         {kit}
+        -dev         {{device MOSFET} core}
+        -cs          {cell}
+        -cg          {cell}
+        -shared_diff {{choice 0 1}}
         -name        {name {}}
     }
-    set cs_at [lsearch -exact $args -cs]
-    set cg_at [lsearch -exact $args -cg]
-    if {[lsearch -exact $args -name] < 0 && $cs_at >= 0 && $cg_at >= 0} {
-        lappend args -name "stack_[lindex $args $cs_at+1]_[lindex $args $cg_at+1]"
+    if {[wants_help $args]} {
+        set limits [dict create -dev [dict get [finger_limits] -dev] -cs {an rfmos cell of -dev} -cg {an rfmos cell of -dev}]
+        return [help $command $table $limits]
     }
     set options [options $command $table $args]
     dict with options {}
@@ -28,7 +27,7 @@ proc ::lew::stack {args} {
     set cs [stacked_device $command -cs ${-cs} ${-dev}]
     set cg [stacked_device $command -cg ${-cg} ${-dev}]
 
-    # draw the row or place the cells
+    # check equal fingers for a shared row
     if {${-shared_diff}} {
         foreach {option what} {-nf {finger count} -w {finger width} -l {length}} {
             set cs_value [dict get $cs $option]
@@ -37,6 +36,16 @@ proc ::lew::stack {args} {
                 error "$command: -shared_diff 1 needs the same $what in both cells, but -cs ${-cs} has $option $cs_value and -cg ${-cg} has $option $cg_value"
             }
         }
+    }
+
+    # name the cell last
+    if {${-name} eq ""} {
+        set -name stack_${-cs}_${-cg}
+    }
+    check_name $command -name ${-name}
+
+    # draw the row or place the cells
+    if {${-shared_diff}} {
         set device [dict get [set ::lew::kit::${::lew::active}::devices] ${-dev}]
         draw_shared_stack ${-name} $device [nm [dict get $cs -w]] [nm [dict get $cs -l]] [dict get $cs -nf]
     } else {

@@ -7,6 +7,9 @@ namespace eval ::lew::kit::sky130 {
     variable grid {0.005 x.1b}
 
     # devices and their model names
+    # The largest finger width and length are those of the model's bins in
+    # sky130_fd_pr__nfet_01v8__tt.pm3.spice (wmax and lmax of 100 um); past
+    # them the model has no bin to simulate the device with.
     variable devices {
         nfet_01v8 {
             model sky130_fd_pr__nfet_01v8
@@ -14,8 +17,26 @@ namespace eval ::lew::kit::sky130 {
             diffusion ndiff
             contact ndc
             width_min {0.42 difftap.2}
+            width_max {100.0 wmax}
             length_min {0.15 poly.1a}
+            length_max {100.0 lmax}
         }
+    }
+
+    # Default the MOSFET commands to the core's finger
+    # The values are those of m1 in sizing/lna_sky130.tcl, and a test holds
+    # them equal.
+    variable core_finger {-dev nfet_01v8 -w 4 -l 0.15}
+
+    # Upper limits where the kit sets none
+    # Each is a value and its reason. The core's area budget is 0.04 mm2
+    # (architecture, Budgets), so no finger row is longer than the 200 um side
+    # of that square and no array larger than the budget.
+    variable limits {
+        row_length {200.0 {the 200 um side of the core's area budget of 0.04 mm2}}
+        dummies    {10 {the project's limit of five times the core mirror's 2 dummies at each end}}
+        decap_area {40000.0 {the core's area budget of 0.04 mm2}}
+        res_legs   {50 {the project's most legs, which stops a mistyped value before it draws for minutes}}
     }
 
     variable rules {
@@ -86,6 +107,15 @@ namespace eval ::lew::kit::sky130 {
         ntap_cont nsc
         nwell     nwell
         dnwell    dnwell
+    }
+
+    # Magic types of n-channel devices and their diffusion
+    # An n-tap ring fills its hole with n-well, so lew::ring refuses it around
+    # a cell that holds any of these.
+    variable nmos_layers {
+        ntransistor scntransistor sramnfet srampassfet nntransistor nfetlvt
+        mvntransistor mvnntransistor mvntransistoresd
+        ndiffusion mvndiffusion ndcontact mvndcontact
     }
 
     # contacts drawn at their cut size or at their metal size

@@ -17,7 +17,7 @@ test decap-device-unknown {a device the kit lacks is refused} -body {
 
 test decap-device-transistor {a device that is no capacitor is refused} -body {
     refusal {lew::decap -kit sky130 -dev nfet_01v8 -c 2 -name decap_nfet}
-} -match glob -result {*-dev nfet_01v8 is no capacitor but a device of type nmos*}
+} -match glob -result {*-dev nfet_01v8 is an NMOS, but lew::decap draws a capacitor (capacitors of kit sky130: cap_mim_m3_1)*}
 
 # option words
 test decap-option-unknown {an option the command does not know is refused} -body {
@@ -29,11 +29,43 @@ test decap-value-missing {a missing value is refused} -body {
 } -match glob -result {*-c is required*}
 
 # values that are no capacitance
-foreach {label value} {garbled abc negative -1 zero 0 unit 2p} {
-    test decap-value-$label "the value $value is refused" -body {
+foreach {label value message} {
+    garbled  abc     {is not a decimal in pF, or with a SPICE suffix}
+    doubled  4pp     {is not a decimal in pF, or with a SPICE suffix}
+    leading  k10     {is not a decimal in pF, or with a SPICE suffix}
+    spaced   {4 p}   {is not a decimal in pF, or with a SPICE suffix}
+    ohm      4pohm   {is not a decimal in pF, or with a SPICE suffix}
+    hex      0x18    {is not a decimal in pF, or with a SPICE suffix}
+    negative -1      {is not a positive value}
+    zero     0       {is not a positive value}
+    empty    {}      {is not a positive value}
+    nan      NaN     {is not a number (NaN)}
+    inf      Inf     {is infinite (Inf)}
+} {
+    test decap-value-$label "the value '$value' is refused" -body {
         refusal {lew::decap {*}$good -c $value -name decap_$label}
-    } -match glob -result "*-c $value is not a positive number of pF*"
+    } -match glob -result "*-c $value $message*"
 }
+
+# values with SPICE suffixes and units
+# Each spelling must give the same 4 pF array as the plain number. As in
+# SPICE, a lone F is femto, so 4000F is 4 pF.
+set reference [lew::cell_property [lew::decap {*}$good -c 4 -name decap_spelled_reference] lew_decap]
+foreach {label value} {pico 4p farad 4pF upper 4PF femto 4000fF lone_femto 4000F nano 0.004n leading 004p exponent 4e-3n} {
+    test decap-value-spelled-$label "the value $value is 4 pF" -body {
+        set cell [lew::decap {*}$good -c $value -name decap_spelled_$label]
+        set property [lew::cell_property $cell lew_decap]
+        list [dict get $property -c] [dict get $property units] [dict get $property side]
+    } -result [list 4 [dict get $reference units] [dict get $reference side]]
+}
+
+test decap-value-octal {a leading zero is read as a decimal, not octal} -body {
+    dict get [lew::cell_property [lew::decap {*}$good -c 010p -name decap_octal] lew_decap] -c
+} -result 10
+
+test decap-value-name {the default name holds the value in pF} -body {
+    lew::decap {*}$good -c 3.5pF
+} -result decap_cap_mim_m3_1_c3p5
 
 # least value
 # One unit of 1 um (capm.1) holds 2.0 fF/um2 * (1 + 0.15 um)^2 = 2.645 fF.
@@ -188,7 +220,7 @@ test decap-value-least {one least unit is drawn at the least value} -body {
 # each) in a 6 x 6 array, 65.44962 pF; 37 units take a seventh column.
 test decap-value-past {a value just past the largest is refused with the budget} -body {
     refusal {lew::decap {*}$good -c 65.450 -name decap_past}
-} -match glob -result {*-c 65.450 pF needs 37 units of 30 um*past the core's area budget of 40000 um2 (largest value 65.4496 pF, 36 units)*}
+} -match glob -result {*-c 65.45 pF needs 37 units of 30 um*past 40000 um2, the core's area budget of 0.04 mm2 (largest value 65.4496 pF, 36 units)*}
 
 test decap-value-largest {a value just under the largest is drawn in 36 units} -body {
     lew::decap {*}$good -c 65.449 -name decap_largest

@@ -61,54 +61,37 @@ foreach {label ratio} {colon 2: head :4 letters a:b zero 0:4 output_zero 4:0 thr
     } -match glob -result "*-ratio $ratio is not A:B with whole positive finger counts A and B*"
 }
 
-# reference count, even and at least 2
-test mirror-reference-under {a reference count of 1 is refused} -body {
-    refusal {lew::mirror {*}[mirror_set $good -ratio 1:4] -name mirror_t_reference_1}
-} -match glob -result {*-ratio 1:4 has an odd reference count 1, but A must be even (2 or more)*}
-
+# reference and output counts, any whole numbers in a plain row
 test mirror-reference-least {a reference count of 2 is drawn} -body {
     lew::mirror {*}[mirror_set $good -ratio 2:4] -name mirror_t_reference_2
 } -result mirror_t_reference_2
-
-test mirror-reference-odd {a reference count of 3 is refused} -body {
-    refusal {lew::mirror {*}[mirror_set $good -ratio 3:4] -name mirror_t_reference_3}
-} -match glob -result {*-ratio 3:4 has an odd reference count 3*}
-
-# output count, even and at least 2 in a plain row
-test mirror-output-under {an output count of 1 is refused} -body {
-    refusal {lew::mirror {*}[mirror_set $good -ratio 2:1] -name mirror_t_output_1}
-} -match glob -result {*-ratio 2:1 has an odd output count 1, but B must be even (2 or more)*}
 
 test mirror-output-least {an output count of 2 is drawn in a plain row} -body {
     lew::mirror {*}[mirror_set $good -ratio 2:2] -name mirror_t_output_2
 } -result mirror_t_output_2
 
-test mirror-output-odd {an output count of 5 is refused} -body {
-    refusal {lew::mirror {*}[mirror_set $good -ratio 2:5] -name mirror_t_output_5}
-} -match glob -result {*-ratio 2:5 has an odd output count 5*}
-
 test mirror-output-plain-six {an output count of 6 is drawn in a plain row} -body {
     lew::mirror {*}[mirror_set $good -ratio 2:6] -name mirror_t_output_6
 } -result mirror_t_output_6
 
-# output count, a multiple of 4 around a central reference
+# output count, even around a central reference
 set centred [mirror_set $good -centroid 1]
-
-test mirror-centroid-output-two {an output count of 2 is refused with the reference at the centre} -body {
-    refusal {lew::mirror {*}[mirror_set $centred -ratio 2:2] -name mirror_t_centred_2}
-} -match glob -result {*-ratio 2:2 with -centroid 1 has an output count 2 that is no multiple of 4 (4 or more)*}
 
 test mirror-centroid-output-four {an output count of 4 is drawn with the reference at the centre} -body {
     lew::mirror {*}[mirror_set $centred -ratio 2:4] -name mirror_t_centred_4
 } -result mirror_t_centred_4
 
-test mirror-centroid-output-six {an output count of 6 is refused with the reference at the centre} -body {
-    refusal {lew::mirror {*}[mirror_set $centred -ratio 2:6] -name mirror_t_centred_6}
-} -match glob -result {*-ratio 2:6 with -centroid 1 has an output count 6 that is no multiple of 4*}
-
 test mirror-centroid-output-eight {an output count of 8 is drawn with the reference at the centre} -body {
     lew::mirror {*}[mirror_set $centred -ratio 2:8] -name mirror_t_centred_8
 } -result mirror_t_centred_8
+
+test mirror-centroid-output-odd {an odd output count is refused with the reference at the centre} -body {
+    refusal {lew::mirror {*}[mirror_set $centred -ratio 1:21] -name mirror_t_centred_21}
+} -match glob -result {*-ratio 1:21 with -centroid 1 has an odd output count 21, which cannot be split into equal halves*}
+
+test mirror-centroid-output-five {an output count of 5 is refused with the reference at the centre} -body {
+    refusal {lew::mirror {*}[mirror_set $centred -ratio 2:5] -name mirror_t_centred_5}
+} -match glob -result {*-ratio 2:5 with -centroid 1 has an odd output count 5*}
 
 # dummies
 test mirror-dummies-under {a dummy count of -1 is refused} -body {
@@ -176,6 +159,8 @@ proc mirror_inside {x y rects} {
 # A dummy's gate meets a poly contact below the row and a real finger's above
 # it. A real finger whose drain column carries metal2 up past the row is a
 # reference finger (R), and one whose metal2 runs down is an output finger (O).
+# A dummy beside such a drain column is a dummy on dref or dout (d), and one
+# between two source columns is a plain dummy (D).
 proc mirror_finger_order {cell} {
     set gates [lsort -integer -index 0 [saved_rects $cell nmos]]
     set contacts [saved_rects $cell polycont]
@@ -202,6 +187,7 @@ proc mirror_finger_order {cell} {
         }
         switch -- [list $sides $drains] {
             {below {}} { append order D }
+            {below up} - {below down} { append order d }
             {above up} { append order R }
             {above down} { append order O }
             default { append order ? }
@@ -211,6 +197,7 @@ proc mirror_finger_order {cell} {
 }
 
 # Read the role of each extracted finger from left to right by its nets
+# The letters are those of the layout reader.
 proc mirror_extracted_order {cell} {
     extracted_devices $cell
     set file [open [file join [tcltest::configure -tmpdir] extract_$cell $cell.ext]]
@@ -228,6 +215,7 @@ proc mirror_extracted_order {cell} {
     foreach finger [lsort -integer -index 0 $fingers] {
         switch -- [lrange $finger 1 2] {
             {s s} { append order D }
+            {s {dref s}} - {s {dout s}} { append order d }
             {g {dref s}} { append order R }
             {g {dout s}} { append order O }
             default { append order ? }
@@ -253,7 +241,18 @@ foreach {label ratio dummies centroid width expected} [list \
         plain 2:4 1 0 0.42 DRROOOOD \
         centred 2:4 1 1 0.42 DOORROOD \
         centred_wide 4:8 3 1 1 DDDOOOORRRROOOODDD \
-        bare 2:2 0 0 0.42 RROO] {
+        bare 2:2 0 0 0.42 RROO \
+        reference_one 1:4 1 0 1 dROOOOD \
+        reference_odd 3:4 1 0 1 dRRROOOOD \
+        output_one 2:1 1 0 1 DRROd \
+        output_odd 2:5 1 0 1 DRROOOOOd \
+        plain_least 1:1 0 0 0.42 RO \
+        plain_one_two 1:2 0 0 0.42 ROO \
+        centred_two 2:2 1 1 1 dORROd \
+        centred_six 2:6 1 1 1 dOOORROOOd \
+        centred_odd 3:6 1 1 1 dOOODRRRdOOOd \
+        centred_least 1:2 0 1 0.42 ODRdO \
+        centred_one_twenty 1:20 2 1 4 DD[string repeat O 10]DRd[string repeat O 10]DD] {
     set cell mirror_order_$label
     test mirror-order-$label "the fingers of $ratio with $dummies dummies and centroid $centroid stand in order" -body {
         lew::mirror -kit sky130 -dev nfet_01v8 -ratio $ratio -dummies $dummies -centroid $centroid \
@@ -270,6 +269,10 @@ test mirror-extracted-count {the core mirror extracts as 46 devices} -body {
     extracted_devices mirror_order_core
 } -result 46
 
+test mirror-extracted-count-odd {the 1:20 mirror extracts as 27 devices with its two inner dummies} -body {
+    extracted_devices mirror_order_centred_one_twenty
+} -result 27
+
 # Break a finger's drain, so that both readers show they can fail
 test mirror-order-lost-drain {a reference drain strip that is cut is named} -body {
     set cell [lew::mirror -kit sky130 -dev nfet_01v8 -ratio 2:4 -dummies 1 -centroid 0 -w 1 -l 0.15 -name mirror_order_cut]
@@ -279,6 +282,16 @@ test mirror-order-lost-drain {a reference drain strip that is cut is named} -bod
     erase metal2
     list [mirror_finger_order $cell] [mirror_extracted_order $cell]
 } -result {D??OOOOD D??OOOOD}
+
+test mirror-order-lost-odd-drain {a cut drain column between an odd reference and its dummy is named} -body {
+    set cell [lew::mirror -kit sky130 -dev nfet_01v8 -ratio 1:4 -dummies 1 -centroid 1 -w 1 -l 0.15 -name mirror_order_cut_odd]
+    set before [list [mirror_finger_order $cell] [mirror_extracted_order $cell]]
+    set gates [lsort -integer -index 0 [saved_rects $cell nmos]]
+    load $cell
+    lew::set_box [lindex $gates 4 2] 1000 [lindex $gates 5 0] 1300
+    erase metal2
+    list {*}$before [mirror_finger_order $cell] [mirror_extracted_order $cell]
+} -result {DOODRdOOD DOODRdOOD DOOD?DOOD DOOD??OOD}
 
 # ports
 test mirror-ports {the ports are the two drains, the gate and the source, in order} -body {
@@ -301,7 +314,7 @@ proc mirror_drc_errors {cell} {
 }
 
 # design rules inside a ring
-foreach label {core bare centred_wide} {
+foreach label {core bare centred_wide reference_odd output_odd centred_odd centred_one_twenty} {
     test mirror-drc-$label "the $label mirror in a p-tap ring has no design rule error" -body {
         lew::ring -kit sky130 -type ptap -around mirror_order_$label -name mirror_drc_$label
         mirror_drc_errors mirror_drc_$label

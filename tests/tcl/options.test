@@ -34,9 +34,9 @@ test option-twice {an option given twice is refused} -body {
     refusal {lew::rfmos {*}$good -nf 3 -name t_twice}
 } -match glob -result {*-nf is given twice*}
 
-test option-required {a missing width is refused} -body {
-    refusal {lew::rfmos {*}[without $good -w] -name t_required}
-} -match glob -result {*-w is required*}
+test option-required {a missing finger count is refused} -body {
+    refusal {lew::rfmos {*}[without $good -nf] -name t_required}
+} -match glob -result {*-nf is required*}
 
 # devices
 test device-unknown {a device the kit lacks is refused} -body {

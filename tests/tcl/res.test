@@ -56,7 +56,7 @@ test device-unknown {a device the kit lacks is refused} -body {
 
 test device-not-resistor {a transistor is refused as a resistor} -body {
     refusal {lew::res {*}[with $good -dev nfet_01v8] -name res_t_nfet}
-} -match glob -result {*-dev nfet_01v8 is not a resistor of kit sky130*}
+} -match glob -result {*-dev nfet_01v8 is an NMOS, but lew::res draws a resistor (resistors of kit sky130: res_xhigh_po)*}
 
 test device-missing {a missing device is refused} -body {
     refusal {lew::res {*}[without $good -dev] -name res_t_nodev}
@@ -90,11 +90,37 @@ test width-spelled {a width spelled with more digits is the kit's width} -body {
 } -result 1.41
 
 # values
-foreach value {0 -100 abc 10k {} 1e13 NaN} {
+foreach {value message} {
+    0      {is not a positive value}
+    -100   {is not a positive value}
+    {}     {is not a positive value}
+    abc    {is not a decimal in ohm, or with a SPICE suffix}
+    10kk   {is not a decimal in ohm, or with a SPICE suffix}
+    k10    {is not a decimal in ohm, or with a SPICE suffix}
+    10kF   {is not a decimal in ohm, or with a SPICE suffix}
+    0x2710 {is not a decimal in ohm, or with a SPICE suffix}
+    NaN    {is not a number (NaN)}
+    -Inf   {is infinite (Inf)}
+} {
     test value-garbled-[label $value] "a value of '$value' is refused" -body {
         refusal {lew::res {*}[with $good -r $value] -name res_t_value}
-    } -match glob -result "*-r $value is not a positive number of ohm*"
+    } -match glob -result "*-r $value $message*"
 }
+
+# values with SPICE suffixes and units
+foreach {value ohms} {10000 10000 10k 10000 10K 10000 10kohm 10000 10kOhms 10000 0.01meg 10000 010k 10000 1e4 10000 1meg 1000000} {
+    test value-spelled-[label $value] "a value of $value is $ohms ohm" -body {
+        dict get [lew::cell_property [lew::res {*}[with $good -r $value] -name res_t_spelled_[label $value]] lew_res] -r
+    } -result $ohms
+}
+
+test value-milli {1M is a milliohm as in SPICE, refused with a hint to write 1meg} -body {
+    refusal {lew::res {*}[with $good -r 1M] -name res_t_milli}
+} -match glob -result {*-r 0.001 ohm needs a length*under the least length*; M is milli as in SPICE, so write 1meg for mega*}
+
+test value-huge {a value far past the largest stops at the leg limit} -body {
+    refusal {lew::res {*}[with $good -r 1e13] -name res_t_huge}
+} -match glob -result {*-r 1e+13 ohm needs 51 legs at -w 1.41 um, over 50 legs*}
 
 test value-missing {a missing value is refused} -body {
     refusal {lew::res {*}[without $good -r] -name res_t_novalue}
@@ -122,7 +148,7 @@ foreach width {0.35 5.73} {
 test legs-too-many {a value that needs more than 50 legs is refused} -body {
     set value [format %.0f [expr {50 * [leg_ohms 1.41 20.0] + 50}]]
     refusal {lew::res {*}[with $good -r $value] -name res_t_legs51}
-} -match glob -result {*needs 51 legs at -w 1.41 um, over the 50 legs that lew::res draws*}
+} -match glob -result {*needs 51 legs at -w 1.41 um, over 50 legs, the project's most legs*; the largest value at -w 1.41 um is * ohm}
 
 test legs-most {a value that needs 50 legs is drawn} -body {
     set value [format %.0f [expr {50 * [leg_ohms 1.41 20.0] - 50}]]

@@ -27,11 +27,11 @@ test ports-dnw {a deep n-well ring adds the body and n-well ports} -body {
 } -result {d g s b nw}
 
 test ports-ntap {an n-tap ring adds the body port and fills its hole with n-well} -body {
-    lew::rfmos -kit sky130 -dev nfet_01v8 -w 1 -l 0.15 -nf 1 -name r_inner_ntap
+    lew::res -kit sky130 -dev res_xhigh_po -r 1000 -name r_inner_ntap
     lew::ring -kit sky130 -type ntap -around r_inner_ntap -name r_ntap
     list [lmap entry [lew::cell_property r_ntap lew_ports] {lindex $entry 0}] \
         [llength [saved_rects r_ntap nwell]]
-} -result {{d g s b} 1}
+} -result {{plus minus b} 1}
 
 # ring and tub rule on drawn rings
 test rule-ptap {a drawn p-tap ring meets the rule} -body {

@@ -35,11 +35,16 @@ proc stack_altered {source name key value} {
 }
 
 # missing options
-foreach option {-kit -dev -cs -cg -shared_diff} {
+foreach option {-kit -cs -cg -shared_diff} {
     test option-missing$option "a missing $option is refused" -body {
         refusal {lew::stack {*}[stack_without $good $option] -name stack_missing}
     } -match glob -result "*$option is required*"
 }
+
+test option-default-dev {a missing -dev takes the kit's core device} -body {
+    lew::stack {*}[stack_without $good -dev] -name stack_default_dev
+    dict get [lew::cell_property stack_default_dev lew_stack] -dev
+} -result nfet_01v8
 
 test option-name-default {a missing name is made from the two cells} -body {
     lew::stack {*}$good

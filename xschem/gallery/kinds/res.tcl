@@ -41,13 +41,14 @@ proc kinds::res::check {cell words} {
 
     # legs
     set grid [lindex $::lew::kit::sky130::grid 0]
-    lassign [::lew::res_legs $device $value $width $grid] count length exact
+    set most [lindex [dict get $::lew::kit::sky130::limits res_legs] 0]
+    lassign [::lew::res_legs $device $value $width $grid $most] count length exact
     lassign [::lew::res_least_length $device] least rule
     if {$exact + 1e-9 < $least} {
         fail "$cell: -r $value ohm needs a length of [format %.6f $exact] um, under the least length $least um ($rule)"
     }
-    if {$count > $::lew::res_leg_most} {
-        fail "$cell: -r $value ohm needs $count legs, over the $::lew::res_leg_most legs that lew::res draws"
+    if {$count > $most} {
+        fail "$cell: -r $value ohm needs $count legs, over the $most legs that lew::res draws"
     }
     return [dict create value $value width $width legs $count length $length \
         ports {plus minus}]

@@ -17,6 +17,8 @@ Two commands cover normal use.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason.
 
+Today `make` ends `SIGNOFF OPEN` and still exits with status 0. The gallery passes, but the LNA core has no layout yet, so its binding rows, its faults planted in the layout and its hand-over views stay open. `signoff/pending` lists each of them.
+
 ## Make targets
 
 Every target takes `KIT=sky130` (the default) or `KIT=ihp`. Outputs go to `build/<kit>/` and are never committed.
@@ -38,29 +40,70 @@ SG13G2 has no gallery yet, so `make layout KIT=ihp` stops with a message, `make 
 
 ## Using the library
 
-You load the package into Magic started with the kit's rcfile, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`, and then add `lew` to `auto_path` and call `package require lew`. Each command draws a new cell and returns its name.
+You load the package into Magic started with the kit's rcfile, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`, and then add `lew` to `auto_path` and call `package require lew`. Each command draws a new cell in memory and returns its name. These lines draw on SKY130 as written.
+
+    lew::rfmos  -kit sky130 -dev nfet_01v8 -w 4 -l 0.15 -nf 24 -gate both_ends
+    lew::mirror -kit sky130 -ratio 1:20 -dummies 2 -centroid 1
+    lew::ring   -kit sky130 -type ptap -around core -dnw 1
+    lew::decap  -kit sky130 -dev cap_mim_m3_1 -c 4p
+
+The same lines with `-kit ihp` stop with an error that SG13G2 is not drawn yet and name the row of `signoff/pending` that holds it open. So does `lew::block lna_core -kit sky130 -from sizing/lna_sky130.tcl`, which reads and checks the sizing file before it stops.
+
+A drawn cell lives in Magic's memory until you save it. `writeall force CELL` writes the cell and the cells inside it as `.mag` files in the current folder, and `getcell CELL child 0 0 parent X Y` places it in the edit cell of your own layout at X, Y in um.
+
+    lew::rfmos -kit sky130 -nf 4 -name lna_input
+    writeall force lna_input
+    load my_top
+    getcell lna_input child 0 0 parent 10 0
+    save my_top
+
+### Commands and options
+
+Options in brackets may be left out. Their defaults are in the option table below.
 
 | Command | Draws |
 |---|---|
-| `lew::rfmos -kit K -dev D -w W -l L -nf N -gate one_end\|both_ends ?-name CELL?` | a multi-finger MOSFET with N fingers of width W and length L in um |
-| `lew::ring -kit K -type ptap\|ntap -around CELL -dnw 0\|1 ?-name CELL?` | a new cell holding CELL inside a closed tap ring |
-| `lew::stack -kit K -dev D -cs CELL -cg CELL -shared_diff 0\|1 ?-name CELL?` | the CS-CG cascode of two rfmos cells |
-| `lew::mirror -kit K -dev D -ratio A:B -dummies N -centroid 0\|1 -w W -l L ?-name CELL?` | a current mirror of A reference and B output fingers in one row, with N dummies at each end |
-| `lew::decap -kit K -dev D -c PF ?-name CELL?` | an array of MIM units of at least PF picofarads |
-| `lew::res -kit K -dev D -r OHM ?-w W? ?-name CELL?` | a poly resistor of OHM ohms at the kit width W, in series legs |
+| `lew::rfmos -kit K [-dev D] [-w W] [-l L] -nf N [-gate one_end\|both_ends] [-name CELL]` | a multi-finger MOSFET with N fingers of width W and length L in um |
+| `lew::ring -kit K [-type ptap\|ntap] -around CELL [-dnw 0\|1] [-name CELL]` | a new cell holding CELL inside a closed tap ring |
+| `lew::stack -kit K [-dev D] -cs CELL -cg CELL -shared_diff 0\|1 [-name CELL]` | the CS-CG cascode of two rfmos cells |
+| `lew::mirror -kit K [-dev D] -ratio A:B -dummies N [-centroid 0\|1] [-w W] [-l L] [-name CELL]` | a current mirror of A reference and B output fingers in one row, with N dummies at each end |
+| `lew::decap -kit K -dev D -c VALUE [-name CELL]` | an array of MIM units of at least VALUE |
+| `lew::res -kit K -dev D -r VALUE [-w W] [-name CELL]` | a poly resistor of VALUE at the kit width W, in series legs |
 | `lew::block NAME -kit K -from FILE` | reads and checks a sizing file, then stops, because drawing the core from it is not built yet |
+
+A call with `-help`, or with no options, prints the command's options with their defaults and limits and draws nothing.
+
+| Option | Default | Range on SKY130 | Source of the upper limit |
+|---|---|---|---|
+| `-dev` of rfmos, stack, mirror | nfet_01v8, the core's device | MOSFETs of the kit | |
+| `-w` of rfmos, mirror | 4 um, the core's finger | 0.42 um (difftap.2) to 100 um | largest width of the nfet_01v8 model bins (wmax) |
+| `-l` of rfmos, mirror | 0.15 um, the core's finger | 0.15 um (poly.1a) to 100 um | largest length of the model bins (lmax) |
+| `-nf` of rfmos | none | 1 to the fingers of a 200 um row, 464 at 0.15 um | the 200 um side of the core's area budget of 0.04 mm2 |
+| `-ratio` of mirror | none | whole A:B whose row, dummies included, fits 200 um | as for `-nf` |
+| `-dummies` of mirror | none | 0 to 10 at each end | the project's limit, five times the core mirror's 2 |
+| `-c` of decap | none | 2.645 fF (one 1 um unit, capm.1) to 65.4496 pF (36 units) | the most 30 um units that fit the core's area budget |
+| `-r` of res | none | one leg of the least length to 50 legs of 20 um | the project's most legs, which stops a mistyped value before it draws for minutes |
+| `-w` of res | 1.41 um | 0.35, 0.69, 1.41, 2.85 or 5.73 um, the kit's widths | |
+| `-gate`, `-type`, `-dnw`, `-centroid` | one_end, ptap, 0, 1 | the listed choices | |
+| `-name` | made from the options | a new cell name | |
+
+Lengths are plain numbers in um. A capacitance or a resistance is a plain number in pF or ohm, or a number with a SPICE scale suffix (f, p, n, u, m, k, meg or g, in either case) and an optional unit name, so `4`, `4p` and `4pF` all ask for 4 pF and `10k` and `10kohm` for 10 kohm. As in SPICE, `m` and `M` are milli, so `-r 1M` asks for a milliohm and is refused with a hint to write `1meg`. Numbers are read as decimals only, so `-nf 010` draws 10 fingers and `0x18` is refused.
+
+Every value is checked before anything is drawn, and a refused call leaves Magic's cells as they were. An unknown kit such as `nokit`, an unknown option, a value past a lower or upper limit, a value off the manufacturing grid, NaN or Inf, a device the kit lacks or of the wrong kind (a capacitor given to `lew::rfmos`), an n-tap ring around a cell that holds an NMOS, and a kit whose technology Magic has not loaded each stop the command with an error that names the value and the limit. The rule values and the upper limits sit in `lew/kit/sky130.tcl`, each with the name of the kit rule or the reason that sets it.
+
+### How the cells are drawn
 
 In `lew::rfmos` the fingers stand side by side, with source and drain regions alternating from a source at the left. The source strips run down on metal2 to a source bar, and the drain strips rise on metal2 to a drain bar. Above the fingers, each finger's poly meets a poly strap that is contacted along its whole length through local interconnect and mcon into a metal1 gate bus 1 um wide, so every finger has its own contacts into the bus. With `-gate both_ends` a second strap and bus lie below the fingers, and a metal1 link at the left joins the two buses. The gate port is the upper bus.
 
-`lew::stack -shared_diff 0` places the CG rfmos over the CS rfmos and straps the CS drain bar to the CG source bar in metal2, which is the cascode port `x`. With `-shared_diff 1` the stack draws one row in which each finger is a CS gate and a CG gate over the same diffusion, with the cascode node as uncontacted diffusion between them. It needs equal finger width, length and count in both cells, and refuses unequal ones with an error that names both.
+`lew::stack -shared_diff 0` places the CG rfmos over the CS rfmos and straps the CS drain bar to the CG source bar in metal2, which is the cascode port `x`. With `-shared_diff 1` the stack draws one row in which each finger is a CS gate and a CG gate over the same diffusion, with the cascode node as uncontacted diffusion between them. It needs equal finger width, length and count in both cells, and refuses unequal ones with an error that names both, before it looks at the cell name.
 
-`lew::mirror` lets each drain column serve two fingers of one device, so A and B must be even, and with `-centroid 1` B must be a multiple of 4, so that whole pairs stand on both sides of the reference. Reference drains rise on metal2 to `dref`, output drains fall on metal2 to `dout`, and the dummies have gate, drain and source on the source net.
+`lew::mirror` takes any A:B of whole numbers. Neighbouring fingers of one device share their drain columns, and an odd count ends in a drain column of its own. With `-centroid 1` the reference stands at the centre with B/2 output fingers on each side, so B must be even. An odd reference stands between two extra dummy fingers there, because its own drain column would otherwise touch the first output column and short `dref`. In a plain row an odd reference puts its own drain column at the outer end. Reference drains rise on metal2 to `dref` and output drains fall on metal2 to `dout`. The dummies have their gate and source on the source net, and a dummy beside a drain column has that drain.
 
-`lew::decap` takes the unit capacitance from the kit model of cap_mim_m3_1, 2.0 fF/um2 over the plate grown by 0.15 um on each side. A value up to one 30 um unit is drawn as one unit sized to it. A larger value takes the fewest 30 um units that reach it, cut back to the least grid side that still does, so the array lands within a grid step of the value. Values under one unit of the least side (capm.1) or past the 36 units that fit the core's area budget are refused.
+`lew::decap` takes the unit capacitance from the kit model of cap_mim_m3_1, 2.0 fF/um2 over the plate grown by 0.15 um on each side. A value up to one 30 um unit is drawn as one unit sized to it. A larger value takes the fewest 30 um units that reach it, cut back to the least grid side that still does, so the array lands within a grid step of the value.
 
 `lew::res` takes the sheet and end resistance from the kit model of res_xhigh_po and draws legs of at most 20 um joined in series in metal1. Widths other than the kit's five and bodies shorter than the least length are refused.
 
-`lew::ring -dnw 1` puts a deep n-well under the p-tap ring and the enclosed devices, and closes the tub with an n-well ring that carries its own n-tap ring. The new cell labels the ports of the enclosed cell again at its own top level.
+`lew::ring -dnw 1` puts a deep n-well under the p-tap ring and the enclosed devices, and closes the tub with an n-well ring that carries its own n-tap ring. The new cell labels the ports of the enclosed cell again at its own top level. `-type ntap` fills the ring's hole with n-well, so it is meant for p-channel devices and resistors, and a cell holding an NMOS at any depth is refused.
 
 | Port | Layer | Cell | Meaning |
 |---|---|---|---|
@@ -75,8 +118,6 @@ In `lew::rfmos` the fingers stand side by side, with source and drain regions al
 | plus, minus | metal1 | res | ends of the resistor |
 
 `-w` is the width of one finger. A SKY130 schematic of such a device writes it at the finger width with `m` equal to the finger count, because the kit models give another current for `nf` greater than 1 than for the same fingers in parallel.
-
-Every value is checked before anything is drawn. An unknown kit such as `nokit`, an unknown option, a value past a kit rule, a value off the manufacturing grid, a device the kit lacks and a kit whose technology Magic has not loaded each stop the command with an error that names the value and the limit. The rule values sit in `lew/kit/sky130.tcl`, each with the name of the kit rule that sets it.
 
 ## The primitive gallery
 
@@ -99,6 +140,7 @@ Every value is checked before anything is drawn. An unknown kit such as `nokit`,
 | `stack_min_split`, `stack_min_shared` | 1 and 1 finger of 0.42 um x 0.15 um, both settings |
 | `mirror_core` | `-ratio 2:40 -dummies 2 -centroid 1`, 4 um x 0.15 um, the core's M3 to M1 ratio |
 | `mirror_min`, `mirror_min_centred` | `-ratio 2:2 -dummies 0` and `-ratio 2:4 -dummies 1 -centroid 1`, 0.42 um x 0.15 um |
+| `mirror_1_20` | `-ratio 1:20 -dummies 2 -centroid 1` with the default finger of 4 um x 0.15 um, the users' line, with its odd reference between two dummies |
 | `decap_20p`, `decap_2p` | 20 pF and 2 pF, the core's CF and CG, without a ring |
 | `decap_9p`, `decap_0p5`, `decap_min` | 9 pF (a partial row), 0.5 pF (one sized unit) and one unit of 1 um, without a ring |
 | `res_10k`, `res_600`, `res_35k` | 10 kohm at 1.41 um, 600 ohm at 5.73 um and 34.857 kohm at 1.41 um in two legs, the core's R2, RD and RB2 |
@@ -123,6 +165,7 @@ The other primitives have rows of their own at tt. The stack and the mirror are 
 |---|---|---|---|---|
 | `id_ua`, drain current at CS gate 0.823 V, CG gate 1.394 V, drain 1.5 V | `stack_core` | 2721.8 uA | 2647.8 uA | 2640.1 to 2803.5 uA, 3% of the schematic |
 | `ratio_error_pct`, output over 20 times the reference, less 1 | `mirror_core` | 0.000% | -0.578% | -2% to 2% |
+| `ratio_error_pct`, output over 20 times the reference, less 1 | `mirror_1_20` | 0.000% | -1.618% | -2% to 2% |
 | `c_pf`, capacitance at 10 MHz | `decap_20p` | 20.003 pF | 20.081 pF | 20 to 22 pF |
 | `c_pf` | `decap_2p` | 2.0008 pF | 2.0117 pF | 2 to 2.2 pF |
 | `c_pf` | `decap_9p` | 9.000 pF | 9.036 pF | 9 to 9.9 pF |
@@ -131,6 +174,8 @@ The other primitives have rows of their own at tt. The stack and the mirror are 
 | `r_ohm`, resistance at 0.1 V | `res_10k` | 9996.2 ohm | 10008 ohm | 9500 to 10500 ohm |
 | `r_ohm` | `res_600` | 599.56 ohm | 602.36 ohm | 570 to 630 ohm |
 | `r_ohm` | `res_35k` | 34852 ohm | 34885 ohm | 33114 to 36600 ohm |
+
+`mirror_1_20` runs its single reference finger at the same 69.6 uA as each reference finger of `mirror_core`. It holds its row with 0.38% to spare, against 1.42% for `mirror_core`, and the cause of the larger error after extraction has not been studied yet.
 
 The stack holds its row with the least room, 2.72% under its schematic against 3%. Most of the loss is the CS source path, about 1.2 ohm, of which the diffusion contacts inside the rfmos cell are the greater part. The stack straps the CS source bar with 3 um of metal2, without which the loss was 3.11%.
 
@@ -193,7 +238,7 @@ Each core configuration plants two more, on the schematic until the core has a l
 
 ## Tests and CI
 
-`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, the geometry of every command, the generated schematics), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator and the SG13G2 device model). It then prints the total.
+`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, the upper limits and number forms, the geometry of every command, the generated schematics, and the users' command lines, each in a fresh Magic session of its kit whose exit status is checked), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator and the SG13G2 device model). A Magic that exits with a nonzero status, as on a crash, counts as a failure. It then prints the total.
 
 `.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when a regenerated constant or sizing file differs from the committed one, builds every layout and netlist, types out both core schematics and their matching includes again and fails when one differs from the committed file, runs `make margins` on both kits, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
 
