@@ -12,27 +12,27 @@ The run below was made with ``taskset -c 0,1 bash .ci/run`` on a machine of 8 co
      - Seconds
    * - install (tool check, gnuplot and tcllib where missing, pytest and scikit-rf from PyPI)
      - 1.5
-   * - tests (``make test``, 998 tests)
-     - 21.1
+   * - tests (``make test``, 1120 tests)
+     - 32.5
    * - sizing (``make sizing`` on both kits and the check of the committed constants and sizing files)
-     - 47.6
-   * - layout (27 gallery cells)
-     - 0.7
-   * - netlist (27 gallery schematics and both cores)
-     - 1.5
+     - 46.3
+   * - layout (28 gallery cells)
+     - 0.8
+   * - netlist (28 gallery schematics and both cores)
+     - 2.1
    * - core (both core schematics and matching includes typed out again and compared, ``make margins`` on both kits)
-     - 4.1
-   * - ring and tub rule (18 cells with MOSFETs)
-     - 3.0
-   * - ``signoff run signoff/lew_cells_sky130.toml``, 27 cells, 17 rows and 3 faults
-     - 37.9
+     - 5.3
+   * - ring and tub rule (19 cells with MOSFETs)
+     - 3.6
+   * - ``signoff run signoff/lew_cells_sky130.toml``, 28 cells, 18 rows and 3 faults
+     - 49.0
    * - ``signoff run signoff/lna_core_sky130.toml``, four benches at three corners, 30 mismatch samples of two benches and 3 faults
-     - 37.0
+     - 47.6
    * - ``signoff run signoff/lna_core_ihp.toml``, four benches at three corners, 30 mismatch samples of two benches and 2 faults
-     - 28.3
+     - 34.6
    * - all signoff runs, side by side
-     - 37.9
+     - 49.0
    * - total
-     - 117.5
+     - 141.0
 
-No stage is heavy yet. The sizing stage is the largest. It spends most of its time loading the SKY130 models, once for each of its six sweeps, the resistor deck, the stage decks and the agreement run, at about 5 s a load on one core. The two core runs simulate their schematics only, because the cores have no layout yet. They run side by side with the gallery, so the three together take little more than the longest. The design review expects the transient benches (tran and iip3) on SG13G2 and the faults planted in the extracted cores to carry most of the budget once they exist.
+No stage is heavy yet. The sizing and signoff stages are the largest. It spends most of its time loading the SKY130 models, once for each of its six sweeps, the resistor deck, the stage decks and the agreement run, at about 5 s a load on one core. The two core runs simulate their schematics only, because the cores have no layout yet. They run side by side with the gallery, so the three together take little more than the longest. The design review expects the transient benches (tran and iip3) on SG13G2 and the faults planted in the extracted cores to carry most of the budget once they exist.
