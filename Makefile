@@ -9,7 +9,7 @@ MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 GALLERY := $(wildcard layout/gallery_$(KIT).tcl)
 
-.PHONY: all layout netlist core-schematic matching margins ringcheck signoff signoff-gallery signoff-core sizing speed test clean check-kit cace mc
+.PHONY: all layout netlist core-schematic matching margins ringcheck picture signoff signoff-gallery signoff-core sizing speed test clean check-kit cace mc
 
 all: signoff
 
@@ -51,7 +51,8 @@ margins: check-kit
 	@test -f $(BUILD)/netlist/lna_core.spice || $(MAKE) --no-print-directory netlist KIT=$(KIT)
 	tclsh benches/margins.tcl $(KIT) $(BUILD)/netlist/lna_core.spice $(BUILD)/margins
 
-# Run the ring and tub rule on every gallery cell
+# Run the ring and tub rule on every gallery cell and on the core
+# The SKY130 core stands in a deep n-well, so its rule runs with --dnw.
 ringcheck: layout
 	@status=0; \
 	while read cell dnw mosfets; do \
@@ -59,7 +60,19 @@ ringcheck: layout
 	    flag=""; [ "$$dnw" = 1 ] && flag="--dnw"; \
 	    $(PYTHON_EXE) rules/ring_tub.py --kit $(KIT) --gds $(BUILD)/gds/$$cell.gds --top $$cell $$flag || status=1; \
 	done < <(tclsh layout/cells.tcl $(KIT)); \
+	if [ -f $(BUILD)/gds/lna_core.gds ]; then \
+	    flag=""; [ "$(KIT)" = sky130 ] && flag="--dnw"; \
+	    $(PYTHON_EXE) rules/ring_tub.py --kit $(KIT) --gds $(BUILD)/gds/lna_core.gds --top lna_core $$flag || status=1; \
+	else \
+	    echo "ringcheck: the $(KIT) core has no layout yet (see signoff/pending)"; \
+	fi; \
 	exit $$status
+
+# Render the core's layout for the README
+LYP_sky130 := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+picture: layout
+	$(PYTHON_EXE) layout/render.py --gds $(BUILD)/gds/lna_core.gds --top lna_core \
+	    --layers $(LYP_$(KIT)) --out doc/images/lna_core_$(KIT).png --width 900
 
 # Sign off the gallery and the core
 signoff: check-kit

@@ -1,7 +1,7 @@
 The LNA core and its benches
 ============================
 
-This guide covers the schematic of the LNA core, the four benches that measure every binding row of the specification, the matching networks that the benches put around the core, and the checks of the figures that signoff does not simulate again. Both kits have a schematic, and the same benches serve both. The SKY130 core is described first, and the SG13G2 core follows in its own section. Unless a section says otherwise, every figure comes from ``signoff run signoff/lna_core_sky130.toml`` or ``signoff run signoff/lna_core_ihp.toml`` on this revision, which run the benches on the schematic because the cores have no layout yet.
+This guide covers the schematic of the LNA core, the four benches that measure every binding row of the specification, the matching networks that the benches put around the core, and the checks of the figures that signoff does not simulate again. Both kits have a schematic, and the same benches serve both. The SKY130 core is described first, and the SG13G2 core follows in its own section. Unless a section says otherwise, each SKY130 bench figure comes from ``signoff sim signoff/lna_core_sky130.toml BENCH --schematic --corner C --samples 0`` on this revision, with BENCH one of the four benches and C one of tt, ss and ff. The SKY130 mismatch rows come from runs of the op and sp benches at tt with their 30 samples. The SG13G2 figures come from ``signoff run signoff/lna_core_ihp.toml``, which runs the benches on the schematic because that core has no layout yet.
 
 The core schematic
 ------------------
@@ -45,6 +45,10 @@ The core schematic
      - nfet_01v8
      - 2 fingers of 4 um x 0.15 um, diode
      - reference node to vss
+   * - M4
+     - nfet_01v8
+     - 1 finger of 4 um x 0.15 um, dummy
+     - every terminal on vss
    * - R1
      - res_xhigh_po, 1.41 um
      - 2.585 um, 3.87 kohm
@@ -59,24 +63,30 @@ The core schematic
      - divider from vload to vss, M2 gate at the middle
    * - CG
      - cap_mim_m3_1
-     - 2 units of 30 um x 30 um
+     - 2 units of 22.215 um x 22.215 um, 2.00 pF
      - M2 gate to vss
    * - RF
      - res_generic_po, 5 um
-     - 10.255 um, 100 ohm
+     - 8.505 um, 82.9 ohm
      - vdd to vload
    * - CF
      - cap_mim_m3_1
-     - 12 units of 30 um x 30 um
+     - 12 units of 28.72 um x 28.72 um, 20.0 pF
      - vload to vss
    * - RD
      - res_xhigh_po, 5.73 um
      - 1.61 um, 600 ohm
      - rfout to vload
 
-Each transistor is written at its finger width with ``mult`` and ``m`` equal to the finger count, so that every finger draws its own mismatch. The point needs no C1. A test of ``make test`` holds every size of the netlist equal to the sizing file and the committed schematic equal to a fresh run of its generator.
+Each transistor is written at its finger width with ``mult`` and ``m`` equal to the finger count, so that every finger draws its own mismatch. The point needs no C1.
 
-RD damps the load for stability. The sizing method chose 600 ohm, and the benches give a least K of 2.90 at tt, 4.03 at ss and 2.30 at ff from 0.1 to 10 GHz, above the 1.1 of the plan's budget at every corner. No other value was tried.
+CF and CG are written as ``lew::decap`` draws them. The sizing file asks for each value in farads, and ``lew::decap`` takes the fewest 30 um units that reach it, then cuts their side back to the least grid step that still reaches it. The generator asks ``lew::decap`` for that plan, so the schematic and the layout hold the same units. M4 is the dummy finger that the layout places between M1 and M3. It carries no current, but it is one more device in the mismatch draw, so each mismatch sample differs from that of a netlist without it.
+
+RF is written with the body that ``lew::res`` draws, 8.505 um long, and not with the 10.255 um of the sizing file. The kit model of res_generic_po leaves out the contacted heads, so ``lew::res`` draws the body shorter by the heads' resistance, and LVS compares that length. The schematic therefore simulates RF at 82.9 ohm, while the layout extracts to about 100 ohm.
+
+A test of ``make test`` holds every size of the netlist equal to the sizing file, the decap plan, the drawn RF body and the layout's dummy, and the committed schematic equal to a fresh run of its generator.
+
+RD damps the load for stability. The sizing method chose 600 ohm, and the benches give a least K of 2.76 at tt, 3.76 at ss and 2.21 at ff from 0.1 to 10 GHz, above the 1.1 of the plan's budget at every corner. No other value was tried.
 
 The benches
 -----------
@@ -125,15 +135,15 @@ Every bench puts the same ideal networks around the core. They live only in the 
      - SG13G2 value
    * - ``cin``
      - series capacitor from the input port to rfin
-     - 0.280 pF
+     - 0.285 pF
      - 0.453 pF
    * - ``lin``
      - shunt inductor at rfin
-     - 8.26 nH
+     - 8.16 nH
      - 4.70 nH
    * - ``cblock``
      - ideal DC block from ``lin`` to ground, 100 times ``cin``
-     - 28.0 pF
+     - 28.5 pF
      - 45.3 pF
    * - ``ls``
      - degeneration inductor from src to ground
@@ -141,11 +151,11 @@ Every bench puts the same ideal networks around the core. They live only in the 
      - 0.5 nH
    * - ``ld``
      - load inductor from rfout to vload
-     - 9.04 nH
+     - 8.95 nH
      - 7.51 nH
    * - ``cout``
      - series capacitor from rfout to the output port
-     - 0.430 pF
+     - 0.432 pF
      - 0.456 pF
 
 ``benches/match.py`` writes these values into ``benches/match_sky130.spice`` and ``benches/match_ihp.spice``, which each kit's configuration includes in every run. You regenerate one with ``make matching KIT=sky130`` or ``make matching KIT=ihp`` whenever that core changes. The script simulates the core at tt with ``ls`` in place, a 1 mH choke from rfout to vload and 1 F blocks at both ports, reads its S-parameters at 2.44 GHz, and designs each L-section for the port it faces, with the other port's network in place. It repeats the two designs until they settle. It stops when a conductance cannot be matched by a shunt inductor and a series capacitor, or when ``cout`` comes out over 1.5 pF. ``ls`` comes from the bench entry of the sizing file.
@@ -162,7 +172,7 @@ The second copy sits between two ports for ``sp`` with noise. ngspice refers tha
 Gate bias rows
 --------------
 
-The rows ``gate_bias_sp``, ``gate_bias_noise`` and ``gate_bias_psrr`` are the project's own. They hold the M1 gate of each bench between 0.76 V and 0.88 V. The op bench puts the gate at 0.812 V to 0.825 V at the three corners, and the band leaves 50 mV on each side of that span. A DC path of about 150 kohm from the gate to ground would move it out of the band, and an input network that shorts the gate bias reads 0 V.
+The rows ``gate_bias_sp``, ``gate_bias_noise`` and ``gate_bias_psrr`` are the project's own. They hold the M1 gate of each bench between 0.76 V and 0.88 V. The op bench puts the gate at 0.816 V to 0.829 V at the three corners, and the band leaves at least 50 mV on each side of that span. A DC path of about 130 kohm from the gate to ground, added to the psrr bench at ss, moves the gate out of the band, and an input network that shorts the gate bias reads 0 V.
 
 Results
 -------
@@ -180,34 +190,34 @@ The table holds every binding row on the schematic. The mismatch rows run 30 sam
      - Margin
    * - ga
      - at least 10 dB
-     - 20.77
-     - 19.59
-     - 21.54
-     - 9.59 dB
+     - 20.89
+     - 19.77
+     - 21.61
+     - 9.77 dB
    * - nf
      - at most 3.5 dB
-     - 0.595
-     - 1.032
-     - 0.318
-     - 2.47 dB
+     - 0.582
+     - 1.008
+     - 0.312
+     - 2.49 dB
    * - nf_xcheck
      - at most 0.1 dB
-     - 0.059
+     - 0.060
      - 0.053
-     - 0.077
-     - 0.023 dB
+     - 0.078
+     - 0.022 dB
    * - s11
      - at most -10 dB
-     - -21.24
-     - -13.16
-     - -20.71
-     - 3.16 dB
+     - -21.31
+     - -13.11
+     - -20.74
+     - 3.11 dB
    * - k
      - above 1
-     - 2.90
-     - 4.03
-     - 2.30
-     - 1.30
+     - 2.76
+     - 3.76
+     - 2.21
+     - 1.21
    * - delta
      - below 1
      - 0.9997
@@ -216,28 +226,28 @@ The table holds every binding row on the schematic. The mismatch rows run 30 sam
      - 0.0002
    * - idd
      - at most 5 mA
-     - 2.985
-     - 2.116
-     - 4.260
-     - 0.74 mA
+     - 3.174
+     - 2.246
+     - 4.560
+     - 0.44 mA
    * - psrr_100m
      - at least 20 dB
-     - 42.24
-     - 44.17
-     - 40.72
-     - 20.72 dB
+     - 40.82
+     - 42.41
+     - 39.72
+     - 19.72 dB
    * - psrr_2g44
      - at least 20 dB
-     - 35.08
-     - 37.12
-     - 33.32
-     - 13.32 dB
+     - 32.69
+     - 34.71
+     - 30.98
+     - 10.98 dB
    * - s12 (stretch)
      - at most -30 dB
-     - -38.30
-     - -40.61
-     - -36.58
-     - 6.58 dB
+     - -37.84
+     - -40.10
+     - -36.16
+     - 6.16 dB
 
 .. list-table::
    :header-rows: 1
@@ -248,12 +258,12 @@ The table holds every binding row on the schematic. The mismatch rows run 30 sam
      - Greatest over 30 samples
    * - idd_mc
      - at most 5 mA
-     - 2.735 mA
-     - 3.168 mA
+     - 2.951 mA
+     - 3.337 mA
    * - ga_mc
      - at least 10 dB
-     - 20.57 dB
-     - 20.99 dB
+     - 20.70 dB
+     - 21.01 dB
 
 The delta row has the least margin. Below about 1 GHz the series capacitors of both networks reflect almost all power, so abs(S11) and abs(S22) both approach 1, and abs(S11 S22 - S12 S21) approaches 1 from below at 100 MHz. The core's losses keep it under 1.
 
@@ -277,19 +287,19 @@ Saturation margins
    * - ss_hot (ss, high passives)
      - 1.62 V
      - 85 C
-     - 2.116 mA
-     - 1.362 V
-     - 215.3 mV
-     - 864.7 mV
+     - 2.246 mA
+     - 1.392 V
+     - 232.1 mV
+     - 872.6 mV
    * - ss_cold_low (ss, high passives)
      - 1.62 V
      - -40 C
-     - 1.950 mA
-     - 1.407 V
-     - 266.3 mV
-     - 947.7 mV
+     - 2.062 mA
+     - 1.433 V
+     - 281.6 mV
+     - 954.3 mV
 
-M1 has the least margin, 215 mV at ss and 85 C. The plain divider holds both devices in saturation, so no replica leg is needed.
+M1 has the least margin, 232 mV at ss and 85 C. The plain divider holds both devices in saturation, so no replica leg is needed.
 
 Faults
 ------
@@ -302,19 +312,19 @@ Faults
      - Must fail
      - Result
    * - CS fingers halved
-     - ``tests/faults/sky130_cs_fingers_halved.patch``, on the sizing file and the schematic
+     - ``tests/faults/sky130_cs_fingers_halved.patch``, on the sizing file, the schematic and so the layout
      - ``spec:ga``
-     - not caught, GA stays at 11.6 dB at ss, so the fault is open in ``signoff/pending``
+     - not caught, the extracted core keeps GA at 11.9 dB at ss, so the fault is open in ``signoff/pending``
    * - CS fingers halved, on the match
      - the same patch
      - ``spec:s11``
-     - caught, S11 rises to -0.7 dB
+     - caught, S11 of the extracted core rises to -1.2 dB at ss
    * - decap removed
-     - ``tests/faults/sky130_decap_removed.patch``, on the schematic
+     - ``tests/faults/sky130_decap_removed.patch``, on the schematic and the layout
      - ``spec:psrr_2g44``
-     - caught, 12.3 dB at ff
+     - caught, 13.3 dB at tt on the extracted core
 
-Halving M1 halves its current through the mirror and detunes the input match, but the matched benches leave 11.6 dB to 15.9 dB of GA, over the 10 dB row. The design is not weakened to make the ga row catch it. The same patch is caught by the s11 row, which is listed as a second fault.
+The faults are judged on the extracted core, with the figures of ``signoff run signoff/lna_core_sky130.toml``. Halving M1 halves its current through the mirror and detunes the input match, but the matched benches leave 11.9 dB to 15.6 dB of GA after extraction, over the 10 dB row. The design is not weakened to make the ga row catch it. The same patch is caught by the s11 row, which is listed as a second fault.
 
 The SG13G2 core
 ---------------
@@ -355,7 +365,7 @@ The SG13G2 core
      - cap_cmim
      - 2 units of 30 um x 30 um
 
-CF takes 27000 um2 of cap_cmim, and the whole core is expected to fit the 40000 um2 of the area row without MOS capacitance under the MIM. The schematic therefore holds none. The layout will show whether the area asks for it.
+CF and CG keep the whole 30 um units of the sizing file, because ``lew::decap`` does not draw cap_cmim yet. CF takes 27000 um2 of cap_cmim, and the whole core is expected to fit the 40000 um2 of the area row without MOS capacitance under the MIM. The schematic therefore holds none. The layout will show whether the area asks for it.
 
 SG13G2 models
 ~~~~~~~~~~~~~
@@ -525,7 +535,7 @@ Checks of the bench figures
    * - ``tests/benches/test_match.py``
      - the matching generator on known loads, within 1% of the hand values, and its refusal of missing or garbled results
    * - ``tests/benches/schematic.test``
-     - both schematics against their sizing files and their generator
+     - both schematics against their sizing files and their generator, and the SKY130 CF, CG, RF and M4 against the decap plan, the drawn resistor body and the layout's dummy
    * - ``tests/benches/margins.test``
      - the saturation margin check and the SG13G2 vload budget
    * - ``tests/benches/test_ihp_models.py``

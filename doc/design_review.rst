@@ -131,7 +131,7 @@ Findings 13 to 16 of the plan came from measuring the first primitives and a tri
      - The extracted 24-finger rfmos had 238 ohm (one end) and 154 ohm (both ends).
      - blocker
      - Every finger contacted into a metal gate bus, and M1 held under 10 ohm.
-     - The gallery rows ``rfmos_rg`` and ``rfmos_both_rg``, with 32.6 ohm and 16.5 ohm after extraction against 45 ohm and 25 ohm, and the geometry tests of the gate bus. The hand estimate of the README gives about 10 ohm for M1's 40 fingers of 4 um on both ends, at the edge of the plan's 10 ohm, so the core layout may need narrower fingers. Open: M1 in the extracted core and the nf rows after extraction.
+     - The gallery rows ``rfmos_rg`` and ``rfmos_both_rg``, with 32.6 ohm and 16.4 ohm after extraction against 45 ohm and 25 ohm, and the geometry tests of the gate bus. The hand estimate of the README gives about 10 ohm for M1's 40 fingers of 4 um on both ends, at the edge of the plan's 10 ohm. The laid-out SKY130 core meets the nf row after extraction, with 2.13 dB at ss against the schematic's 1.05 dB. Open: the row of M1's gate resistance in the extracted core.
    * - 15
      - A bare diode-connected M2 replica as the lower divider leg takes M1 out of saturation.
      - On SG13G2 at ss, -40 C and 1.08 V, M1 kept 48 mV of VDS against a 184 mV edge.
@@ -216,7 +216,7 @@ Finding P1 came from a review of the gallery after the first primitives, besides
 Review before the core layout
 -----------------------------
 
-A reviewer of the changed plan read the core layout, the users' command lines, the resistor study and the fault analysis. Findings 17 to 23 concern the core's layout and its closure after extraction and are taken up with them. Findings 24 and 25 concern the command lines and are covered here.
+A reviewer of the changed plan read the core layout, the users' command lines, the resistor study and the fault analysis. Findings 19 and 20 came from a layout review of the gallery and are covered by the SKY130 core's layout. Findings 17, 18 and 21 to 23 concern the core's closure after extraction and are taken up with it. Findings 24 and 25 concern the command lines.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +228,18 @@ A reviewer of the changed plan read the core layout, the users' command lines, t
      - Severity
      - Fix
      - Covered by
+   * - 19
+     - The gallery's 1 um bars carry the core's current at the kit's current-density limit.
+     - At 2.785 mA fed from one end, the stack's drain bar read 99.5% and the mirror's source bar 104% of 2.8 mA/um.
+     - serious
+     - Every conductor of the supply path is sized for the specification's 5 mA at the kit's DC limit, kept in the rule table with its source. The source and drain bars of ``lew::rfmos`` are 1.79 um wide, and the core's routes 2 um of metal3 or metal4.
+     - ``tests/tcl/current.test`` (each width against the rule), the bar widths read from the saved layouts in ``rfmos.test`` and ``stack.test`` with a bar narrowed by one grid step failing. Open: the kit states its limits at 90 C only and none for poly and li1 (``lewrfcells:current:kit_limits``), and the mirror's bars, which the core does not use, stay 1 um.
+   * - 20
+     - The centred mirror cannot serve the core, and the decap's feed is lossy.
+     - M1 lives in the stack with its source on ``src``, so M3 cannot share a centroid with it. The 20 pF array's 1 um metal4 bus gave 1.7 ohm of ESR against 3.4 ohm of reactance at 2.44 GHz.
+     - minor
+     - M3 stands beside the end of M1's row with M1's finger and one dummy finger between them. CF's top plate is fed along its whole width by a 3 um metal4 rail over its bus.
+     - ``tests/tcl/block.test`` (M3's finger against M1's, the extracted finger count of 59), and the psrr rows of the extracted SKY130 core, 29.3 dB at 2.44 GHz at ff against 20 dB. Open: the ESR of CF read from the extracted core.
    * - 24
      - The mirror's ratio rules contradicted each other.
      - "Any A:B" against "equal halves" with ``-centroid 1``. 1:21 cannot be halved, and with 1:20 the reference's drain column touches the first output column of the right half and shorts ``dref``.

@@ -31,6 +31,25 @@ proc draw_device {kit device name} {
     return $name
 }
 
+# Write the views of a drawn cell and save it with the cells it holds
+proc write_views {out cell} {
+    load $cell
+    gds write [file join $out gds $cell]
+
+    # Magic's LEF writer always prints three Diagnostic lines for a cell.
+    # They report progress, not a fault.
+    lef write [file join $out lef $cell]
+    set here [pwd]
+    cd [file join $out mag]
+    foreach name [cellname list allcells] {
+        if {[string match ${cell}* $name]} {
+            load $name
+            save $name
+        }
+    }
+    cd $here
+}
+
 # Draw every gallery cell and write its views
 source $gallery_file
 file mkdir [file join $out mag] [file join $out gds] [file join $out lef]
@@ -44,21 +63,7 @@ foreach {cell device ring} $gallery {
         } else {
             draw_device $gallery_kit $device $cell
         }
-        load $cell
-        gds write [file join $out gds $cell]
-
-        # Magic's LEF writer always prints three Diagnostic lines for a cell.
-        # They report progress, not a fault.
-        lef write [file join $out lef $cell]
-        set here [pwd]
-        cd [file join $out mag]
-        foreach name [cellname list allcells] {
-            if {[string match ${cell}* $name]} {
-                load $name
-                save $name
-            }
-        }
-        cd $here
+        write_views $out $cell
     } message]} {
         puts stderr "layout: $cell failed: $message\n$::errorInfo"
         set failed 1
@@ -69,4 +74,22 @@ if {$failed} {
     exit 1
 }
 puts "layout: [expr {[llength $gallery] / 3}] cells written to $out"
+
+# Draw the core from the kit's sizing file
+# A gallery list given in the environment draws the gallery alone.
+set sizing [file join sizing lna_$kit.tcl]
+if {![info exists env(LEW_GALLERY)] && $kit in $lew::known_kits} {
+    puts "layout: lna_core from $sizing"
+    if {[catch {
+        lew::block lna_core -kit $kit -from $sizing
+        write_views $out lna_core
+    } message]} {
+        puts stderr "layout: lna_core failed: $message\n$::errorInfo"
+        exit 1
+    }
+    lassign [lew::bbox lna_core] x1 y1 x2 y2
+    puts [format "layout: lna_core written to %s, %.2f um x %.2f um, area %.0f um2" \
+        $out [expr {($x2 - $x1) / 1000.0}] [expr {($y2 - $y1) / 1000.0}] \
+        [expr {($x2 - $x1) * ($y2 - $y1) / 1e6}]]
+}
 quit -noprompt

@@ -34,4 +34,5 @@ set gallery {
     res_600 {res -dev res_xhigh_po -r 600 -w 5.73}   {-type ptap -dnw 0}
     res_min {res -dev res_xhigh_po -r 3549 -w 0.35}  {-type ptap -dnw 0}
     res_35k {res -dev res_xhigh_po -r 34857 -w 1.41} {-type ptap -dnw 0}
+    res_100 {res -dev res_generic_po -r 99.978 -w 5} {-type ptap -dnw 0}
 }

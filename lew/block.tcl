@@ -1,8 +1,22 @@
 # LNA core from a sizing file
 
+namespace eval ::lew {
+    # Keep the resistors and capacitors this far from the tub's outer ring
+    variable block_clearance 2.0
+
+    # Give the core's routes and ports their width
+    # Every route of the supply path is wider than the current-density rule
+    # asks for 5 mA on metal3 and metal4, and the ports take the plan's 2 um.
+    variable block_route 2.0
+}
+
 # Read the sizing of the core and draw it
-# Drawing the core is not built yet, so the command stops after the sizing
-# file has been read and checked rather than leave an empty cell behind.
+# The core is one cell of three regions. The transistor island holds the
+# stack, M3 and the dummy finger between them inside one p-tap ring over a
+# deep n-well. The resistors stand in two groups beside it, R2 and R1 on the
+# input side and RD, RF, RB1 and RB2 on the output side, and the capacitors
+# lie below (CF) and beside them (CG). Horizontal routes run on metal3 and the
+# supply rails on metal4.
 proc ::lew::block {args} {
     set command lew::block
     set table {
@@ -17,6 +31,506 @@ proc ::lew::block {args} {
     set options [options $command $table $args]
     dict with options {}
     check_name $command NAME $name
-    read_sizing ${-from} ${-kit}
-    error "$command: ${-from} was read, but drawing the core is not built yet (signoff/pending lewrfcells:primitive:block)"
+    set sizing [read_sizing ${-from} ${-kit}]
+
+    # refuse a name that a part would take
+    set parts {}
+    foreach part {island island_ring stack M1 M2 M3 dummy R1 R2 RB1 RB2 RD RF CF CG} {
+        lappend parts ${name}_$part
+    }
+    foreach part $parts {
+        if {[cell_exists $part]} {
+            error "$command: NAME $name would draw the part $part, which names a cell that exists already"
+        }
+    }
+
+    # Draw the parts and the core, and drop every part if any step fails,
+    # so that a refused core leaves no cell behind.
+    set before [magic::cellname list allcells]
+    if {[catch {draw_block $name $sizing} message options]} {
+        set drawn [lmap cell [magic::cellname list allcells] {
+            expr {$cell in $before ? [continue] : $cell}
+        }]
+        # Delete in passes, since Magic keeps a cell that another one still
+        # uses, and allcells lists the cells in no fixed order.
+        magic::load [lindex $before 0] -quiet
+        for {set pass 0} {$pass < [llength $drawn] && [llength $drawn]} {incr pass} {
+            foreach cell $drawn {
+                catch {magic::cellname delete $cell -noprompt}
+            }
+            set drawn [lmap cell $drawn {
+                expr {$cell in [magic::cellname list allcells] ? $cell : [continue]}
+            }]
+        }
+        return -options $options $message
+    }
+    magic::property lew_block [list -kit ${-kit} -from ${-from}]
+    return $name
+}
+
+# Give a finger size of a sizing entry in um
+proc ::lew::block_um {entry key} {
+    return [plain [expr {round([dict get $entry $key] * 1e9) / 1000.0}]]
+}
+
+# Give the short name of a kit model
+proc ::lew::block_device {model} {
+    variable active
+    dict for {name device} [set ::lew::kit::${active}::devices] {
+        if {[dict get $device model] eq $model} {
+            return $name
+        }
+    }
+    error "lew::block: the sizing file names the model $model, which lew does not draw on kit $active"
+}
+
+# Check the core's route width against the current-density rule
+# Every route of the supply path on metal3 and metal4 takes the route width,
+# so it must carry the specification's supply current on both layers.
+proc ::lew::block_check_routes {} {
+    variable block_route
+    set current [supply_current]
+    foreach key {m3 m4} {
+        set least [current_width $key $current]
+        if {$block_route + 1e-9 < $least} {
+            error "lew::block: routes of $block_route um on $key carry less than $current mA; the current-density rule asks for $least um"
+        }
+    }
+}
+
+# Draw the parts of the core
+proc ::lew::draw_block {name sizing} {
+    block_check_routes
+
+    # transistors
+    set m1 [dict get $sizing m1]
+    set m2 [dict get $sizing m2]
+    set m3 [dict get $sizing m3]
+    set dev [block_device [dict get $m1 model]]
+    set length [block_um $m1 length]
+    set width [block_um $m1 finger_width]
+    foreach entry [list $m2 $m3] {
+        if {[block_um $entry finger_width] != $width || [block_um $entry length] != $length} {
+            error "lew::block: M2 and M3 must have M1's finger of $width um x $length um"
+        }
+    }
+    rfmos -kit $::lew::active -dev $dev -w $width -l $length -nf [dict get $m1 fingers] -gate both_ends -name ${name}_M1
+    rfmos -kit $::lew::active -dev $dev -w $width -l $length -nf [dict get $m2 fingers] -gate both_ends -name ${name}_M2
+    rfmos -kit $::lew::active -dev $dev -w $width -l $length -nf [dict get $m3 fingers] -gate one_end -name ${name}_M3
+    rfmos -kit $::lew::active -dev $dev -w $width -l $length -nf 1 -gate one_end -name ${name}_dummy
+    stack -kit $::lew::active -dev $dev -cs ${name}_M1 -cg ${name}_M2 -shared_diff 0 -name ${name}_stack
+
+    # island and its ring
+    set island [block_island $name]
+    ring -kit $::lew::active -type ptap -around ${name}_island -dnw 1 -name ${name}_island_ring
+
+    # resistors
+    foreach key {r1 r2 rb1 rb2 rd rf} part {R1 R2 RB1 RB2 RD RF} {
+        set entry [dict get $sizing $key]
+        set resistor [block_device [dict get $entry model]]
+        res -kit $::lew::active -dev $resistor -r [dict get $entry ohms] \
+            -w [block_um $entry width] -name ${name}_$part
+    }
+
+    # capacitors
+    foreach key {cf cg} part {CF CG} {
+        set entry [dict get $sizing $key]
+        decap -kit $::lew::active -dev [block_device [dict get $entry model]] \
+            -c [plain [expr {[dict get $entry farads] * 1e12}]] -name ${name}_$part
+    }
+
+    block_core $name $island
+}
+
+# Place a cell in the edit cell, flipped top to bottom where asked
+# Returns the placed cell's box in nm. Magic selects the new instance, and
+# while it is selected cellname names that instance's cell instead of the
+# edit cell, so the selection is cleared at once.
+proc ::lew::block_place {cell x y {flip 0}} {
+    lassign [bbox $cell] x1 y1 x2 y2
+    if {$flip} {
+        magic::getcell $cell v child 0 0 parent [expr {$x / 1000.0}] [expr {$y / 1000.0}]
+        magic::select clear
+        return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
+    }
+    magic::getcell $cell child 0 0 parent [expr {$x / 1000.0}] [expr {$y / 1000.0}]
+    magic::select clear
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# Move a port box of a placed cell into the edit cell's frame
+proc ::lew::block_port {cell port x y {flip 0}} {
+    foreach entry [cell_property $cell lew_ports] {
+        if {[lindex $entry 0] eq $port} {
+            lassign [lrange $entry 2 end] x1 y1 x2 y2
+            if {$flip} {
+                return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
+            }
+            return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+        }
+    }
+    error "lew::block: $cell has no port $port"
+}
+
+# Paint a stack of contacts from one metal to another over a box in nm
+# The contacts of each level stand one after another along the box's longer
+# side, because Magic holds one contact type at a place of each plane. Each
+# metal is painted before the contacts on it, since metal painted over a
+# contact replaces the contact's own metal, and every metal covers the box
+# grown by a margin.
+proc ::lew::block_via {x1 y1 x2 y2 from to} {
+    set margin 100
+    set gap 200
+    set levels [expr {$to - $from}]
+    set along_x [expr {$x2 - $x1 >= $y2 - $y1}]
+    set length [expr {$along_x ? $x2 - $x1 : $y2 - $y1}]
+    set step [on_grid [expr {($length - ($levels - 1) * $gap) / $levels}]]
+    for {set level $from} {$level <= $to} {incr level} {
+        rect m$level [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set start [expr {($level - $from) * ($step + $gap)}]
+        if {$along_x} {
+            rect via$level [expr {$x1 + $start}] $y1 [expr {$x1 + $start + $step}] $y2
+        } else {
+            rect via$level $x1 [expr {$y1 + $start}] $x2 [expr {$y1 + $start + $step}]
+        }
+    }
+}
+
+# Shrink a box given in nm on every side
+proc ::lew::block_inset {box distance} {
+    return [grow $box [expr {-$distance}]]
+}
+
+# Give the middle of a box in nm, on the grid
+proc ::lew::block_middle {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [on_grid [expr {($x1 + $x2) / 2}]] [on_grid [expr {($y1 + $y2) / 2}]]]
+}
+
+# Paint a route of one width along a list of corner points in nm
+proc ::lew::block_route {key width points} {
+    set half [expr {$width / 2}]
+    foreach {x y} [lrange $points 0 end-2] {nx ny} [lrange $points 2 end] {
+        if {$nx eq ""} {
+            break
+        }
+        rect $key [expr {min($x, $nx) - $half}] [expr {min($y, $ny) - $half}] \
+            [expr {max($x, $nx) + $half}] [expr {max($y, $ny) + $half}]
+    }
+}
+
+# Draw the transistor island and return its pads in nm
+# The stack stands at the origin with M1 below M2. The dummy finger and M3
+# stand left of M1's row with its finger and orientation, so that M3 meets a
+# dummy gate and not the end of M1. The dummy's gate, drain and source and
+# M3's source join one metal2 plate on vss, and M3's gate meets its drain
+# through a via1 where the drain strip crosses the gate bus.
+proc ::lew::block_island {name} {
+    set stack ${name}_stack
+    set gap [nm 0.5]
+    lassign [bbox $stack] stack_x1 stack_y1 stack_x2 stack_y2
+    lassign [bbox ${name}_dummy] dummy_x1 dummy_y1 dummy_x2 dummy_y2
+    lassign [bbox ${name}_M3] m3_x1 m3_y1 m3_x2 m3_y2
+    set dummy_x [expr {$stack_x1 - $gap - $dummy_x2}]
+    set m3_x [expr {$dummy_x + $dummy_x1 - $gap - $m3_x2}]
+
+    start_cell ${name}_island
+    block_place $stack 0 0
+    set dummy_box [block_place ${name}_dummy $dummy_x 0]
+    block_place ${name}_M3 $m3_x 0
+    set ports {}
+    foreach entry [cell_property $stack lew_ports] {
+        dict set ports [lindex $entry 0] [lrange $entry 2 end]
+    }
+
+    # dummy finger on vss
+    # One via1 joins the gate bus to the plate; the bus of a single finger is
+    # narrower than a via1 with its metal margins, so the via stands at the
+    # bus's middle and the plate alone covers the rest.
+    lassign [block_port ${name}_dummy g $dummy_x 0] gx1 gy1 gx2 gy2
+    set middle [on_grid [expr {($gx1 + $gx2) / 2}]]
+    # Paint each contact after the metal around it, since metal painted
+    # over a contact in Magic replaces the contact's own metal.
+    set via [nm [dict get [set ::lew::kit::${::lew::active}::drawn] via1_size]]
+    lassign $dummy_box dx1 dy1 dx2 dy2
+    rect m2 $dx1 $dy1 $dx2 $dy2
+    rect via1 [expr {$middle - $via / 2}] [expr {($gy1 + $gy2 - $via) / 2}] \
+        [expr {$middle - $via / 2 + $via}] [expr {($gy1 + $gy2 - $via) / 2 + $via}]
+
+    # M3 gate to drain
+    lassign [block_port ${name}_M3 g $m3_x 0] rx1 ry1 rx2 ry2
+    lassign [block_port ${name}_M3 d $m3_x 0] ex1 ey1 ex2 ey2
+    rect m2 $rx1 $ry1 $rx2 $ey2
+    rect via1 $ex1 [expr {($ry1 + $ry2 - $via) / 2}] $ex2 [expr {($ry1 + $ry2 - $via) / 2 + $via}]
+    set reference [list $rx1 $ry1 $rx2 $ey2]
+
+    # M3 source to the dummy's plate and down to the island's floor
+    lassign [block_port ${name}_M3 s $m3_x 0] sx1 sy1 sx2 sy2
+    lassign [dict get $ports s] px1 py1 px2 py2
+    rect m2 $sx1 $sy1 $dx2 $sy2
+    set floor [list $sx1 $py1 $dx2 $sy2]
+    rect m2 {*}$floor
+
+    # pads that the core routes reach
+    # M1's and M2's gates are reached on the metal1 link at the left end of
+    # each bus, where no metal2 strip crosses.
+    set link [nm 1.0]
+    lassign [dict get $ports g1] ax1 ay1 ax2 ay2
+    lassign [dict get $ports g2] bx1 by1 bx2 by2
+    return [dict create \
+        rfin [list $ax1 $ay1 [expr {$ax1 + $link - [rule_nm m2_space]}] $ay2] \
+        gate2 [list $bx1 $by1 [expr {$bx1 + $link - [rule_nm m2_space]}] $by2] \
+        src [dict get $ports s] \
+        rfout [dict get $ports d] \
+        reference $reference \
+        vss $floor]
+}
+
+# Place the parts of the core and route them
+proc ::lew::block_core {name island} {
+    variable block_clearance
+    variable block_route
+    set clear [nm $block_clearance]
+    set route [nm $block_route]
+    set half [expr {$route / 2}]
+
+    start_cell $name
+
+    # island ring at the origin, so that the island's pads keep their places
+    set ring ${name}_island_ring
+    set ring_box [block_place $ring 0 0]
+    lassign $ring_box ix1 iy1 ix2 iy2
+
+    # capacitor CF below, flipped so that its top plate's bus faces up
+    # The channel between CF and the island carries the src route on metal3
+    # and the vload rail on metal4 over CF's top bus.
+    lassign [bbox ${name}_CF] fx1 fy1 fx2 fy2
+    set channel [expr {4 * $route + 2 * $clear}]
+    set cf_top [expr {$iy1 - $channel}]
+    set cf_x [expr {$ix1 - 3 * $clear - $route - ($fx1)}]
+    set cf_box [block_place ${name}_CF $cf_x $cf_top 1]
+    set placed [dict create CF [list $cf_x $cf_top 1]]
+
+    # input resistors left of the island, bottoms on the channel
+    set row_bottom [expr {$cf_top + $channel - $clear}]
+    set x [expr {$ix1 - $clear}]
+    foreach part {R2 R1} flip {0 0} {
+        lassign [bbox ${name}_$part] rx1 ry1 rx2 ry2
+        set x [expr {$x - ($rx2 - $rx1)}]
+        dict set placed $part [list [expr {$x - $rx1}] [expr {$row_bottom - $ry1}] $flip]
+        set x [expr {$x - $clear}]
+    }
+
+    # output resistors right of the island
+    # RD and RF stand flipped, so that rfout and vdd meet their top heads and
+    # vload their bottom heads on the rail.
+    set x [expr {$ix2 + $clear}]
+    foreach part {RD RF RB1 RB2} flip {1 1 0 1} {
+        lassign [bbox ${name}_$part] rx1 ry1 rx2 ry2
+        if {$flip} {
+            dict set placed $part [list [expr {$x - $rx1}] [expr {$row_bottom + $ry2}] $flip]
+        } else {
+            dict set placed $part [list [expr {$x - $rx1}] [expr {$row_bottom - $ry1}] $flip]
+        }
+        set x [expr {$x + ($rx2 - $rx1) + $clear}]
+    }
+    set parts [list [list island_ring {*}$ring_box] [list CF {*}$cf_box]]
+    dict for {part place} [dict remove $placed CF] {
+        lappend parts [list $part {*}[block_place ${name}_$part {*}$place]]
+    }
+
+    # capacitor CG right of the output resistors, flipped like CF
+    lassign [bbox ${name}_CG] gx1 gy1 gx2 gy2
+    set cg_x [expr {$x + $clear - $gx1}]
+    set cg_y [expr {$row_bottom + ($gy2 - $gy1)}]
+    set cg_box [block_place ${name}_CG $cg_x $cg_y 1]
+    dict set placed CG [list $cg_x $cg_y 1]
+    lappend parts [list CG {*}$cg_box]
+
+    block_routes $name $island $ring_box $cf_box $cg_box $placed
+
+    # Record the boxes of the parts, which the tests read back
+    magic::property lew_parts $parts
+}
+
+# Give a port box of a placed part in the core's frame
+proc ::lew::block_pin {name placed part port} {
+    return [block_port ${name}_$part $port {*}[dict get $placed $part]]
+}
+
+# Route the nets of the core and label its ports
+proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
+    variable block_route
+    set route [nm $block_route]
+    set half [expr {$route / 2}]
+    set space [nm 0.3]
+    lassign $ring_box ix1 iy1 ix2 iy2
+    lassign $cf_box fx1 fy1 fx2 fy2
+    lassign $cg_box gx1 gy1 gx2 gy2
+    set port_boxes {}
+
+    # the rings' metal1 frames
+    # The p-tap frame and the n-tap frame of the deep n-well's ring are found
+    # from the ring's ports, which lie on their lower sides.
+    set ring ${name}_island_ring
+    lassign [block_port $ring b 0 0] bx1 by1 bx2 by2
+    lassign [block_port $ring nw 0 0] wx1 wy1 wx2 wy2
+    set tap_in [expr {[rule_nm tap_over_licon] - [rule_nm m1_over_mcon]}]
+    set frame [expr {$by2 - $by1}]
+    lassign [bbox ${name}_island] lx1 ly1 lx2 ly2
+    set ptap_outer [expr {$ly1 - $by1 + $tap_in}]
+    set ntap_shrink [expr {$wy1 - $tap_in - $iy1}]
+    set ntap_right [expr {$ix2 - $ntap_shrink - $tap_in}]
+    set ntap_top [expr {$iy2 - $ntap_shrink - $tap_in}]
+
+    # src: the source strap under a via2 array, fed from its middle
+    set src [dict get $island src]
+    block_via {*}[block_inset $src 200] 2 3
+    rect m3 {*}$src
+    lassign [block_middle $src] src_x src_y
+    set channel_y [expr {$fy2 + 3 * $route}]
+    set src_end [list [expr {$fx1 + $half}] $channel_y]
+    block_route m3 $route [list $src_x [lindex $src 1] $src_x $channel_y {*}$src_end]
+    dict set port_boxes src [list $fx1 [expr {$channel_y - $half}] [expr {$fx1 + $route}] [expr {$channel_y + $half}]]
+
+    # rfin: M1's gate link to R2's minus head and on to the left edge
+    lassign [dict get $island rfin] ax1 ay1 ax2 ay2
+    set link_via [list [expr {$ax1 + 100}] [expr {$ay1 - 2800}] [expr {$ax2 - 100}] [expr {$ay1 - 1400}]]
+    block_via {*}$link_via 1 3
+    set rfin_y [lindex $link_via 3]
+    set r2_minus [block_pin $name $placed R2 minus]
+    set r2_via [block_inset $r2_minus 350]
+    block_via {*}$r2_via 1 3
+    lassign [block_middle $link_via] link_x
+    block_route m3 $route [list $link_x $rfin_y [expr {$fx1 + $half}] $rfin_y]
+    dict set port_boxes rfin [list $fx1 [expr {$rfin_y - $half}] [expr {$fx1 + $route}] [expr {$rfin_y + $half}]]
+
+    # reference: M3's gate and drain to R2's plus head and R1's minus head
+    set reference [dict get $island reference]
+    block_via {*}[block_inset $reference 100] 2 4
+    lassign [block_middle $reference] ref_x ref_y
+    set r2_plus [block_pin $name $placed R2 plus]
+    set r1_minus [block_pin $name $placed R1 minus]
+    block_via {*}[block_inset $r2_plus 350] 1 4
+    block_via {*}[block_inset $r1_minus 350] 1 4
+    lassign [block_middle $r2_plus] r2_x r2_y
+    lassign [block_middle $r1_minus] r1_x r1_y
+    block_route m4 $route [list $ref_x $ref_y $r2_x $ref_y $r2_x $r2_y]
+    block_route m4 $route [list $r2_x $r1_y $r1_x $r1_y]
+
+    # vload: a metal4 rail over CF's top bus, fed along its whole width
+    set cf_bus [block_pin $name $placed CF top]
+    set rail_top [expr {$fy2 + $route}]
+    rect m4 $fx1 [lindex $cf_bus 1] $fx2 $rail_top
+    foreach {part port} {R1 plus RD minus RF minus RB1 plus} {
+        set head [block_pin $name $placed $part $port]
+        block_via {*}[block_inset $head 350] 1 4
+        lassign [block_middle $head] x y
+        block_route m4 $route [list $x $y $x [expr {$rail_top - $half}]]
+    }
+    # Stand the port above the rail's top edge, clear of CF's last unit by
+    # the MIM spacing to other metal3 (capm.11).
+    set vload_box [list [expr {$fx2 - $route}] [expr {$rail_top - $half}] $fx2 [expr {$rail_top + $half}]]
+    block_via {*}[block_inset $vload_box 300] 3 4
+    dict set port_boxes vload $vload_box
+
+    # vss: the island's p-tap frame and the dummy's plate down to CF's plate
+    # CF's bottom plate is vss over its whole area, so each vss route ends on
+    # its upper edge.
+    set vss [dict get $island vss]
+    lassign $vss vx1 vy1 vx2 vy2
+    set tie_low [expr {$by1 - 500}]
+    rect m2 [expr {$vx1 + 200}] $tie_low [expr {$vx2 - 200}] $vy1
+    rect m1 [expr {$vx1 + 200}] $tie_low [expr {$vx2 - 200}] $by2
+    rect via1 [expr {$vx1 + 300}] [expr {$tie_low + 100}] [expr {$vx2 - 300}] [expr {$by1 - 30}]
+    # Stand the spine right of the src route, on the p-tap frame's lower side
+    set spine_x [expr {$src_x + $route + $space + 200}]
+    set frame_right [expr {$lx2 + $ptap_outer - $tap_in}]
+    if {$spine_x + $half > $frame_right - 200} {
+        error "lew::block: the island is too narrow to tie its p-tap ring to vss beside the src route"
+    }
+    set tie [list [expr {$spine_x - $half}] [expr {$tie_low + 100}] [expr {$spine_x + $half}] [expr {$by1 - 30}]]
+    rect m1 [lindex $tie 0] $tie_low [lindex $tie 2] $by2
+    block_via {*}$tie 1 3
+    set spine_top [expr {[lindex $tie 1] - $half + 100}]
+    block_route m3 $route [list $spine_x $spine_top $spine_x [expr {$fy2 - $half}]]
+
+    # vss: CG's bottom plate down to CF's plate, and RB2's minus head to CG
+    set cg_middle [lindex [block_middle $cg_box] 0]
+    rect m3 [expr {$cg_middle - 5 * $route}] [expr {$fy2 - $route}] [expr {$cg_middle + 5 * $route}] [expr {$gy1 + $route}]
+    set rb2_minus [block_pin $name $placed RB2 minus]
+    block_via {*}[block_inset $rb2_minus 350] 1 3
+    lassign [block_middle $rb2_minus] x y
+    block_route m3 [nm 0.8] [list $x $y [expr {$gx1 + $half}] $y]
+
+    # vss: a rail in the channel that joins the two routes above and the port
+    # The rail keeps vss whole without CF's plate, so that a core without CF
+    # still has one vss net.
+    set vss_y [expr {$channel_y - $route - $space - $half}]
+    rect m3 $fx1 [expr {$vss_y - $half}] [expr {$cg_middle + 5 * $route}] [expr {$vss_y + $half}]
+    dict set port_boxes vss [list $fx1 [expr {$vss_y - $half}] [expr {$fx1 + $route}] [expr {$vss_y + $half}]]
+
+    # rfout: M2's drain bar up to a track above the island, down to RD
+    set drain [dict get $island rfout]
+    block_via {*}[block_inset $drain 200] 2 3
+    rect m3 {*}$drain
+    lassign [block_middle $drain] drain_x drain_y
+    set track_y [expr {$iy2 + 2 * $route}]
+    set rd_plus [block_pin $name $placed RD plus]
+    block_via {*}[block_inset $rd_plus 350] 1 4
+    lassign [block_middle $rd_plus] rd_x rd_y
+    block_route m3 $route [list $drain_x $drain_y $drain_x $track_y [expr {$fx2 - $half}] $track_y]
+    set turn [list [expr {$rd_x - $half}] [expr {$track_y - $half}] [expr {$rd_x + $half}] [expr {$track_y + $half}]]
+    block_via {*}[block_inset $turn 300] 3 4
+    block_route m4 $route [list $rd_x $track_y $rd_x $rd_y]
+    dict set port_boxes rfout [list [expr {$fx2 - $route}] [expr {$track_y - $half}] $fx2 [expr {$track_y + $half}]]
+
+    # gate2: M2's gate link to RB1, RB2 and CG's top plate
+    lassign [dict get $island gate2] ax1 ay1 ax2 ay2
+    set link_via [list [expr {$ax1 + 100}] [expr {$ay1 - 2800}] [expr {$ax2 - 100}] [expr {$ay1 - 1400}]]
+    block_via {*}$link_via 1 3
+    set gate_y [expr {[lindex $link_via 1] + $half}]
+    lassign [block_middle $link_via] link_x
+    set rb1_minus [block_pin $name $placed RB1 minus]
+    set rb2_plus [block_pin $name $placed RB2 plus]
+    set end_x [expr {$gx1 - $space - $route}]
+    block_route m3 $route [list $link_x [lindex $link_via 3] $link_x $gate_y $end_x $gate_y]
+    # Reach RB2's heads with narrow routes, since its two heads stand only
+    # 0.1 um apart and each route carries a bias current of microamperes.
+    set narrow [nm 0.8]
+    foreach head [list $rb1_minus $rb2_plus] width [list $route $narrow] {
+        block_via {*}[block_inset $head 350] 1 3
+        lassign [block_middle $head] x y
+        block_route m3 $width [list $x $gate_y $x $y]
+    }
+    set cg_bus [block_pin $name $placed CG top]
+    set turn [list [expr {$end_x - $half}] [expr {$gate_y - $half}] [expr {$end_x + $half}] [expr {$gate_y + $half}]]
+    block_via {*}[block_inset $turn 300] 3 4
+    lassign [block_middle $cg_bus] bus_x bus_y
+    block_route m4 $route [list $end_x $gate_y $end_x $bus_y $bus_x $bus_y]
+
+    # vdd: RF's plus head up to the top edge, and the deep n-well's ring
+    set rf_plus [block_pin $name $placed RF plus]
+    block_via {*}[block_inset $rf_plus 350] 1 4
+    lassign [block_middle $rf_plus] rf_x rf_y
+    set top_y [expr {$track_y + $half + $space + $route}]
+    block_route m4 $route [list $rf_x $rf_y $rf_x [expr {$top_y - $half}]]
+    set vdd_box [list [expr {$rf_x - $half}] [expr {$top_y - $route}] [expr {$rf_x + $half}] $top_y]
+    block_via {*}[block_inset $vdd_box 300] 3 4
+    dict set port_boxes vdd $vdd_box
+    set well_y [expr {$gate_y + 2 * $route}]
+    set tie [list [expr {$ntap_right - $frame}] [expr {$well_y - 300}] [expr {$ntap_right + 1500}] [expr {$well_y + 300}]]
+    rect m1 [expr {$ntap_right - $frame}] [expr {$well_y - 400}] [expr {$ntap_right + 1600}] [expr {$well_y + 400}]
+    block_via {*}$tie 1 3
+    set turn [list [expr {$rf_x - $half}] [expr {$well_y - $half}] [expr {$rf_x + $half}] [expr {$well_y + $half}]]
+    block_route m3 $route [list [lindex $tie 2] $well_y $rf_x $well_y]
+    block_via {*}[block_inset $turn 300] 3 4
+
+    # ports on metal3 at the core's edges
+    foreach port {rfin src rfout vload vdd vss} {
+        rect m3 {*}[dict get $port_boxes $port]
+        port $port m3 {*}[dict get $port_boxes $port]
+    }
 }

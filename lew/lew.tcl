@@ -498,9 +498,9 @@ proc ::lew::port {name key x1 y1 x2 y2} {
     magic::label $name c [layer $key]
     magic::port make
     set use signal
-    if {$name eq "b"} {
+    if {$name in {b vss}} {
         set use ground
-    } elseif {$name eq "nw"} {
+    } elseif {$name in {nw vdd}} {
         set use power
     }
     magic::port $name use $use
@@ -525,6 +525,7 @@ proc ::lew::bbox {name} {
 
 # Source the drawing commands
 source [file join $::lew::root rfmos.tcl]
+source [file join $::lew::root current.tcl]
 source [file join $::lew::root ring.tcl]
 source [file join $::lew::root stack.tcl]
 source [file join $::lew::root mirror.tcl]

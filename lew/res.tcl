@@ -81,21 +81,43 @@ proc ::lew::res_limits {} {
         dict append limits -dev "$kit: [join [dict keys $resistors] {, }] "
         dict append limits -r "$kit: from one leg of the least length to $legs legs of $::lew::res_leg_limit um, in ohm or with a SPICE suffix (10k, 1meg) "
         dict for {name device} $resistors {
-            dict append limits -w "$kit $name: [join [lindex [dict get $device widths] 0] {, }] um "
+            if {[dict exists $device widths]} {
+                dict append limits -w "$kit $name: [join [lindex [dict get $device widths] 0] {, }] um "
+            } else {
+                set least [lindex [dict get $device width_min] 0]
+                set most [lindex [dict get $device width_max] 0]
+                dict append limits -w "$kit $name: $least to [plain $most] um on the grid "
+            }
         }
     }
     return $limits
 }
 
-# Match a width to one of the device's widths and return the kit's spelling
+# Check a width against the device and return it
+# A device of fixed widths takes one of them, in the kit's spelling. Any
+# other device takes a width between its least and largest, which the option
+# table has already put on the grid.
 proc ::lew::res_width {command device dev value} {
-    lassign [dict get $device widths] widths source
-    foreach width $widths {
-        if {abs($value - $width) < 1e-6} {
-            return $width
+    if {[dict exists $device widths]} {
+        lassign [dict get $device widths] widths source
+        foreach width $widths {
+            if {abs($value - $width) < 1e-6} {
+                return $width
+            }
         }
+        error "$command: -w $value um is not a width of $dev (widths of $source: [join $widths {, }] um)"
     }
-    error "$command: -w $value um is not a width of $dev (widths of $source: [join $widths {, }] um)"
+
+    # continuous width
+    lassign [dict get $device width_min] least rule
+    if {$value + 1e-9 < $least} {
+        error "$command: -w $value um is under $least um, the least width of $dev ($rule)"
+    }
+    lassign [dict get $device width_max] most reason
+    if {$value > $most + 1e-9} {
+        error "$command: -w $value um is over [format %g $most] um, the largest width of $dev, $reason"
+    }
+    return $value
 }
 
 # Give the least model length of a leg and the rule that sets it
@@ -112,15 +134,35 @@ proc ::lew::res_least_length {device} {
 }
 
 # Give the resistance of one leg at tt from the model terms
-# The length is the model's length in um.
+# The length is the model's length in um. A term that the device's model
+# lacks counts as zero.
 proc ::lew::res_leg_ohms {device width length} {
     foreach key {sheet length_offset width_offset crowding crowding_width head_ohm_um head_width} {
-        set $key [lindex [dict get $device $key] 0]
+        set $key 0.0
+        if {[dict exists $device $key]} {
+            set $key [lindex [dict get $device $key] 0]
+        }
     }
     set effective [expr {$width - $width_offset - $crowding * max($crowding_width - $width, 0)}]
     set head [expr {$head_ohm_um / ($effective + $head_width)}]
+    if {[dict exists $device contact_ohm]} {
+        set head [res_head_ohms $device $width $effective]
+    }
     return [expr {2 * $head + $sheet * ($length - $length_offset) / $effective}]
 }
+
+# Give the resistance of one contacted head that the model leaves out
+# The poly from the body to the middle of the head is in series with the
+# head's contacts in parallel.
+proc ::lew::res_head_ohms {device width effective} {
+    foreach key {sheet head_length contact_ohm head_rows cut cut_space cut_border} {
+        set $key [lindex [dict get $device $key] 0]
+    }
+    set columns [expr {int(floor(($width - 2 * $cut_border + $cut_space) / ($cut + $cut_space) + 1e-9))}]
+    set cuts [expr {$head_rows * max($columns, 1)}]
+    return [expr {$sheet * $head_length / 2.0 / $effective + $contact_ohm / $cuts}]
+}
+
 
 # Split a value into the fewest equal legs within the leg limit
 # Returns the leg count, the leg length on the grid and the exact leg length,
@@ -131,7 +173,7 @@ proc ::lew::res_legs {device value width grid most} {
     set count 0
     while {1} {
         incr count
-        set exact [expr {($value / $count - $ohms_at_zero) / $per_um}]
+        set exact [expr {(double($value) / $count - $ohms_at_zero) / $per_um}]
         if {$exact <= $::lew::res_leg_limit + 1e-9 || $count > $most} {
             break
         }
@@ -144,10 +186,14 @@ proc ::lew::res_legs {device value width grid most} {
 proc ::lew::draw_res {name device width length count} {
     set body_key [dict get $device body]
     set head_key [dict get $device head]
+    set contact_key ""
+    if {[dict exists $device head_contact]} {
+        set contact_key [dict get $device head_contact]
+    }
 
     # rule values in nm
-    set space [rule_nm res_space]
-    set head [rule_nm res_head_length]
+    set space [nm [lindex [dict get $device leg_space] 0]]
+    set head [nm [lindex [dict get $device head_length] 0]]
     set body [expr {$length - [nm [lindex [dict get $device length_extracted] 0]]}]
     set inset [rule_nm li_over_licon_end]
     set m1_over [rule_nm m1_over_mcon]
@@ -174,7 +220,9 @@ proc ::lew::draw_res {name device width length count} {
     # metal1 pads over the heads, with mcon
     # The mcon keeps to the border that the contact slots keep inside each
     # head. Each pad covers the mcon of its head, and reaches out by the
-    # margin where it lies on the cell's edge.
+    # margin where it lies on the cell's edge. A head of plain poly takes a
+    # poly contact under the mcon, inside local interconnect over the whole
+    # head, so that both keep the same border to the poly and the li.
     set pads {}
     for {set leg 0} {$leg < $count} {incr leg} {
         set x [expr {$leg * $pitch}]
@@ -191,8 +239,19 @@ proc ::lew::draw_res {name device width length count} {
         foreach pad [list $bottom $upper] {
             rect m1 {*}$pad
         }
-        rect mcon [expr {$x + $inset}] $inset [expr {$x + $width - $inset}] [expr {$head - $inset}]
-        rect mcon [expr {$x + $inset}] [expr {$top - $head + $inset}] [expr {$x + $width - $inset}] [expr {$top - $inset}]
+        set contacts [list \
+            [list [expr {$x + $inset}] $inset [expr {$x + $width - $inset}] [expr {$head - $inset}]] \
+            [list [expr {$x + $inset}] [expr {$top - $head + $inset}] [expr {$x + $width - $inset}] [expr {$top - $inset}]]]
+        if {$contact_key ne ""} {
+            rect li $x 0 [expr {$x + $width}] $head
+            rect li $x [expr {$head + $body}] [expr {$x + $width}] $top
+            foreach contact $contacts {
+                rect $contact_key {*}$contact
+            }
+        }
+        foreach contact $contacts {
+            rect mcon {*}$contact
+        }
         lappend pads [list $bottom $upper]
     }
 

@@ -123,8 +123,8 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
     # gate straps and buses
     # Each strap is poly contacted along its whole length, under local
     # interconnect and a row of mcon, so that every finger reaches the metal1
-    # bus through the contacts at its own head. The bus is as wide as the
-    # bars, and grows away from the fingers.
+    # bus through the contacts at its own head. The bus is 1 um wide and
+    # grows away from the fingers.
     set first [lindex $gates 0]
     set last [expr {[lindex $gates end] + $length}]
     if {$last - $first < $licon} {
@@ -159,8 +159,13 @@ proc ::lew::draw_rfmos {name device width length fingers gate} {
         rect m1 $link_left [lindex $buses 1 1] $link_right [lindex $top_bus 3]
     }
 
+    # Size the bars for the supply current
+    # Each bar is as wide as the kit's current density asks for the core's
+    # whole supply current on metal2, so that any rfmos can stand in the
+    # supply path.
+    set bar_width [nm [current_width m2 [supply_current]]]
+
     # source strips and bar on metal2
-    set bar_width [nm 1.0]
     if {$gate eq "both_ends"} {
         set lowest [lindex $buses 1 1]
     } else {

@@ -2,7 +2,7 @@
 
 # Draw the CS-CG cascode of two rfmos cells
 # With -shared_diff 0 both cells are placed, CG above CS, and a metal2 strap
-# joins the CS drain bar to the CG source bar at the cascode node x. With
+# over the CS drain bar and the CG source bar makes the cascode node x. With
 # -shared_diff 1 one diffusion row is drawn anew from the sizes of the two
 # cells: each finger is a series pair of a CS and a CG gate on the same
 # diffusion, and the cascode node between them carries no contact.
@@ -36,6 +36,12 @@ proc ::lew::stack {args} {
                 error "$command: -shared_diff 1 needs the same $what in both cells, but -cs ${-cs} has $option $cs_value and -cg ${-cg} has $option $cg_value"
             }
         }
+    }
+
+    # check the bars that carry the drain current
+    if {!${-shared_diff}} {
+        check_bars $command -cs ${-cs} $cs
+        check_bars $command -cg ${-cg} $cg
     }
 
     # name the cell last
@@ -103,16 +109,32 @@ proc ::lew::stacked_device {command option cell dev} {
     return $recorded
 }
 
+# Check that the drain and source bars of a cell carry the supply current
+# The bars are read from the port boxes, which lew::rfmos draws as the bars.
+proc ::lew::check_bars {command option cell device} {
+    set least [current_width m2 [supply_current]]
+    foreach {port what} {d drain s source} {
+        lassign [dict get $device ports $port] key x1 y1 x2 y2
+        if {$y2 - $y1 < [nm $least]} {
+            error "$command: $option $cell has a $what bar [plain [expr {($y2 - $y1) / 1000.0}]] um wide, under the $least um of metal2 that the supply current of [plain [supply_current]] mA needs (draw the cell again with lew::rfmos)"
+        }
+    }
+}
+
 # Place the two cells and strap the cascode node
-# The CG cell sits with its source bar on the CS drain bar, the two bars
-# centred on each other. The strap covers both bars over the wider of them.
+# The CG cell sits with its source bar over the CS drain bar, the two bars
+# centred on each other, and the strap spans the longer of them. The bars
+# overlap rather than abut, because two bars side by side make metal2 wider
+# than 3 um, which m2.3b holds 0.28 um from other metal2, more than the
+# 0.27 um between the source bar and the drain strips of a CG cell strapped
+# on one end.
 proc ::lew::draw_split_stack {name cs_cell cg_cell cs cg} {
     lassign [dict get $cs ports d] key drain_x1 drain_y1 drain_x2 drain_y2
     lassign [dict get $cg ports s] key source_x1 source_y1 source_x2 source_y2
 
     # offset of the CG cell
     set shift_x [on_grid [expr {($drain_x1 + $drain_x2 - $source_x1 - $source_x2) / 2}]]
-    set shift_y [expr {$drain_y2 - $source_y1}]
+    set shift_y [expr {$drain_y1 - $source_y1}]
 
     start_cell $name
     magic::getcell $cs_cell child 0 0 parent 0 0
@@ -120,7 +142,7 @@ proc ::lew::draw_split_stack {name cs_cell cg_cell cs cg} {
 
     # cascode strap on metal2
     set strap [list [expr {min($drain_x1, $source_x1 + $shift_x)}] $drain_y1 \
-        [expr {max($drain_x2, $source_x2 + $shift_x)}] [expr {$source_y2 + $shift_y}]]
+        [expr {max($drain_x2, $source_x2 + $shift_x)}] [expr {max($drain_y2, $source_y2 + $shift_y)}]]
     rect m2 {*}$strap
 
     # Label the ports on metal of this cell
@@ -215,7 +237,7 @@ proc ::lew::draw_shared_stack {name device width length fingers} {
 
     # gate straps and buses
     # The CG strap lies above the row and the CS strap below it, each under a
-    # metal1 bus as wide as the bars that grows away from the fingers.
+    # metal1 bus 1 um wide that grows away from the fingers.
     set bus_width [nm 1.0]
     set buses {}
     foreach gates [list $cg_gates $cs_gates] side {above below} {
@@ -246,9 +268,12 @@ proc ::lew::draw_shared_stack {name device width length fingers} {
     }
     lassign $buses cg_bus cs_bus
 
+    # Size the drain bar for the supply current
+    # The source bar is as wide as the source strap of a stack of two cells,
+    # which holds more than the supply current needs.
+    set bar_width [nm [current_width m2 [supply_current]]]
+
     # source strips and strap on metal2
-    # The source bar is as wide as the strap of a stack of two cells.
-    set bar_width [nm 1.0]
     set source_top [expr {[lindex $cs_bus 1] - $m2_space}]
     set source_bottom [expr {$source_top - [rule_nm m2_wide]}]
     set source_bar [strips_to_bar $sources $via_metal $source_bottom $width $source_bottom $source_top]

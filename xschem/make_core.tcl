@@ -3,7 +3,11 @@
 set script_dir [file dirname [file normalize [info script]]]
 set root [file dirname $script_dir]
 set script_name xschem/make_core.tcl
-source [file join $root lew sizing.tcl]
+
+# Load the lew library for its decap plan
+# Only the commands that draw need Magic, so the library loads in a plain
+# tclsh and its planning procs run there.
+source [file join $root lew lew.tcl]
 
 # Report an error and stop
 proc fail {message} {
@@ -23,6 +27,7 @@ set devices {
     M1  m1  {node rfin src vss}
     M2  m2  {rfout gate2 node vss}
     M3  m3  {reference reference vss vss}
+    M4  m4  {vss vss vss vss}
     R1  r1  {vload reference vss}
     R2  r2  {reference rfin vss}
     RB1 rb1 {vload gate2 vss}
@@ -32,6 +37,16 @@ set devices {
     CF  cf  {vload vss}
     CG  cg  {gate2 vss}
     C1  c1  {rfin src}
+}
+
+# Dummies that the layout places, by kit
+# Each is drawn from a sizing entry with its own finger count. The SKY130
+# layout stands one finger of M1's size between M1 and M3, every terminal on
+# vss.
+set dummies {
+    sky130 {
+        m4 {from m1 fingers 1}
+    }
 }
 
 # Symbols and pin places of each kit
@@ -67,6 +82,23 @@ proc um {metres} {
     return [format %.6g [expr {$metres * 1e6}]]
 }
 
+# Give the body that lew::res draws for a res_generic_po, in um
+# The kit model leaves the contacted heads out, so lew::res draws the body
+# shorter by the heads' resistance and the layout extracts to the value.
+# LVS compares this length, so the schematic writes the drawn body.
+proc generic_length {kit entry} {
+    lew::load_kit make_core $kit
+    set device [dict get [set ::lew::kit::${kit}::devices] res_generic_po]
+    set width [um [dict get $entry width]]
+    set grid [lindex [set ::lew::kit::${kit}::grid] 0]
+    set most [lindex [dict get [set ::lew::kit::${kit}::limits] res_legs] 0]
+    lassign [::lew::res_legs $device [dict get $entry ohms] $width $grid $most] count length
+    if {$count != 1} {
+        fail "RF needs $count legs of res_generic_po, but the schematic writes one"
+    }
+    return [format %g $length]
+}
+
 # Write the attributes of one kit device
 proc attributes {kit kind name entry {body ""}} {
     set model [dict get $entry model]
@@ -89,7 +121,7 @@ proc attributes {kit kind name entry {body ""}} {
                 return [join [list "name=$name" "L=[um [dict get $entry length]]" \
                     "model=$short" "spiceprefix=X" "mult=1"] \n]
             }
-            return [join [list "name=$name" "W=[um [dict get $entry width]]" "L=[um [dict get $entry length]]" \
+            return [join [list "name=$name" "W=[um [dict get $entry width]]" "L=[generic_length $kit $entry]" \
                 "model=$short" "spiceprefix=X" "mult=1"] \n]
         }
         sky130,capacitor {
@@ -149,6 +181,56 @@ proc symbol_of {kit kind entry} {
     return [list $symbol [dict get $found pins] $body]
 }
 
+# Give a device's sizing entry, or nothing where the kit has none
+proc entry_of {kit sizing key} {
+    if {[dict exists $sizing $key]} {
+        return [dict get $sizing $key]
+    }
+    if {![dict exists $::dummies $kit $key]} {
+        return ""
+    }
+    set dummy [dict get $::dummies $kit $key]
+    set from [dict get $dummy from]
+    if {![dict exists $sizing $from]} {
+        fail "dummy $key is drawn from $from, which the sizing file lacks"
+    }
+    return [dict replace [dict get $sizing $from] fingers [dict get $dummy fingers]]
+}
+
+# Size a capacitor as lew::decap draws it
+# The sizing file counts units of its full side, but lew::decap cuts the
+# units back to the least grid side that reaches the value asked for, so the
+# unit count, side and value come from lew::decap_plan. A kit that lew does
+# not draw yet keeps the sizing file's units.
+proc drawn_capacitor {kit key entry} {
+    if {$kit ni $::lew::known_kits} {
+        return $entry
+    }
+    set space [lew::load_kit make_core $kit]
+    set ::lew::active $kit
+
+    # find the kit device of the model
+    set model [dict get $entry model]
+    set found ""
+    dict for {name device} [set ${space}::devices] {
+        if {[dict get $device type] eq "capacitor" && [dict get $device model] eq $model} {
+            set found $name
+        }
+    }
+    if {$found eq ""} {
+        fail "$key: kit $kit has no lew::decap device of model $model"
+    }
+
+    # plan the array of the value asked for
+    set picofarads [lew::plain [expr {[dict get $entry farads] * 1e12}]]
+    set device [dict get [set ${space}::devices] $found]
+    if {[catch {lew::decap_plan lew::decap $found $device $picofarads} plan]} {
+        fail "$key: $plan"
+    }
+    set side [expr {[dict get $plan side] * 1e-6}]
+    return [dict replace $entry width $side length $side count [dict get $plan units]]
+}
+
 # Kind of each sizing entry
 proc kind_of {key} {
     switch -glob -- $key {
@@ -190,11 +272,14 @@ proc write_core {kit sizing_file output} {
     set column 0
     set label 1
     foreach {name key nets} $::devices {
-        if {![dict exists $sizing $key]} {
+        set entry [entry_of $kit $sizing $key]
+        if {$entry eq ""} {
             continue
         }
-        set entry [dict get $sizing $key]
         set kind [kind_of $key]
+        if {$kind eq "capacitor"} {
+            set entry [drawn_capacitor $kit $key $entry]
+        }
         lassign [symbol_of $kit $kind $entry] symbol pins body_kind
         set body ""
         if {$body_kind ne "pin" && $kind eq "resistor"} {
@@ -228,12 +313,15 @@ proc write_core {kit sizing_file output} {
 }
 
 # Run
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    fail "usage: tclsh $script_name KIT ?OUTPUT?"
+# A sizing file other than the kit's own serves the tests.
+if {[llength $argv] < 1 || [llength $argv] > 3} {
+    fail "usage: tclsh $script_name KIT ?OUTPUT? ?SIZING?"
 }
-set kit [lindex $argv 0]
-set output [lindex $argv 1]
+lassign $argv kit output sizing_file
 if {$output eq ""} {
     set output [file join $root xschem lna_core_$kit.sch]
 }
-write_core $kit [file join $root sizing lna_$kit.tcl] $output
+if {$sizing_file eq ""} {
+    set sizing_file [file join $root sizing lna_$kit.tcl]
+}
+write_core $kit $sizing_file $output

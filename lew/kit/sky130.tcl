@@ -205,16 +205,101 @@ namespace eval ::lew::kit::sky130 {
         head_ohm_um {188.2 rhead0}
         head_width {1.41 rhead0}
         length_extracted {0.16 l=l+0.16}
+        leg_space {0.21 poly.2}
+        head_length {2.16 licon.1c}
+    }
+
+    # Model terms of res_generic_po at tt
+    # The subcircuit sky130_fd_pr__res_generic_po in the kit's
+    # combined/continuous/models_resistors.spice is one resistor of
+    #   sw_rp1 * L / (W - (4 * sw_polycd - poly_dw))
+    # with sw_rp1 = 48.2 ohm from parameters_res_nom.spice, sw_polycd = 0 at
+    # tt and poly_dw = -0.056 um. One leg of length L and width W, both in
+    # um, is therefore
+    #   48.2 * L / (W - 0.056)
+    # with no head or length term, so the heads' contacts show only in an
+    # extraction with wire resistance. The subcircuit of the same name in
+    # ngspice/sky130_fd_pr__model__r+c.model.spice gives the same figure at
+    # 30 C and 0.27% less at 27 C. Magic extracts the body at its drawn
+    # length (l=l). The kit's device script starts L at 1.65 um and sets no
+    # largest width.
+    # Each head is 1.01 um long, room for three rows of poly contacts at the
+    # licon.1 size and licon.2 spacing inside the licon.8a border. Magic's
+    # extraction puts a head's contacts at their centre, so a longer head
+    # adds more poly before the contacts than its extra rows save; at 5 um
+    # wide a head of 1.01 um extracts to 9.1 ohm and one of 2.16 um to 12.5.
+    # The model leaves the heads out, so lew::res counts each one as the poly
+    # from the body to the middle of the contacts plus the contacts in
+    # parallel at 152 ohm a cut (8.5 ohm at 5 um), and shortens the body to
+    # match, so that the drawn resistor extracts to the value. LVS compares the
+    # length of a res_generic_po, so a schematic writes the drawn body, and
+    # simulates the resistor without its heads.
+    dict set devices res_generic_po {
+        model sky130_fd_pr__res_generic_po
+        type resistor
+        body poly_res
+        head poly
+        head_contact polycont
+        width_min {0.33 poly.3}
+        width_max {20.0 {the project's leg limit of 20 um, so that no leg is wider than the longest leg}}
+        length_min {1.65 lmin}
+        body_min {0.33 poly.3}
+        sheet {48.2 sw_rp1}
+        width_offset {0.056 poly_dw}
+        length_extracted {0.0 l=l}
+        leg_space {0.48 poly.9}
+        head_length {1.01 {licon.1, licon.2, licon.8a}}
+        contact_ohm {152.0 {contact pc of the kit's Magic extraction rules}}
+        head_rows {3 {licon.1, licon.2, licon.8a}}
+        cut {0.17 licon.1}
+        cut_space {0.17 licon.2}
+        cut_border {0.05 licon.8}
     }
 
     # rules of the poly resistor
-    dict set rules res_space       {0.21 poly.2}
-    dict set rules res_head_length {2.16 licon.1c}
     dict set rules res_to_diff     {0.48 poly.9}
 
     # Magic layers of the resistor body and its contacted heads
     # Magic's GDS writer adds the p+ and URPM implants, the nitride poly cut
-    # and the poly resistor marker to these two layers.
+    # and the poly resistor marker to xpolyres and xpolycontact, and the poly
+    # resistor marker to npolyres. The heads of npolyres are plain poly with
+    # poly contacts.
     dict set layers xres      xpolyres
     dict set layers xres_cont xpolycontact
+    dict set layers poly_res  npolyres
+}
+
+# Rules and layers of lew::block
+namespace eval ::lew::kit::sky130 {
+    # Magic layers of the contacts above metal2
+    dict set layers via2 via2
+    dict set layers via3 via3
+}
+
+# Current density of the supply path
+namespace eval ::lew::kit::sky130 {
+    # DC limits of the metals and vias
+    # Each entry is the average limit, its unit and the layer section of the
+    # kit's technology LEF of sky130_fd_sc_hd (DCCURRENTDENSITY AVERAGE) that
+    # gives it. The kit states them at a junction temperature of 90 C and
+    # gives none at the plan's 100 C, so the 90 C figures stand unchanged.
+    # It gives none for li1 or poly, which therefore have no entry and carry
+    # no supply current by rule.
+    variable current_density {
+        m1   {2.8   mA/um met1}
+        m2   {2.8   mA/um met2}
+        m3   {6.8   mA/um met3}
+        m4   {6.8   mA/um met4}
+        m5   {10.17 mA/um met5}
+        mcon {0.36  mA    mcon}
+        via1 {0.29  mA    via}
+        via2 {0.48  mA    via2}
+        via3 {0.48  mA    via3}
+        via4 {2.49  mA    via4}
+    }
+
+    # Size for the specification's supply current
+    # The value is the limit of the specification's idd row, the most current
+    # that the core may draw from its supply.
+    variable supply_current {5.0 mA {the idd row of the specification}}
 }

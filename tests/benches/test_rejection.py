@@ -19,11 +19,11 @@ BENCH = "psrr"
 FIGURE = "rej_100m_db"
 FREQUENCY = 100e6
 LOAD = 50.0
-TOLERANCE_DB = 3.0
-
-# MIM density of cap_mim_m3_1, area term only
-MIM_FARADS_PER_SQUARE_METRE = 2.0e-15 / 1e-12
-
+# Hold the hand value within 2 dB of the bench
+# The nominal difference is 0.17 dB, and a factor of 2 in RF or CF moves the
+# hand value by only 2.85 dB with the 20 pF CF that lew::decap draws, so a
+# wider window would let such an error pass.
+TOLERANCE_DB = 2.0
 
 
 def within(value, reference, tolerance=TOLERANCE_DB):
@@ -59,18 +59,39 @@ def read_sizing_entry(text, name):
     return dict(zip(words[0::2], words[1::2]))
 
 
-def filter_values(sizing_text, matching_text):
-    # Read RF and the CF array from the sizing file
+# Model terms of res_generic_po at tt: sheet resistance and width offset
+GENERIC_SHEET = 48.2
+GENERIC_WIDTH_OFFSET = 0.056
+
+
+def netlist_rf(netlist_text):
+    # Read RF's body from the core netlist and give its model value
+    # The schematic writes the body that lew::res draws, shorter than the
+    # sizing file's by the heads that the kit model leaves out, so the bench
+    # simulates this value and not the sizing file's.
+    found = re.findall(r"^XRF\s+\S+\s+\S+\s+sky130_fd_pr__res_generic_po\s+W=(\S+)\s+L=(\S+)", netlist_text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"netlist holds {len(found)} res_generic_po lines of RF, expected 1")
+    width = parse_number(found[0][0], "RF W")
+    length = parse_number(found[0][1], "RF L")
+    return GENERIC_SHEET * length / (width - GENERIC_WIDTH_OFFSET)
+
+
+def filter_values(sizing_text, matching_text, netlist_text=None):
+    # Read RF and CF from the sizing file
+    # The schematic's CF is the array that lew::decap draws, which reaches the
+    # entry's farads within a grid step of its side, so the value asked for
+    # stands in for it.
     rf_entry = read_sizing_entry(sizing_text, "rf")
     cf_entry = read_sizing_entry(sizing_text, "cf")
     values = {}
-    for entry, key, what in ((rf_entry, "ohms", "rf"), (cf_entry, "count", "cf"),
-                             (cf_entry, "width", "cf"), (cf_entry, "length", "cf")):
+    for entry, key, what in ((rf_entry, "ohms", "rf"), (cf_entry, "farads", "cf")):
         if key not in entry:
             raise ValueError(f"sizing entry {what} has no {key}")
     values["rf"] = parse_number(rf_entry["ohms"], "rf ohms")
-    values["cf"] = (parse_number(cf_entry["count"], "cf count") * parse_number(cf_entry["width"], "cf width")
-                    * parse_number(cf_entry["length"], "cf length") * MIM_FARADS_PER_SQUARE_METRE)
+    values["cf"] = parse_number(cf_entry["farads"], "cf farads")
+    if netlist_text is not None:
+        values["rf"] = netlist_rf(netlist_text)
 
     # Read ld and cout from the matching include
     for name in ("ld", "cout"):
@@ -89,7 +110,7 @@ def simulated():
 
 @functools.lru_cache(maxsize=None)
 def design_values():
-    values = filter_values(SIZING.read_text(), MATCHING.read_text())
+    values = filter_values(SIZING.read_text(), MATCHING.read_text(), NETLIST.read_text())
     print("filter at tt:", ", ".join(f"{name} {value:.5g}" for name, value in values.items()))
     return values
 
@@ -133,7 +154,7 @@ def test_missing_netlist_fails(tmp_path):
 
 # Comparison limits
 @pytest.mark.parametrize("offset, passes", [
-    (2.99, True), (-2.99, True), (3.01, False), (-3.01, False),
+    (1.99, True), (-1.99, True), (2.01, False), (-2.01, False),
 ])
 def test_comparison_limit(offset, passes):
     print(f"hand value off by {offset} dB")
@@ -152,7 +173,7 @@ def test_reader_takes_filter_values():
     values = filter_values(SIZING_CASE, MATCHING_CASE)
     print(values)
     assert values["rf"] == 99.978
-    assert values["cf"] == pytest.approx(21.6e-12, rel=1e-12)
+    assert values["cf"] == 2e-11
     assert values["ld"] == 9.03781e-09
     assert values["cout"] == 4.2998e-13
 
@@ -161,15 +182,37 @@ def test_reader_takes_filter_values():
     (SIZING_CASE.splitlines()[1], MATCHING_CASE, "0 entries rf"),
     (SIZING_CASE.replace("ohms 99.978", "99.978"), MATCHING_CASE, "odd word count"),
     (SIZING_CASE.replace("ohms", "farads"), MATCHING_CASE, "no ohms"),
-    (SIZING_CASE.replace("count 12", "count twelve"), MATCHING_CASE, "cf count is not a number"),
+    (SIZING_CASE.replace("farads 2e-11", "farads 2e-11F"), MATCHING_CASE, "cf farads is not a number"),
+    (SIZING_CASE.replace(" farads 2e-11", ""), MATCHING_CASE, "cf has no farads"),
     (SIZING_CASE, MATCHING_CASE.splitlines()[0], "sets cout 0 times"),
     (SIZING_CASE, MATCHING_CASE + ".param cout = 1e-12\n", "sets cout 2 times"),
     (SIZING_CASE, MATCHING_CASE.replace("9.03781e-09", "9.03781e-09nH"), "ld is not a number"),
-], ids=["no-rf", "odd-words", "no-ohms", "word-count", "no-cout", "two-cout", "unit-suffix"])
+], ids=["no-rf", "odd-words", "no-ohms", "cf-suffix", "no-farads", "no-cout", "two-cout", "unit-suffix"])
 def test_reader_refuses_missing_or_garbled_value(sizing, matching, message):
     print("reading", repr(sizing), repr(matching))
     with pytest.raises(ValueError, match=message):
         filter_values(sizing, matching)
+
+
+NETLIST_CASE = "XRF vload vdd sky130_fd_pr__res_generic_po W=5 L=8.505 m=1\n"
+
+
+def test_netlist_reader_takes_rf():
+    # 48.2 * 8.505 / (5 - 0.056) = 82.916 ohm
+    value = netlist_rf(NETLIST_CASE)
+    print("RF from the netlist:", value)
+    assert value == pytest.approx(82.916, abs=0.001)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("", "holds 0"),
+    (NETLIST_CASE * 2, "holds 2"),
+    (NETLIST_CASE.replace("L=8.505", "L=8.505u"), "RF L is not a number"),
+], ids=["missing", "twice", "garbled"])
+def test_netlist_reader_refuses(netlist, message):
+    print("reading", repr(netlist))
+    with pytest.raises(ValueError, match=message):
+        netlist_rf(netlist)
 
 
 SIGNOFF_LINE = "psrr tt: vg1_v=0.82451, rej_100m_db=42.244, rej_2g44_db=35.081\n"

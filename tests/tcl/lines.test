@@ -69,12 +69,11 @@ test lines-stack-sky130 {the stack line draws on SKY130 after cells M1 and M2} -
     }
 } -result {exit 0 {DRAWN M1} {DRAWN M2} {DRAWN stack_M1_M2}}
 
-# The core is drawn by a later issue, so the block line holds its message
-test lines-block-sky130 {the block line reads the sizing file and names its open row} -body {
+test lines-block-sky130 {the block line draws the core} -body {
     lines_run sky130 block {
         lew::block lna_core -kit sky130 -from sizing/lna_sky130.tcl
     }
-} -result {exit 0 {REFUSED lew::block: sizing/lna_sky130.tcl was read, but drawing the core is not built yet (signoff/pending lewrfcells:primitive:block)}}
+} -result {exit 0 {DRAWN lna_core}}
 
 # promised lines on SG13G2, which is not drawn yet
 test lines-stack-ihp {the SG13G2 stack line names its open row} -body {

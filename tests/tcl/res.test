@@ -56,7 +56,7 @@ test device-unknown {a device the kit lacks is refused} -body {
 
 test device-not-resistor {a transistor is refused as a resistor} -body {
     refusal {lew::res {*}[with $good -dev nfet_01v8] -name res_t_nfet}
-} -match glob -result {*-dev nfet_01v8 is an NMOS, but lew::res draws a resistor (resistors of kit sky130: res_xhigh_po)*}
+} -match glob -result {*-dev nfet_01v8 is an NMOS, but lew::res draws a resistor (resistors of kit sky130: res_generic_po, res_xhigh_po)*}
 
 test device-missing {a missing device is refused} -body {
     refusal {lew::res {*}[without $good -dev] -name res_t_nodev}
@@ -318,7 +318,7 @@ test heads-lost-mcon {a leg whose top head lost its mcon is named} -body {
 } -result {2 top}
 
 # Follow the extracted legs from plus and return the nodes passed
-proc extracted_chain {cell} {
+proc extracted_chain {cell {model {sky130_fd_pr__res_xhigh_po_\S+}}} {
     set folder [file join [tcltest::configure -tmpdir] extract_$cell]
     file mkdir $folder
     set here [pwd]
@@ -330,7 +330,7 @@ proc extracted_chain {cell} {
     set file [open [file join $folder $cell.ext]]
     set edges {}
     foreach line [split [read $file] \n] {
-        if {[regexp {^device rsubckt sky130_fd_pr__res_xhigh_po_\S+ } $line]} {
+        if {[regexp "^device rsubckt $model " $line]} {
             set names [regexp -all -inline {"[^"]*"} $line]
             lappend edges [string trim [lindex $names 2] \"] [string trim [lindex $names 3] \"]
         }
@@ -384,6 +384,324 @@ foreach {width value} {0.35 3549 0.35 400000 0.69 150000 1.41 90000 2.85 25000 5
         lew::ring -kit sky130 -type ptap -around ${cell}_device -name $cell
         drc_errors $cell
     } -result 0
+}
+
+# res_generic_po
+set generic {-kit sky130 -dev res_generic_po -r 99.978 -w 5}
+
+# Give the model resistance of a res_generic_po body at tt
+# This restates the model of sky130_fd_pr__res_generic_po, 48.2 ohm a square
+# over the width less 0.056 um, which has no head term.
+proc generic_ohms {width length} {
+    return [expr {48.2 * $length / ($width - 0.056)}]
+}
+
+# Give the resistance of one contacted head of a res_generic_po
+# Half of the 1.01 um head lies before the middle of its contacts, which are
+# three rows of as many columns of 0.17 um cuts at a 0.34 um pitch as fit
+# inside the 0.05 um border, each of 152 ohm. The columns are counted in
+# whole nm, so that a width on a column step does not fall one short.
+proc generic_head {width} {
+    set columns [expr {(round($width * 1000) - 2 * 50 + 170) / 340}]
+    return [expr {48.2 * 1.01 / 2 / ($width - 0.056) + 152.0 / (3 * $columns)}]
+}
+
+# Give the resistance of a res_generic_po leg, its body and two heads
+proc generic_leg_ohms {width body} {
+    return [expr {[generic_ohms $width $body] + 2 * [generic_head $width]}]
+}
+
+# Give the fewest legs of at most 20 um of body for a value
+proc generic_count {value width} {
+    set count 1
+    while {(double($value) / $count - 2 * [generic_head $width]) * ($width - 0.056) / 48.2 > 20.0 + 1e-9} {
+        incr count
+    }
+    return $count
+}
+
+# Give the body of each leg in nm, on the 5 nm grid
+proc generic_body {value width legs} {
+    set exact [expr {(double($value) / $legs - 2 * [generic_head $width]) * ($width - 0.056) / 48.2}]
+    return [expr {5 * round($exact * 1000 / 5)}]
+}
+
+# Give the body length of each leg that the schematic writes, in um
+# LVS compares the length of a res_generic_po, so the schematic writes the
+# drawn body, whose model value leaves the heads out.
+proc generic_model_length {value width legs} {
+    return [format %.3f [expr {[generic_body $value $width $legs] / 1000.0}]]
+}
+
+# Give the leg count and the distinct body lengths in nm of a res_generic_po
+proc generic_legs {cell} {
+    set bodies [drawn_rects $cell npolyres]
+    set lengths [lsort -unique [lmap body $bodies {expr {[lindex $body 3] - [lindex $body 1]}}]]
+    return [list [llength $bodies] $lengths]
+}
+
+# head resistance against the hand figure
+# The widths 0.605 and 0.61 um lie either side of the step from one column
+# of contacts to two.
+foreach width {0.33 0.605 0.61 5} {
+    set hand [format %.3f [generic_head $width]]
+    test generic-head-$width "one head at $width um is $hand ohm, the hand figure" -body {
+        set device [dict get $::lew::kit::sky130::devices res_generic_po]
+        set ohms [lew::res_head_ohms $device $width [expr {$width - 0.056}]]
+        list [format %.3f $ohms] [expr {abs($ohms - [generic_head $width]) < 1e-9}]
+    } -result [list $hand 1]
+}
+
+test generic-head-missing {a device without the contact resistance is refused} -body {
+    set device [dict remove [dict get $::lew::kit::sky130::devices res_generic_po] contact_ohm]
+    lew::res_head_ohms $device 5 4.944
+} -returnCodes error -match glob -result {*contact_ohm*}
+
+test generic-head-garbled {a garbled contact resistance is refused} -body {
+    set device [dict get $::lew::kit::sky130::devices res_generic_po]
+    dict set device contact_ohm {abc {garbled}}
+    lew::res_head_ohms $device 5 4.944
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test generic-core {the core's RF, 99.978 ohm at 5 um, is one leg with a body of 8.505 um} -body {
+    set property [lew::cell_property [lew::res {*}$generic -name res_g_core] lew_res]
+    list [dict get $property legs] [dict get $property length] [dict get $property -w]
+} -result [list [generic_count 99.978 5] [format %.3f [expr {[generic_body 99.978 5 1] / 1000.0}]] 5]
+
+test generic-name {a res_generic_po without a name is named from its options} -body {
+    lew::res -kit sky130 -dev res_generic_po -r 250 -w 2.5
+} -result res_res_generic_po_r250_w2p5
+
+# widths at both ends of the range
+foreach {label width value} {least 0.33 1000 inside_least 0.335 1000 inside_most 19.995 40 most 20 40} {
+    test generic-width-$label "a width of $width um is drawn" -body {
+        set cell [lew::res {*}[with [with $generic -w $width] -r $value] -name res_g_width_$label]
+        list [dict get [lew::cell_property $cell lew_res] -w] [lsort -unique [lmap body [drawn_rects $cell npolyres] {
+            expr {[lindex $body 2] - [lindex $body 0]}
+        }]]
+    } -result [list $width [expr {round($width * 1000)}]]
+}
+
+test generic-width-under {a width one grid step under 0.33 um is refused} -body {
+    refusal {lew::res {*}[with [with $generic -w 0.325] -r 1000] -name res_g_under}
+} -match glob -result {*-w 0.325 um is under 0.33 um, the least width of res_generic_po (poly.3)}
+
+test generic-width-over {a width one grid step over 20 um is refused with its reason} -body {
+    refusal {lew::res {*}[with [with $generic -w 20.005] -r 40] -name res_g_over}
+} -match glob -result {*-w 20.005 um is over 20 um, the largest width of res_generic_po, the project's leg limit of 20 um*}
+
+test generic-width-far {a width far past the largest is refused} -body {
+    refusal {lew::res {*}[with $generic -w 1e6] -name res_g_far}
+} -match glob -result {*-w 1000000 um is over 20 um*}
+
+test generic-width-off-grid {a width off the grid is refused} -body {
+    refusal {lew::res {*}[with $generic -w 5.001] -name res_g_grid}
+} -match glob -result {*-w 5.001 um is off the manufacturing grid of 0.005 um (x.1b)*}
+
+test generic-width-garbled {a garbled width is refused} -body {
+    refusal {lew::res {*}[with $generic -w 5um] -name res_g_garbled}
+} -match glob -result {*-w 5um is not a positive length in um*}
+
+# least length at each end of the width range and between
+# The least body is the kit's 1.65 um, extracted at its drawn length, and the
+# least value adds the two heads to it.
+foreach width {0.33 5 20} {
+    set under [format %.4f [generic_leg_ohms $width 1.649]]
+    set over [format %.4f [generic_leg_ohms $width 1.651]]
+    set lowest [expr {ceil([generic_leg_ohms $width 1.65] * 10) / 10.0}]
+    test generic-under-least-$width "a value just under the least at $width um is refused" -body {
+        refusal {lew::res {*}[with [with $generic -w $width] -r $under] -name res_g_short}
+    } -match glob -result "*-r $under ohm needs a length of 1.64* um, under the least length 1.65 um of res_generic_po (lmin); the least value at -w $width um is $lowest ohm"
+
+    test generic-over-least-$width "a value just over the least at $width um is drawn at the least length" -body {
+        set cell [lew::res {*}[with [with $generic -w $width] -r $over] -name res_g_least_[string map {. p} $width]]
+        list [dict get [lew::cell_property $cell lew_res] length] [generic_legs $cell]
+    } -result {1.650 {1 1650}}
+}
+
+# the larger of the two least lengths, in both orders
+test generic-least-kit {the kit's least length wins over a shorter least body} -body {
+    lew::res_least_length {length_min {1.65 lmin} body_min {0.33 poly.3} length_extracted {0.0 l=l}}
+} -result {1.65 lmin}
+
+test generic-least-body {a least body longer than the kit's least length wins} -body {
+    lew::res_least_length {length_min {0.2 lmin} body_min {0.33 poly.3} length_extracted {0.0 l=l}}
+} -result {0.330 {poly.3, a body of 0.33 um}}
+
+# legs at the leg limit of 20 um of body
+set generic_limit [generic_leg_ohms 5 20.0]
+set generic_under [format %.0f [expr {floor($generic_limit)}]]
+test generic-legs-under-limit {a value just under the leg limit at 5 um is one leg} -body {
+    generic_legs [lew::res {*}[with $generic -r $generic_under] -name res_g_limit_under]
+} -result [list 1 [generic_body $generic_under 5 1]]
+
+set generic_over [format %.0f [expr {ceil($generic_limit)}]]
+test generic-legs-over-limit {a value just over the leg limit at 5 um is two equal legs} -body {
+    generic_legs [lew::res {*}[with $generic -r $generic_over] -name res_g_limit_over]
+} -result [list 2 [generic_body $generic_over 5 2]]
+
+test generic-legs-three {a value of about 2.5 leg limits is three equal legs} -body {
+    lindex [generic_legs [lew::res {*}[with $generic -r [format %.0f [expr {2.5 * $generic_limit}]]] -name res_g_three]] 0
+} -result 3
+
+test generic-legs-too-many {a value that needs more than 50 legs is refused} -body {
+    refusal {lew::res {*}[with $generic -r [format %.0f [expr {50 * $generic_limit + 5}]]] -name res_g_legs51}
+} -match glob -result "*needs 51 legs at -w 5 um, over 50 legs*; the largest value at -w 5 um is [format %.0f [expr {floor(50 * $generic_limit)}]] ohm"
+
+test generic-legs-most {a value that needs 50 legs is drawn} -body {
+    set value [format %.0f [expr {50 * $generic_limit - 5}]]
+    dict get [lew::cell_property [lew::res {*}[with $generic -r $value] -name res_g_legs50] lew_res] legs
+} -result 50
+
+# the value of the drawn legs and their heads
+foreach {width value} {0.33 1000 0.33 20000 5 99.978 5 400 20 40 20 150} {
+    test generic-value-$width-$value "the legs of $value ohm at $width um give the value within half a grid step a leg" -body {
+        set cell [lew::res {*}[with [with $generic -w $width] -r $value] -name res_g_value_[string map {. p} $width]_[string map {. p} $value]]
+        set bodies [drawn_rects $cell npolyres]
+        set total 0
+        foreach body $bodies {
+            set total [expr {$total + [generic_leg_ohms $width [expr {([lindex $body 3] - [lindex $body 1]) / 1000.0}]]}]
+        }
+        set step [expr {[llength $bodies] * 48.2 * 0.0025 / ($width - 0.056)}]
+        list [llength $bodies] [dict get [lew::cell_property $cell lew_res] legs] [expr {abs($total - $value) <= $step}]
+    } -result [list [generic_count $value $width] [generic_count $value $width] 1]
+}
+
+# Read the model, length and width of each extracted device, in um
+proc extracted_resistors {cell} {
+    set folder [file join [tcltest::configure -tmpdir] extract_$cell]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    load $cell
+    extract do local
+    extract all
+    cd $here
+    set file [open [file join $folder $cell.ext]]
+    set text [read $file]
+    close $file
+    regexp -line {^scale \S+ \S+ (\S+)} $text -> scale
+    set devices {}
+    foreach line [split $text \n] {
+        if {[regexp {^device \S+ (\S+) .* l=(\d+) w=(\d+) } $line -> model length width]} {
+            lappend devices [list $model [format %.3f [expr {$length * $scale * 1e-8}]] [format %.3f [expr {$width * $scale * 1e-8}]]]
+        }
+    }
+    return $devices
+}
+
+# extraction: device count, model name, size and series chain
+# The extracted length is the drawn body, without the heads.
+foreach {legs value width} {1 99.978 5 2 300 5 3 600 5 4 200 20} {
+    test generic-extract-$legs "$legs legs of $value ohm at $width um extract as $legs res_generic_po devices of the drawn body" -body {
+        set cell [lew::res {*}[with [with $generic -w $width] -r $value] -name res_g_extract_$legs]
+        set devices [extracted_resistors $cell]
+        list [generic_count $value $width] [llength $devices] [lsort -unique $devices] \
+            [extracted_chain $cell sky130_fd_pr__res_generic_po]
+    } -result [list $legs $legs [list [list sky130_fd_pr__res_generic_po \
+        [format %.3f [expr {[generic_body $value $width $legs] / 1000.0}]] [format %.3f $width]]] [list $legs minus 0]]
+}
+
+test generic-extract-size {the extracted device of the core's RF has its body of 8.505 um and width} -body {
+    extracted_resistors res_g_extract_1
+} -result [list [list sky130_fd_pr__res_generic_po [format %.3f [expr {[generic_body 99.978 5 1] / 1000.0}]] 5.000]]
+
+# Magic's rules inside a ring
+foreach {width value} {0.33 1000 0.33 20000 5 99.978 5 400 20 40 20 150} {
+    test generic-drc-ring-$width-$value "$value ohm of res_generic_po at $width um in a p-tap ring has no Magic DRC error" -body {
+        set cell res_g_drc_[string map {. p} $width]_[string map {. p} $value]
+        lew::res {*}[with [with $generic -w $width] -r $value] -name ${cell}_device
+        lew::ring -kit sky130 -type ptap -around ${cell}_device -name $cell
+        drc_errors $cell
+    } -result 0
+}
+
+# Write a gallery of one resistor and read its schematic
+# Returns the leg count, the widths and the lengths of the legs, and whether
+# any leg has a body pin, or the first line of a refusal.
+proc res_schematic {cell options} {
+    set folder [file join [tcltest::configure -tmpdir] schematic_$cell]
+    file delete -force $folder
+    file mkdir $folder
+    set gallery [file join $folder gallery.tcl]
+    set file [open $gallery w]
+    puts $file "set gallery_kit sky130"
+    puts $file [list set gallery [list $cell [concat res $options] {-type ptap -dnw 0}]]
+    close $file
+    if {[catch {exec tclsh xschem/gallery/make_schematics.tcl $gallery $folder 2>@1} message]} {
+        return "refused: [lindex [split $message \n] 0]"
+    }
+    set file [open [file join $folder $cell.sch]]
+    set text [read $file]
+    close $file
+    set legs [regexp -all -line {^C \{sky130_fd_pr/res_\S+\.sym\}} $text]
+    set widths [lsort -unique [regexp -all -inline -line {^W=\S+$} $text]]
+    set lengths [lsort -unique [regexp -all -inline -line {^L=\S+$} $text]]
+    set body [regexp -line {^N \d+ 0 \d+ 0 \{lab=b\}$} $text]
+    list $legs $widths $lengths $body
+}
+
+# schematic against layout, for both devices
+# A res_xhigh_po leg writes the layout's model length, and a res_generic_po
+# leg the drawn body.
+foreach {label dev value width} {
+    generic_core   res_generic_po 99.978 5
+    generic_two    res_generic_po 300    5
+    generic_least  res_generic_po 1000   0.33
+    generic_most   res_generic_po 40     20
+    xhigh_10k      res_xhigh_po   10000  1.41
+    xhigh_35k      res_xhigh_po   34857  1.41
+} {
+    test schematic-$label "the schematic of $value ohm of $dev at $width um has the layout's legs" -body {
+        set options [list -dev $dev -r $value -w $width]
+        set property [lew::cell_property [lew::res -kit sky130 {*}$options -name res_s_$label] lew_res]
+        set legs [dict get $property legs]
+        set expected [list $legs {} [list L=[dict get $property length]] 1]
+        if {$dev eq "res_generic_po"} {
+            set expected [list $legs [list W=$width] [list L=[generic_model_length $value $width $legs]] 0]
+        }
+        set schematic [res_schematic res_s_$label $options]
+        list [expr {$schematic eq $expected}] $schematic
+    } -match glob -result {1 *}
+}
+
+# drawn body in the schematic and in the layout
+foreach {value width} {99.978 5 300 5} {
+    set legs [generic_count $value $width]
+    set model [generic_model_length $value $width $legs]
+    set body [generic_body $value $width $legs]
+    test schematic-generic-length-$value "the schematic of $value ohm at $width um writes L=$model and the layout draws $legs of $body nm" -body {
+        set options [list -dev res_generic_po -r $value -w $width]
+        set cell [lew::res -kit sky130 {*}$options -name res_s_length_[string map {. p} $value]]
+        list [lindex [res_schematic res_s_length_[string map {. p} $value] $options] 2] [generic_legs $cell]
+    } -result [list [list L=$model] [list $legs [list $body]]]
+}
+
+# least value in the schematic, just under and just over
+set generic_short [format %.4f [generic_leg_ohms 5 1.649]]
+test schematic-refused-generic_short "a schematic of $generic_short ohm at 5 um, just under the least value, is refused" -body {
+    res_schematic res_refused_generic_short [list -dev res_generic_po -r $generic_short -w 5]
+} -match glob -result "refused: *-r $generic_short ohm needs a length of 1.64* um, under the least length 1.65 um (lmin)"
+
+set generic_least [format %.4f [generic_leg_ohms 5 1.651]]
+test schematic-generic_least_value "a schematic of $generic_least ohm at 5 um, just over the least value, is one leg" -body {
+    res_schematic res_s_least_value [list -dev res_generic_po -r $generic_least -w 5]
+} -result [list 1 {W=5} [list L=[generic_model_length $generic_least 5 1]] 0]
+
+# schematic refusals
+foreach {label options message} {
+    generic_under  {-dev res_generic_po -r 1000 -w 0.325}   {*-w 0.325 um is under 0.33 um, the least width of res_generic_po (poly.3)}
+    generic_over   {-dev res_generic_po -r 40 -w 20.005}    {*-w 20.005 um is over 20 um, the largest width of res_generic_po*}
+    generic_grid   {-dev res_generic_po -r 100 -w 5.001}    {*-w 5.001 um is off the manufacturing grid of 0.005 um (x.1b)}
+    generic_width  {-dev res_generic_po -r 100 -w wide}     {*-w wide is not a width in um}
+    generic_value  {-dev res_generic_po -r abc -w 5}        {*-r abc is not a positive number of ohm}
+    generic_nodev  {-r 100 -w 5}                            {*the res has no -dev}
+    xhigh_width    {-dev res_xhigh_po -r 10000 -w 1.4}      {*-w 1.4 um is not a width of res_xhigh_po*}
+    other_device   {-dev res_high_po -r 1000 -w 1.41}       {*device res_high_po has no schematic here (only res_xhigh_po, res_generic_po)}
+} {
+    test schematic-refused-$label "a schematic with options $options is refused" -body {
+        res_schematic res_refused_$label $options
+    } -match glob -result "refused: $message"
 }
 
 cleanupTests

@@ -177,4 +177,139 @@ test ports-labelled {drain, gate and source are labelled on metal} -body {
     lsort -unique [lmap entry [lew::cell_property g_ports lew_ports] {lrange $entry 0 1}]
 } -result {{d m2} {g m1} {s m2}}
 
+# Measure the narrowest cross-section of a bar along its length, in nm
+# The bar is found by its port box. At each stretch between metal edges the
+# cross-section is the height of the run of metal2 that holds the box's
+# middle line, so a strip that joins the bar only lengthens the run, and a
+# stretch without metal2 gives 0.
+proc bar_width {cell port {measured ""}} {
+    if {$measured eq ""} {
+        set measured $cell
+    }
+    set box [lrange [lsearch -inline -index 0 [lew::cell_property $cell lew_ports] $port] 2 5]
+    if {[llength $box] != 4} {
+        error "$cell has no port $port"
+    }
+    lassign $box x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    set rects [concat [saved_rects $measured metal2] [saved_rects $measured via1]]
+
+    # cut the bar at every metal edge inside it
+    set cuts [list $x1 $x2]
+    foreach rect $rects {
+        foreach x [list [lindex $rect 0] [lindex $rect 2]] {
+            if {$x > $x1 && $x < $x2} {
+                lappend cuts $x
+            }
+        }
+    }
+    set cuts [lsort -integer -unique $cuts]
+
+    # merge the metal over each stretch into runs
+    set least ""
+    foreach left [lrange $cuts 0 end-1] right [lrange $cuts 1 end] {
+        set x [expr {($left + $right) / 2.0}]
+        set spans [lmap rect $rects {
+            lassign $rect a1 b1 a2 b2
+            if {$a1 < $x && $x < $a2} {
+                list $b1 $b2
+            } else {
+                continue
+            }
+        }]
+        set runs {}
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span low high
+            if {[llength $runs] && $low <= [lindex $runs end 1]} {
+                lset runs end 1 [expr {max([lindex $runs end 1], $high)}]
+            } else {
+                lappend runs $span
+            }
+        }
+        set height 0
+        foreach run $runs {
+            lassign $run low high
+            if {$low <= $middle && $middle <= $high} {
+                set height [expr {$high - $low}]
+            }
+        }
+        if {$least eq "" || $height < $least} {
+            set least $height
+        }
+    }
+    return $least
+}
+
+# List the bars of a cell under the rule's width for the supply current
+proc narrow_bars {cell ports {measured ""}} {
+    set rule [lew::nm [lew::current_width m2 [lew::supply_current]]]
+    set narrow {}
+    foreach port $ports {
+        set width [bar_width $cell $port $measured]
+        if {$width < $rule} {
+            lappend narrow $port $width
+        }
+    }
+    return $narrow
+}
+
+# bars against the current-density rule
+foreach {fingers width} {1 4 2 4 7 4 24 4 1 0.42} {
+    foreach gate {one_end both_ends} {
+        set cell g_bars_${fingers}_[string map {. p} $width]_$gate
+        test bars-$fingers-$width-$gate "the bars of $fingers fingers of $width um, gate on $gate, carry the supply current" -body {
+            lew::rfmos -kit sky130 -dev nfet_01v8 -w $width -l 0.15 -nf $fingers -gate $gate -name $cell
+            narrow_bars $cell {d s}
+        } -result {}
+    }
+}
+
+test bars-rule {the bars are held to 1.79 um, the hand width for 5 mA on metal2} -body {
+    list [bar_width g_bars_24_4_one_end d] [bar_width g_bars_24_4_one_end s]
+} -result {1790 1790}
+
+# Narrow a bar by one grid step, so that the check shows it can fail
+# The drain bar loses a notch of 5 nm on its outer edge between two strips,
+# and the source bar 5 nm along its whole outer edge.
+test bars-drain-notch {a drain bar with a notch one grid step deep is named} -body {
+    set cell [lew::rfmos -kit sky130 -dev nfet_01v8 -w 4 -l 0.15 -nf 7 -name g_bars_notch]
+    lassign [lrange [lsearch -inline -index 0 [lew::cell_property $cell lew_ports] d] 2 5] x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2}]
+    load $cell
+    lew::set_box [expr {$middle - 100}] [expr {$y2 - 5}] [expr {$middle + 100}] $y2
+    erase metal2
+    narrow_bars $cell {d s}
+} -result {d 1785}
+
+test bars-source-narrowed {a source bar narrowed by one grid step is named} -body {
+    set cell [lew::rfmos -kit sky130 -dev nfet_01v8 -w 4 -l 0.15 -nf 7 -name g_bars_narrow]
+    lassign [lrange [lsearch -inline -index 0 [lew::cell_property $cell lew_ports] s] 2 5] x1 y1 x2 y2
+    load $cell
+    lew::set_box $x1 $y1 $x2 [expr {$y1 + 5}]
+    erase metal2
+    narrow_bars $cell {d s}
+} -result {s 1785}
+
+test bars-no-port {a cell without the port is refused by the check} -body {
+    set cell [lew::rfmos -kit sky130 -dev nfet_01v8 -w 4 -l 0.15 -nf 2 -name g_bars_no_port]
+    load $cell
+    property lew_ports [lsearch -all -inline -not -index 0 [lew::cell_property $cell lew_ports] d]
+    list [catch {narrow_bars $cell {d s}} message] $message
+} -result {1 {g_bars_no_port has no port d}}
+
+test bars-no-metal {a port without metal2 under it reads as no bar} -body {
+    set cell [lew::rfmos -kit sky130 -dev nfet_01v8 -w 4 -l 0.15 -nf 2 -name g_bars_no_metal]
+    set ports [lmap entry [lew::cell_property $cell lew_ports] {
+        if {[lindex $entry 0] eq "s"} {
+            lassign $entry name key x1 y1 x2 y2
+            list $name $key $x1 [expr {$y1 - 4000}] $x2 [expr {$y2 - 4000}]
+        } else {
+            set entry
+        }
+    }]
+    load $cell
+    property lew_ports $ports
+    narrow_bars $cell {d s}
+} -result {s 0}
+
 cleanupTests

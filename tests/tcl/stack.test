@@ -419,4 +419,153 @@ test drc-odd-sizes {a shared stack of odd sizes is free of DRC errors and on gri
     list [stack_drc stack_odd] [off_grid_vertices stack_odd 5] [stack_drc stack_odd_split] [off_grid_vertices stack_odd_split 5]
 } -result {0 0 0 0}
 
+# Measure the narrowest cross-section of a bar along its length, in nm
+# The bar is found by its port box in the stack, and measured on the metal2
+# of a flattened copy, so that the bars and strips of both placed cells
+# count. At each stretch between metal edges the cross-section is the height
+# of the run of metal2 that holds the box's middle line.
+proc stack_bar_width {cell port measured} {
+    set box [lrange [lsearch -inline -index 0 [lew::cell_property $cell lew_ports] $port] 2 5]
+    if {[llength $box] != 4} {
+        error "$cell has no port $port"
+    }
+    lassign $box x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    set rects [concat [saved_rects $measured metal2] [saved_rects $measured via1]]
+
+    # cut the bar at every metal edge inside it
+    set cuts [list $x1 $x2]
+    foreach rect $rects {
+        foreach x [list [lindex $rect 0] [lindex $rect 2]] {
+            if {$x > $x1 && $x < $x2} {
+                lappend cuts $x
+            }
+        }
+    }
+    set cuts [lsort -integer -unique $cuts]
+
+    # merge the metal over each stretch into runs
+    set least ""
+    foreach left [lrange $cuts 0 end-1] right [lrange $cuts 1 end] {
+        set x [expr {($left + $right) / 2.0}]
+        set spans [lmap rect $rects {
+            lassign $rect a1 b1 a2 b2
+            if {$a1 < $x && $x < $a2} {
+                list $b1 $b2
+            } else {
+                continue
+            }
+        }]
+        set runs {}
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span low high
+            if {[llength $runs] && $low <= [lindex $runs end 1]} {
+                lset runs end 1 [expr {max([lindex $runs end 1], $high)}]
+            } else {
+                lappend runs $span
+            }
+        }
+        set height 0
+        foreach run $runs {
+            lassign $run low high
+            if {$low <= $middle && $middle <= $high} {
+                set height [expr {$high - $low}]
+            }
+        }
+        if {$least eq "" || $height < $least} {
+            set least $height
+        }
+    }
+    return $least
+}
+
+# Flatten a stack into a new cell
+proc stack_flat {cell {name ""}} {
+    if {$name eq ""} {
+        set name ${cell}_flat
+    }
+    load $cell
+    select top cell
+    flatten $name
+    select clear
+    return $name
+}
+
+# List the conductors of a stack under the rule's width for the supply current
+proc stack_narrow {cell ports measured} {
+    set rule [lew::nm [lew::current_width m2 [lew::supply_current]]]
+    set narrow {}
+    foreach port $ports {
+        set width [stack_bar_width $cell $port $measured]
+        if {$width < $rule} {
+            lappend narrow $port $width
+        }
+    }
+    return $narrow
+}
+
+# conductors of the drain current against the current-density rule
+lew::rfmos -kit sky130 -dev nfet_01v8 -w 4 -l 0.15 -nf 24 -gate both_ends -name stack_long_cs
+lew::rfmos -kit sky130 -dev nfet_01v8 -w 4 -l 0.15 -nf 8 -gate one_end -name stack_long_cg
+lew::stack -kit sky130 -dev nfet_01v8 -cs stack_long_cs -cg stack_long_cg -shared_diff 0 -name stack_long
+
+test current-split {the drain bar, cascode strap and source strap of a split stack carry the supply current} -body {
+    stack_narrow stack_ports_split {d x s} [stack_flat stack_ports_split]
+} -result {}
+
+test current-split-long {the conductors of a long split stack carry the supply current} -body {
+    stack_narrow stack_long {d x s} [stack_flat stack_long]
+} -result {}
+
+test current-shared {the drain bar and source strap of a shared stack carry the supply current} -body {
+    stack_narrow stack_pairs5 {d s} stack_pairs5
+} -result {}
+
+test current-widths {the split stack holds 1.79 um on d and x and 3 um on s} -body {
+    set flat [stack_flat stack_long stack_long_widths]
+    lmap port {d x s} {stack_bar_width stack_long $port $flat}
+} -result {1790 1790 3000}
+
+# Narrow the cascode strap by one grid step, so that the check shows it can fail
+test current-strap-narrowed {a cascode strap narrowed by one grid step is named} -body {
+    set flat [stack_flat stack_long stack_long_strap]
+    lassign [lrange [lsearch -inline -index 0 [lew::cell_property stack_long lew_ports] x] 2 5] x1 y1 x2 y2
+    load $flat
+    lew::set_box $x1 $y1 $x2 [expr {$y1 + 5}]
+    erase metal2
+    stack_narrow stack_long {d x s} $flat
+} -result {x 1785}
+
+test current-drain-narrowed {a CG drain bar narrowed by one grid step is named} -body {
+    set flat [stack_flat stack_long stack_long_drain]
+    lassign [lrange [lsearch -inline -index 0 [lew::cell_property stack_long lew_ports] d] 2 5] x1 y1 x2 y2
+    load $flat
+    lew::set_box $x1 [expr {$y2 - 5}] $x2 $y2
+    erase metal2
+    stack_narrow stack_long {d x s} $flat
+} -result {d 1785}
+
+# Narrow a cell's bar port by one grid step, in both cells
+foreach {option port what} {-cs d drain -cg s source} {
+    test current-cell$option "a $what bar of the $option cell under the rule is refused" -body {
+        set cell [expr {$option eq "-cs" ? "stack_cs4" : "stack_cg4"}]
+        set ports [lmap entry [lew::cell_property $cell lew_ports] {
+            if {[lindex $entry 0] eq $port} {
+                lset entry 5 [expr {[lindex $entry 5] - 5}]
+            }
+            set entry
+        }]
+        stack_altered $cell stack_bar_$port lew_ports $ports
+        refusal {lew::stack {*}[stack_with $good $option stack_bar_$port] -name stack_bar_${port}_narrow}
+    } -result "lew::stack: $option stack_bar_$port has a $what bar 1.785 um wide, under the 1.79 um of metal2 that the supply current of 5 mA needs (draw the cell again with lew::rfmos)"
+}
+
+test current-cell-shared {a shared stack draws its own bars and takes cells with narrow bar ports} -body {
+    lew::stack {*}[stack_with [stack_with $shared -cs stack_bar_d] -cg stack_bar_s] -name stack_bar_shared
+} -result stack_bar_shared
+
+test drc-split-long {a long split stack is free of DRC errors in a ring} -body {
+    stack_drc stack_long
+} -result 0
+
 cleanupTests

@@ -20,8 +20,8 @@ proc kinds::res::check {cell words} {
 
     # device, value and width
     set dev [dict get $options -dev]
-    if {$dev ne "res_xhigh_po"} {
-        fail "$cell: device $dev has no schematic here (only res_xhigh_po)"
+    if {$dev ni {res_xhigh_po res_generic_po}} {
+        fail "$cell: device $dev has no schematic here (only res_xhigh_po, res_generic_po)"
     }
     set device [dict get $::lew::kit::sky130::devices $dev]
     set value [dict get $options -r]
@@ -32,15 +32,21 @@ proc kinds::res::check {cell words} {
     if {[dict exists $options -w]} {
         set width [dict get $options -w]
     }
-    if {![string is double -strict $width]} {
+    if {![string is double -strict $width] || $width <= 0} {
         fail "$cell: -w $width is not a width in um"
+    }
+
+    # width on the grid and in the device's range
+    lassign $::lew::kit::sky130::grid grid grid_rule
+    set steps [expr {$width / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        fail "$cell: -w $width um is off the manufacturing grid of $grid um ($grid_rule)"
     }
     if {[catch {::lew::res_width lew::res $device $dev $width} width]} {
         fail "$cell: $width"
     }
 
     # legs
-    set grid [lindex $::lew::kit::sky130::grid 0]
     set most [lindex [dict get $::lew::kit::sky130::limits res_legs] 0]
     lassign [::lew::res_legs $device $value $width $grid $most] count length exact
     lassign [::lew::res_least_length $device] least rule
@@ -50,7 +56,7 @@ proc kinds::res::check {cell words} {
     if {$count > $most} {
         fail "$cell: -r $value ohm needs $count legs, over the $most legs that lew::res draws"
     }
-    return [dict create value $value width $width legs $count length $length \
+    return [dict create dev $dev value $value width $width legs $count length $length \
         ports {plus minus}]
 }
 
@@ -58,16 +64,24 @@ proc kinds::res::check {cell words} {
 proc kinds::res::describe {entry} {
     dict with entry {}
     set count [expr {$legs == 1 ? "1 leg" : "$legs legs in series"}]
-    return "res_xhigh_po of $value ohm, $count of $width um x $length um"
+    return "$dev of $value ohm, $count of $width um x $length um"
 }
 
-# Write one res_xhigh_po leg at a place
-# The symbol of each kit width writes L and mult; the extraction gives each
-# leg as its own device of that width, with plus on P and minus on M.
-proc kinds::res::leg {name x y width length plus minus body} {
-    set symbol res_xhigh_po_[string map {. p} $width]
+# Write one leg at a place
+# The extraction gives each leg as its own device, with plus on P and minus
+# on M. The symbol of each res_xhigh_po width writes L and mult, and has a
+# body pin. The res_generic_po symbol writes W as well, and has no body pin,
+# since its model has no substrate node.
+proc kinds::res::leg {dev name x y width length plus minus body} {
+    set symbol $dev
+    if {$dev eq "res_xhigh_po"} {
+        set symbol res_xhigh_po_[string map {. p} $width]
+    }
     set lines {}
     lappend lines "C {sky130_fd_pr/$symbol.sym} $x $y 0 0 {name=$name"
+    if {$dev ne "res_xhigh_po"} {
+        lappend lines "W=$width"
+    }
     lappend lines "L=$length"
     lappend lines "model=$symbol"
     lappend lines "spiceprefix=X"
@@ -75,7 +89,9 @@ proc kinds::res::leg {name x y width length plus minus body} {
     lappend lines "}"
     lappend lines {*}[pin_label $x [expr {$y - 30}] $plus 1]
     lappend lines {*}[pin_label $x [expr {$y + 30}] $minus 1]
-    lappend lines {*}[pin_label [expr {$x - 20}] $y $body -1]
+    if {$dev eq "res_xhigh_po"} {
+        lappend lines {*}[pin_label [expr {$x - 20}] $y $body -1]
+    }
     return $lines
 }
 
@@ -87,7 +103,7 @@ proc kinds::res::devices {entry body} {
     for {set index 0} {$index < $legs} {incr index} {
         set from [expr {$index == 0 ? "plus" : "n$index"}]
         set to [expr {$index == $legs - 1 ? "minus" : "n[expr {$index + 1}]"}]
-        lappend lines {*}[leg R[expr {$index + 1}] [expr {400 + 200 * $index}] 0 \
+        lappend lines {*}[leg $dev R[expr {$index + 1}] [expr {400 + 200 * $index}] 0 \
             $width $length $from $to $body]
     }
     return $lines

@@ -2,7 +2,7 @@
 
 lewrfcells is a library of RF layout primitives for Magic, written in Tcl, for the SKY130 and SG13G2 process kits. Its commands live in the namespace `lew` and draw every shape themselves from a rule table for each kit. The library is proved on one 2.44 GHz cascode LNA core that shares its die with digital logic. The core is sized with the S-parameter and gm/ID method of *A Novel Design and Optimization Approach for Low Noise Amplifiers (LNA) Based on MOST Scattering Parameters and the gm/ID Ratio*, drawn in xschem, laid out from the primitives and signed off after extraction on both kits.
 
-Today the library draws `lew::rfmos`, `lew::ring`, `lew::stack`, `lew::mirror`, `lew::decap` and `lew::res` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The core has a schematic on each kit, typed out from its sizing file, and four benches that hold every binding row on both schematics at tt, ss and ff and over 30 mismatch samples. The core's layout and the SG13G2 primitives are not built yet. Every part that is still open is a row in `signoff/pending`.
+Today the library draws `lew::rfmos`, `lew::ring`, `lew::stack`, `lew::mirror`, `lew::decap` and `lew::res` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The core has a schematic on each kit, typed out from its sizing file, and four benches that hold every binding row on both schematics at tt, ss and ff and over 30 mismatch samples. On SKY130 `lew::block` lays the core out from the same sizing file, and every binding row holds after extraction. The SG13G2 primitives and core layout are not built yet. Every part that is still open is a row in `signoff/pending`.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ Two commands cover normal use.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason.
 
-Today `make` ends `SIGNOFF OPEN` and still exits with status 0. The gallery passes, but the LNA core has no layout yet, so its binding rows, its faults planted in the layout and its hand-over views stay open. `signoff/pending` lists each of them.
+Today `make` ends `SIGNOFF OPEN` and still exits with status 0. The gallery and the SKY130 core's layout, extraction and binding rows pass, but the SKY130 fault on the GA row, the core's own layout faults, its hand-over views and the whole SG13G2 core stay open. `signoff/pending` lists each of them.
 
 ## Make targets
 
@@ -25,12 +25,13 @@ Every target takes `KIT=sky130` (the default) or `KIT=ihp`. Outputs go to `build
 
 | Target | Output |
 |---|---|
-| `layout` | `build/<kit>/mag/`, `gds/` and `lef/` for every gallery cell |
+| `layout` | `build/<kit>/mag/`, `gds/` and `lef/` for every gallery cell and for the core, drawn by `lew::block` from `sizing/lna_<kit>.tcl` |
 | `netlist` | `build/<kit>/netlist/<cell>.spice`, netlisted by xschem from `xschem/gallery/<kit>/`, and `build/<kit>/netlist/lna_core.spice` from `xschem/lna_core_<kit>.sch` |
 | `core-schematic` | `xschem/lna_core_<kit>.sch`, typed out from `sizing/lna_<kit>.tcl` |
 | `matching` | `benches/match_<kit>.spice`, the bench matching networks computed from the core at tt (see `doc/benches.rst`) |
 | `margins` | VDS - VDSAT of M1 and M2 on the core schematic at ss, 85 C and at ss, -40 C, low supply, failing under 50 mV (and on SG13G2 under 1.0 V of vload) |
-| `ringcheck` | the ring and tub rule on every gallery cell |
+| `ringcheck` | the ring and tub rule on every gallery cell and on the core |
+| `picture` | `doc/images/lna_core_<kit>.png`, the core's layout rendered from its GDS by `layout/render.py` |
 | `signoff` | `signoff run` on the gallery and on the LNA core of the kit |
 | `sizing` | the sweeps and maps under `build/sizing/<kit>/`, the constants and resistor kinds in `sizing/<kit>/`, the chosen point `sizing/lna_<kit>.tcl`, the bias network over the corners and the agreement with ngspice (see `doc/sizing.rst`) |
 | `speed` | the time of the Tcl method against ngspice on part of the map, a report that gates nothing |
@@ -47,7 +48,7 @@ You load the package into Magic started with the kit's rcfile, for example `magi
     lew::ring   -kit sky130 -type ptap -around core -dnw 1
     lew::decap  -kit sky130 -dev cap_mim_m3_1 -c 4p
 
-The same lines with `-kit ihp` stop with an error that SG13G2 is not drawn yet and name the row of `signoff/pending` that holds it open. So does `lew::block lna_core -kit sky130 -from sizing/lna_sky130.tcl`, which reads and checks the sizing file before it stops.
+`lew::block lna_core -kit sky130 -from sizing/lna_sky130.tcl` draws the whole core (see The LNA core layout below). The same lines with `-kit ihp` stop with an error that SG13G2 is not drawn yet and name the row of `signoff/pending` that holds it open.
 
 A drawn cell lives in Magic's memory until you save it. `writeall force CELL` writes the cell and the cells inside it as `.mag` files in the current folder, and `getcell CELL child 0 0 parent X Y` places it in the edit cell of your own layout at X, Y in um.
 
@@ -69,7 +70,7 @@ Options in brackets may be left out. Their defaults are in the option table belo
 | `lew::mirror -kit K [-dev D] -ratio A:B -dummies N [-centroid 0\|1] [-w W] [-l L] [-name CELL]` | a current mirror of A reference and B output fingers in one row, with N dummies at each end |
 | `lew::decap -kit K -dev D -c VALUE [-name CELL]` | an array of MIM units of at least VALUE |
 | `lew::res -kit K -dev D -r VALUE [-w W] [-name CELL]` | a poly resistor of VALUE at the kit width W, in series legs |
-| `lew::block NAME -kit K -from FILE` | reads and checks a sizing file, then stops, because drawing the core from it is not built yet |
+| `lew::block NAME -kit K -from FILE` | the LNA core from a sizing file, with its parts as cells named NAME_M1, NAME_R1 and so on |
 
 A call with `-help`, or with no options, prints the command's options with their defaults and limits and draws nothing.
 
@@ -83,7 +84,7 @@ A call with `-help`, or with no options, prints the command's options with their
 | `-dummies` of mirror | none | 0 to 10 at each end | the project's limit, five times the core mirror's 2 |
 | `-c` of decap | none | 2.645 fF (one 1 um unit, capm.1) to 65.4496 pF (36 units) | the most 30 um units that fit the core's area budget |
 | `-r` of res | none | one leg of the least length to 50 legs of 20 um | the project's most legs, which stops a mistyped value before it draws for minutes |
-| `-w` of res | 1.41 um | 0.35, 0.69, 1.41, 2.85 or 5.73 um, the kit's widths | |
+| `-w` of res | 1.41 um | res_xhigh_po: 0.35, 0.69, 1.41, 2.85 or 5.73 um, the kit's widths. res_generic_po: 0.33 um (poly.3) to 20 um | the project's leg limit of 20 um |
 | `-gate`, `-type`, `-dnw`, `-centroid` | one_end, ptap, 0, 1 | the listed choices | |
 | `-name` | made from the options | a new cell name | |
 
@@ -101,7 +102,7 @@ In `lew::rfmos` the fingers stand side by side, with source and drain regions al
 
 `lew::decap` takes the unit capacitance from the kit model of cap_mim_m3_1, 2.0 fF/um2 over the plate grown by 0.15 um on each side. A value up to one 30 um unit is drawn as one unit sized to it. A larger value takes the fewest 30 um units that reach it, cut back to the least grid side that still does, so the array lands within a grid step of the value.
 
-`lew::res` takes the sheet and end resistance from the kit model of res_xhigh_po and draws legs of at most 20 um joined in series in metal1. Widths other than the kit's five and bodies shorter than the least length are refused.
+`lew::res` takes the sheet and end resistance from the kit model of res_xhigh_po and draws legs of at most 20 um joined in series in metal1. Widths other than the kit's five and bodies shorter than the least length are refused. With `-dev res_generic_po` it draws the kit's 48.2 ohm n+ poly at any grid width from 0.33 um (poly.3) to 20 um. That model has no head term, so `lew::res` counts each contacted head by hand (8.5 ohm at 5 um) and draws the body shorter by the two heads, so that the drawn resistor extracts to the value.
 
 `lew::ring -dnw 1` puts a deep n-well under the p-tap ring and the enclosed devices, and closes the tub with an n-well ring that carries its own n-tap ring. The new cell labels the ports of the enclosed cell again at its own top level. `-type ntap` fills the ring's hole with n-well, so it is meant for p-channel devices and resistors, and a cell holding an NMOS at any depth is refused.
 
@@ -118,6 +119,22 @@ In `lew::rfmos` the fingers stand side by side, with source and drain regions al
 | plus, minus | metal1 | res | ends of the resistor |
 
 `-w` is the width of one finger. A SKY130 schematic of such a device writes it at the finger width with `m` equal to the finger count, because the kit models give another current for `nf` greater than 1 than for the same fingers in parallel.
+
+### Current density
+
+Every conductor that carries the supply current is sized for the specification's 5 mA, the limit of its idd row, at the kit's DC current-density limit of its layer. The rule table of the kit holds the limits with their source, the layer sections of the kit's technology LEF of sky130_fd_sc_hd. The kit states them at a junction temperature of 90 C and gives none at the plan's 100 C, so the 90 C figures are used as they stand. It gives none for li1 or poly, so neither carries supply current by rule.
+
+| Layer | Limit | For 5 mA |
+|---|---|---|
+| metal1, metal2 | 2.8 mA/um | 1.79 um |
+| metal3, metal4 | 6.8 mA/um | 0.74 um |
+| metal5 | 10.17 mA/um | 0.495 um |
+| mcon | 0.36 mA a cut | 14 cuts |
+| via | 0.29 mA a cut | 18 cuts |
+| via2, via3 | 0.48 mA a cut | 11 cuts |
+| via4 | 2.49 mA a cut | 3 cuts |
+
+`lew::current_width LAYER CURRENT` gives the least width of a metal for a current in mA, rounded up to the 5 nm grid, and `lew::current_vias LAYER CURRENT` gives the least number of cuts. LAYER is a key of the rule table, m1 to m5, mcon or via1 to via4. The source and drain bars of `lew::rfmos` and the drain bar of the shared stack take their width from it. The split stack lays the CG source bar over the CS drain bar, so that the cascode strap is as wide as one bar, because two bars side by side would make metal2 wider than 3 um, which needs the wider spacing of m2.3b. The CS source strap of the stack is 3 um wide. The gate buses carry no DC current and stay 1 um wide. The strips from each contact column to its bar carry only the current of the fingers beside them, at most 0.63 mA in the core's 16-finger CG at 5 mA, within the 0.73 mA of a 0.26 um strip. Tests read the bars from the saved layouts and hold each at or above 1.79 um.
 
 ## The primitive gallery
 
@@ -145,6 +162,7 @@ In `lew::rfmos` the fingers stand side by side, with source and drain regions al
 | `decap_9p`, `decap_0p5`, `decap_min` | 9 pF (a partial row), 0.5 pF (one sized unit) and one unit of 1 um, without a ring |
 | `res_10k`, `res_600`, `res_35k` | 10 kohm at 1.41 um, 600 ohm at 5.73 um and 34.857 kohm at 1.41 um in two legs, the core's R2, RD and RB2 |
 | `res_min` | 3549 ohm at 0.35 um, the least length |
+| `res_100` | 99.978 ohm of res_generic_po at 5 um, the core's RF |
 
 Cells ending in `_one` strap the gate on one end, and the others on both ends. The schematics in `xschem/gallery/sky130/` are typed out by `xschem/gallery/make_schematics.tcl` from the same list, and a test holds them equal to a fresh run of that script.
 
@@ -152,12 +170,12 @@ Cells ending in `_one` strap the gate on one end, and the others on both ends. T
 
 | Figure | Cell | Schematic | Extracted | Limit |
 |---|---|---|---|---|
-| `id_ua`, drain current | `rfmos_nf24_one` | 1681.9 uA | 1638.9 uA | 1631.4 to 1732.4 uA |
-| `ft_ghz`, transit frequency | `rfmos_nf24_one` | 28.83 GHz | 26.87 GHz | at least 23.06 GHz |
+| `id_ua`, drain current | `rfmos_nf24_one` | 1681.9 uA | 1640.7 uA | 1631.4 to 1732.4 uA |
+| `ft_ghz`, transit frequency | `rfmos_nf24_one` | 28.83 GHz | 26.88 GHz | at least 23.06 GHz |
 | `rg_ohm`, gate resistance | `rfmos_nf24_one` | 0.53 ohm | 32.6 ohm | at most 45 ohm |
-| `rg_ohm`, gate resistance | `rfmos_nf24_both` | 0.53 ohm | 16.5 ohm | at most 25 ohm |
-| `rs_ohm`, source resistance | `rfmos_nf24_one` | 0.76 ohm | 1.86 ohm | at most 2.5 ohm |
-| `rs_ohm`, source resistance | `rfmos_nf24_both` | 0.76 ohm | 1.90 ohm | at most 2.5 ohm |
+| `rg_ohm`, gate resistance | `rfmos_nf24_both` | 0.53 ohm | 16.4 ohm | at most 25 ohm |
+| `rs_ohm`, source resistance | `rfmos_nf24_one` | 0.76 ohm | 1.81 ohm | at most 2.5 ohm |
+| `rs_ohm`, source resistance | `rfmos_nf24_both` | 0.76 ohm | 1.85 ohm | at most 2.5 ohm |
 
 The other primitives have rows of their own at tt. The stack and the mirror are extracted with wire resistance, and so are the resistors. The limits of the stack come from its schematic run, and the others from the value asked for.
 
@@ -174,6 +192,7 @@ The other primitives have rows of their own at tt. The stack and the mirror are 
 | `r_ohm`, resistance at 0.1 V | `res_10k` | 9996.2 ohm | 10008 ohm | 9500 to 10500 ohm |
 | `r_ohm` | `res_600` | 599.56 ohm | 602.36 ohm | 570 to 630 ohm |
 | `r_ohm` | `res_35k` | 34852 ohm | 34885 ohm | 33114 to 36600 ohm |
+| `r_ohm` | `res_100` | 82.917 ohm, the body alone | 100.61 ohm | 94.98 to 104.97 ohm |
 
 `mirror_1_20` runs its single reference finger at the same 69.6 uA as each reference finger of `mirror_core`. It holds its row with 0.38% to spare, against 1.42% for `mirror_core`, and the cause of the larger error after extraction has not been studied yet.
 
@@ -195,7 +214,7 @@ The hand estimates below use the sheet and contact resistances of the kit's Magi
 | 28 mcon cuts and the metal1 bus | | 0.8 ohm |
 | sum | | 35.2 ohm |
 
-With both ends the two paths are in parallel, which gives 17.7 ohm. Adding the source resistance and the 0.53 ohm floor, the estimate of `rg_ohm` is 37.6 ohm on one end and 20.1 ohm on both, against 32.6 ohm and 16.5 ohm extracted. The extraction reads 13% and 18% lower.
+With both ends the two paths are in parallel, which gives 17.7 ohm. Adding the source resistance and the 0.53 ohm floor, the estimate of `rg_ohm` is 37.6 ohm on one end and 20.1 ohm on both, against 32.6 ohm and 16.4 ohm extracted. The extraction reads 13% and 18% lower.
 
 | Part of the source path | Each strip | Series source resistance |
 |---|---|---|
@@ -206,7 +225,50 @@ With both ends the two paths are in parallel, which gives 17.7 ohm. Adding the s
 | diffusion from the contacts to the gate, 0.055 um | 1.65 ohm a finger | 0.07 ohm |
 | sum | | 1.57 ohm |
 
-Eleven inner source strips each feed two fingers and the two end strips one, so each strip's resistance counts 46/576 times in the series source resistance. The estimate of 1.57 ohm stands against 1.86 ohm and 1.90 ohm extracted, 16% and 17% lower. The drain strips have the same contacts and lower the current a little through gds, which the estimate leaves out.
+Eleven inner source strips each feed two fingers and the two end strips one, so each strip's resistance counts 46/576 times in the series source resistance. The estimate of 1.57 ohm stands against 1.81 ohm and 1.85 ohm extracted, 13% and 15% lower. The drain strips have the same contacts and lower the current a little through gds, which the estimate leaves out.
+
+## The LNA core layout
+
+`lew::block lna_core -kit sky130 -from sizing/lna_sky130.tcl` draws the SKY130 core from its sizing file, and `make layout` draws it after the gallery. Every shape of the core comes from a lew command. The core is one cell of three regions.
+
+| Region | Holds |
+|---|---|
+| transistor island | the stack of M1 (40 fingers, gated on both ends) under M2 (16 fingers, also gated on both ends, so that its gate is reached on the link), with M3 (2 fingers) left of M1's row and one dummy finger of the same size between them, all inside one p-tap ring over one deep n-well with its n-well ring |
+| resistors | R2 and R1 left of the island, R2 at the height of M1's gate bus, and RD, RF, RB1 and RB2 right of it, RD first beside the route from M2's drain bar, all outside the tub |
+| capacitors | CF below everything, flipped so that its top plate's bus faces the core, and CG right of the resistors |
+
+![SKY130 LNA core](doc/images/lna_core_sky130.png)
+
+The picture is rendered from the GDS by `make picture`.
+
+| Port | Edge | Net |
+|---|---|---|
+| rfin | left | M1's gate, reached on the metal1 link of its two buses, and R2 |
+| src | left | M1's source strap under a via2 array, fed from its middle |
+| vss | left | a metal3 rail in the channel above CF, joined to CF's bottom plate, CG's bottom plate, RB2, the dummy, M3's source and the p-tap ring |
+| rfout | right | M2's drain bar under a via2 array, RD |
+| vload | right | a metal4 rail over CF's top bus along its whole width, RD, RF, R1 and RB1 |
+| vdd | top | RF and the n-well ring of the deep n-well |
+
+Every port is a metal3 square of 2 um on the core's edge. The long routes run on metal3 and cross on metal4, each 2 um wide, so that every route of the supply path takes more than the 5 mA of the current-density rule. The cascode node and M3's gate and drain stay inside the island, and the reference node runs on metal4 to R2 and R1.
+
+RF is a res_generic_po, whose kit model leaves out the two contacted heads. `lew::res` counts each head as the poly from the body to the middle of its contacts plus its contacts in parallel at 152 ohm a cut, 8.5 ohm at 5 um by hand against 9.1 ohm in Magic's extraction, and draws the body 8.505 um long instead of the model's 10.255 um. LVS compares the length of a res_generic_po, so the core schematic writes the drawn body as well, and simulates RF at 82.9 ohm, while the layout extracts to the value.
+
+The core measures 117.68 um x 133.76 um, 15741 um2 against the stretch row's 40000 um2. `signoff/lna_core_sky130.toml` extracts it with wire resistance and measures every binding row on the extracted netlist. DRC (the kit's KLayout deck and Magic's rules) and LVS pass, and the ring and tub rule passes on its 59 gates with `--dnw`.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| ga, dB | at least 10 | 18.57 | 17.67 | 19.24 |
+| nf, dB | at most 3.5 | 1.64 | 2.13 | 1.21 |
+| nf_xcheck, dB | at most 0.1 | 0.056 | 0.047 | 0.079 |
+| s11, dB | at most -10 | -13.83 | -18.42 | -11.44 |
+| k | at least 1 | 3.56 | 4.91 | 2.76 |
+| delta | at most 1 | 0.99971 | 0.99976 | 0.99965 |
+| idd, mA | at most 5 | 2.84 | 2.06 | 3.94 |
+| psrr_100m, dB | at least 20 | 42.37 | 44.00 | 41.08 |
+| psrr_2g44, dB | at least 20 | 30.68 | 32.46 | 29.35 |
+
+Over 30 mismatch samples at tt the extracted core draws 2.65 to 3.05 mA (idd_mc, at most 5 mA) and gives 18.33 to 18.76 dB of GA (ga_mc, at least 10 dB). The figures come from `signoff run signoff/lna_core_sky130.toml`. After extraction the noise figure at ss rises from the schematic's 1.05 dB to 2.13 dB and GA at ss falls from 19.5 dB to 17.7 dB. The cause of each loss has not been studied yet.
 
 ## Ring and tub rule
 
@@ -226,11 +288,11 @@ The gallery configuration plants three faults of the specification in a copy of 
 | deep n-well dropped | `dnw_dropped.patch` | `make ringcheck`, on `ring_dnw` |
 | kit `nokit` | `nokit.patch` | `make layout`, with an error that names nokit |
 
-Each core configuration plants two more, on the schematic until the core has a layout.
+Each core configuration plants two more. On SKY130 they act on the sizing file, the schematic and the layout, and are judged on the extracted core. On SG13G2 they act on the schematic until that core has a layout.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| SKY130 CS fingers halved | `sky130_cs_fingers_halved.patch` | `spec:ga` | not caught, GA stays at 11.6 dB at ss, and the fault is open in `signoff/pending` |
+| SKY130 CS fingers halved | `sky130_cs_fingers_halved.patch` | `spec:ga` | not caught, the extracted core keeps GA at 11.9 dB at ss, and the fault is open in `signoff/pending` |
 | SKY130 CS fingers halved, judged on the match | `sky130_cs_fingers_halved.patch` | `spec:s11` | caught |
 | SKY130 decap removed | `sky130_decap_removed.patch` | `spec:psrr_2g44` | caught |
 | SG13G2 CS fingers halved | `ihp_cs_fingers_halved.patch` | `spec:ga` | caught |
