@@ -52,7 +52,7 @@ test supply-current {the supply current is the 5 mA of the idd row} -body {
     expr {[lew::supply_current] == 5}
 } -result 1
 
-# widths for 5 mA, by hand: 5 / limit, rounded up to 5 nm
+# widths for 5 mA, 5 / limit rounded up to 5 nm
 foreach {key width hand} {
     m1 1.79  {5 / 2.8 = 1.7857 um}
     m2 1.79  {5 / 2.8 = 1.7857 um}
@@ -83,7 +83,7 @@ test width-decimal {a current with a leading zero is read as a decimal} -body {
     lew::current_width m2 010
 } -result 3.575
 
-# via counts for 5 mA, by hand: 5 / limit, rounded up
+# via counts for 5 mA, 5 / limit rounded up
 foreach {key count hand} {
     mcon 14 {5 / 0.36 = 13.9}
     via1 18 {5 / 0.29 = 17.2}

@@ -102,7 +102,7 @@ In `lew::rfmos` the fingers stand side by side, with source and drain regions al
 
 `lew::decap` takes the unit capacitance from the kit model of cap_mim_m3_1, 2.0 fF/um2 over the plate grown by 0.15 um on each side. A value up to one 30 um unit is drawn as one unit sized to it. A larger value takes the fewest 30 um units that reach it, cut back to the least grid side that still does, so the array lands within a grid step of the value.
 
-`lew::res` takes the sheet and end resistance from the kit model of res_xhigh_po and draws legs of at most 20 um joined in series in metal1. Widths other than the kit's five and bodies shorter than the least length are refused. With `-dev res_generic_po` it draws the kit's 48.2 ohm n+ poly at any grid width from 0.33 um (poly.3) to 20 um. That model has no head term, so `lew::res` counts each contacted head by hand (8.5 ohm at 5 um) and draws the body shorter by the two heads, so that the drawn resistor extracts to the value.
+`lew::res` takes the sheet and end resistance from the kit model of res_xhigh_po and draws legs of at most 20 um joined in series in metal1. Widths other than the kit's five and bodies shorter than the least length are refused. With `-dev res_generic_po` it draws the kit's 48.2 ohm n+ poly at any grid width from 0.33 um (poly.3) to 20 um. That model has no head term, so `lew::res` estimates each contacted head from Magic's extraction rules (8.5 ohm at 5 um) and draws the body shorter by the two heads, so that the drawn resistor extracts to the value.
 
 `lew::ring -dnw 1` puts a deep n-well under the p-tap ring and the enclosed devices, and closes the tub with an n-well ring that carries its own n-tap ring. The new cell labels the ports of the enclosed cell again at its own top level. `-type ntap` fills the ring's hole with n-well, so it is meant for p-channel devices and resistors, and a cell holding an NMOS at any depth is refused.
 
@@ -252,7 +252,7 @@ The picture is rendered from the GDS by `make picture`.
 
 Every port is a metal3 square of 2 um on the core's edge. The long routes run on metal3 and cross on metal4, each 2 um wide, so that every route of the supply path takes more than the 5 mA of the current-density rule. The cascode node and M3's gate and drain stay inside the island, and the reference node runs on metal4 to R2 and R1.
 
-RF is a res_generic_po, whose kit model leaves out the two contacted heads. `lew::res` counts each head as the poly from the body to the middle of its contacts plus its contacts in parallel at 152 ohm a cut, 8.5 ohm at 5 um by hand against 9.1 ohm in Magic's extraction, and draws the body 8.505 um long instead of the model's 10.255 um. LVS compares the length of a res_generic_po, so the core schematic writes the drawn body as well, and simulates RF at 82.9 ohm, while the layout extracts to the value.
+RF is a res_generic_po, whose kit model leaves out the two contacted heads. `lew::res` estimates each head as the poly from the body to the middle of its contacts plus its contacts in parallel at 152 ohm a cut, 8.5 ohm at 5 um against 9.1 ohm in Magic's extraction, and draws the body 8.505 um long instead of the model's 10.255 um. LVS compares the length of a res_generic_po, so the core schematic writes the drawn body as well, and simulates RF at 82.9 ohm, while the layout extracts to the value.
 
 The core measures 117.68 um x 133.76 um, 15741 um2 against the stretch row's 40000 um2. `signoff/lna_core_sky130.toml` extracts it with wire resistance and measures every binding row on the extracted netlist. DRC (the kit's KLayout deck and Magic's rules) and LVS pass, and the ring and tub rule passes on its 59 gates with `--dnw`.
 
