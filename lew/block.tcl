@@ -142,31 +142,11 @@ proc ::lew::draw_block {name sizing} {
     block_core $name $island
 }
 
-# Place a cell in the edit cell, flipped top to bottom where asked
-# Returns the placed cell's box in nm. Magic selects the new instance, and
-# while it is selected cellname names that instance's cell instead of the
-# edit cell, so the selection is cleared at once.
-proc ::lew::block_place {cell x y {flip 0}} {
-    lassign [bbox $cell] x1 y1 x2 y2
-    if {$flip} {
-        magic::getcell $cell v child 0 0 parent [expr {$x / 1000.0}] [expr {$y / 1000.0}]
-        magic::select clear
-        return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
-    }
-    magic::getcell $cell child 0 0 parent [expr {$x / 1000.0}] [expr {$y / 1000.0}]
-    magic::select clear
-    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
-}
-
 # Move a port box of a placed cell into the edit cell's frame
 proc ::lew::block_port {cell port x y {flip 0}} {
     foreach entry [cell_property $cell lew_ports] {
         if {[lindex $entry 0] eq $port} {
-            lassign [lrange $entry 2 end] x1 y1 x2 y2
-            if {$flip} {
-                return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
-            }
-            return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+            return [moved_box [lrange $entry 2 end] $x $y $flip]
         }
     }
     error "lew::block: $cell has no port $port"
@@ -237,9 +217,9 @@ proc ::lew::block_island {name} {
     set m3_x [expr {$dummy_x + $dummy_x1 - $gap - $m3_x2}]
 
     start_cell ${name}_island
-    block_place $stack 0 0
-    set dummy_box [block_place ${name}_dummy $dummy_x 0]
-    block_place ${name}_M3 $m3_x 0
+    place $stack 0 0
+    set dummy_box [place ${name}_dummy $dummy_x 0]
+    place ${name}_M3 $m3_x 0
     set ports {}
     foreach entry [cell_property $stack lew_ports] {
         dict set ports [lindex $entry 0] [lrange $entry 2 end]
@@ -300,7 +280,7 @@ proc ::lew::block_core {name island} {
 
     # island ring at the origin, so that the island's pads keep their places
     set ring ${name}_island_ring
-    set ring_box [block_place $ring 0 0]
+    set ring_box [place $ring 0 0]
     lassign $ring_box ix1 iy1 ix2 iy2
 
     # capacitor CF below, flipped so that its top plate's bus faces up
@@ -310,7 +290,7 @@ proc ::lew::block_core {name island} {
     set channel [expr {4 * $route + 2 * $clear}]
     set cf_top [expr {$iy1 - $channel}]
     set cf_x [expr {$ix1 - 3 * $clear - $route - ($fx1)}]
-    set cf_box [block_place ${name}_CF $cf_x $cf_top 1]
+    set cf_box [place ${name}_CF $cf_x $cf_top 1]
     set placed [dict create CF [list $cf_x $cf_top 1]]
 
     # input resistors left of the island, bottoms on the channel
@@ -338,14 +318,14 @@ proc ::lew::block_core {name island} {
     }
     set parts [list [list island_ring {*}$ring_box] [list CF {*}$cf_box]]
     dict for {part place} [dict remove $placed CF] {
-        lappend parts [list $part {*}[block_place ${name}_$part {*}$place]]
+        lappend parts [list $part {*}[place ${name}_$part {*}$place]]
     }
 
     # capacitor CG right of the output resistors, flipped like CF
     lassign [bbox ${name}_CG] gx1 gy1 gx2 gy2
     set cg_x [expr {$x + $clear - $gx1}]
     set cg_y [expr {$row_bottom + ($gy2 - $gy1)}]
-    set cg_box [block_place ${name}_CG $cg_x $cg_y 1]
+    set cg_box [place ${name}_CG $cg_x $cg_y 1]
     dict set placed CG [list $cg_x $cg_y 1]
     lappend parts [list CG {*}$cg_box]
 

@@ -475,6 +475,27 @@ proc ::lew::set_box {x1 y1 x2 y2} {
     magic::box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value / 1000.0}}]
 }
 
+# Move a box given in nm by an offset, flipped top to bottom where asked
+proc ::lew::moved_box {box x y {flip 0}} {
+    lassign $box x1 y1 x2 y2
+    if {$flip} {
+        return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
+    }
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# Place a cell in the edit cell at an offset in nm, flipped where asked
+# Returns the placed cell's box in nm. Magic selects the new instance, and
+# while it is selected cellname names that instance's cell instead of the
+# edit cell, so the selection is cleared at once.
+proc ::lew::place {cell x y {flip 0}} {
+    set box [bbox $cell]
+    set orientation [expr {$flip ? "v" : ""}]
+    magic::getcell $cell {*}$orientation child 0 0 parent [expr {$x / 1000.0}] [expr {$y / 1000.0}]
+    magic::select clear
+    return [moved_box $box $x $y $flip]
+}
+
 # Paint one rectangle given in nm
 proc ::lew::rect {key x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {

@@ -53,7 +53,7 @@ proc ::lew::draw_ring {name inner type dnw} {
     set gap [expr {max([rule_nm tap_to_diff], [rule_nm li_space], [rule_nm m1_space])}]
 
     start_cell $name
-    magic::getcell $inner child 0 0 parent 0 0
+    place $inner 0 0
 
     # inner tap ring
     set outer [list [expr {$x1 - $gap - $width}] [expr {$y1 - $gap - $width}] \

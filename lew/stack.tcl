@@ -137,8 +137,8 @@ proc ::lew::draw_split_stack {name cs_cell cg_cell cs cg} {
     set shift_y [expr {$drain_y1 - $source_y1}]
 
     start_cell $name
-    magic::getcell $cs_cell child 0 0 parent 0 0
-    magic::getcell $cg_cell child 0 0 parent [expr {$shift_x / 1000.0}] [expr {$shift_y / 1000.0}]
+    place $cs_cell 0 0
+    place $cg_cell $shift_x $shift_y
 
     # cascode strap on metal2
     set strap [list [expr {min($drain_x1, $source_x1 + $shift_x)}] $drain_y1 \
