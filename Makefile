@@ -42,9 +42,20 @@ core-schematic: check-kit
 	tclsh xschem/make_core.tcl $(KIT)
 
 # Compute the bench matching networks from the core at tt
+# A kit whose core is laid out is matched on its extracted netlist, as a
+# designer matches the real core. signoff extract writes it to
+# build/extracted/, which the kits share, so it is copied under the kit.
 matching: check-kit
 	@test -f $(BUILD)/netlist/lna_core.spice || $(MAKE) --no-print-directory netlist KIT=$(KIT)
-	$(PYTHON_EXE) benches/match.py $(KIT) $(BUILD)/netlist/lna_core.spice benches/match_$(KIT).spice --work $(BUILD)/match
+	@if [ -f $(BUILD)/gds/lna_core.gds ]; then \
+	    signoff extract signoff/lna_core_$(KIT).toml lna_core || exit 1; \
+	    mkdir -p $(BUILD)/extracted && cp build/extracted/lna_core.spice $(BUILD)/extracted/lna_core.spice; \
+	    $(PYTHON_EXE) benches/match.py $(KIT) $(BUILD)/extracted/lna_core.spice benches/match_$(KIT).spice \
+	        --work $(BUILD)/match --origin extracted; \
+	else \
+	    $(PYTHON_EXE) benches/match.py $(KIT) $(BUILD)/netlist/lna_core.spice benches/match_$(KIT).spice \
+	        --work $(BUILD)/match --origin schematic; \
+	fi
 
 # Check the M1 and M2 saturation margins at the low-supply ss points
 margins: check-kit

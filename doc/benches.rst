@@ -1,7 +1,7 @@
 The LNA core and its benches
 ============================
 
-This guide covers the schematic of the LNA core, the four benches that measure every binding row of the specification, the matching networks that the benches put around the core, and the checks of the figures that signoff does not simulate again. Both kits have a schematic, and the same benches serve both. The SKY130 core is described first, and the SG13G2 core follows in its own section. Unless a section says otherwise, each SKY130 bench figure comes from ``signoff sim signoff/lna_core_sky130.toml BENCH --schematic --corner C --samples 0`` on this revision, with BENCH one of the four benches and C one of tt, ss and ff. The SKY130 mismatch rows come from runs of the op and sp benches at tt with their 30 samples. The SG13G2 figures come from ``signoff run signoff/lna_core_ihp.toml``, which runs the benches on the schematic because that core has no layout yet.
+This guide covers the schematic of the LNA core, the four benches that measure every binding row of the specification, the matching networks that the benches put around the core, and the checks of the figures that signoff does not simulate again. Both kits have a schematic, and the same benches serve both. The SKY130 core is described first, and the SG13G2 core follows in its own section. Unless a section says otherwise, each SKY130 bench figure comes from ``signoff sim signoff/lna_core_sky130.toml BENCH --schematic --corner C --samples 0`` on this revision, with BENCH one of the four benches and C one of tt, ss and ff. The SKY130 mismatch rows come from runs of the op and sp benches at tt with their 30 samples. The figures of the extracted SKY130 core come from ``signoff run signoff/lna_core_sky130.toml``. The SG13G2 figures come from ``signoff run signoff/lna_core_ihp.toml``, which runs the benches on the schematic because that core has no layout yet.
 
 The core schematic
 ------------------
@@ -35,23 +35,23 @@ The core schematic
      - Between
    * - M1
      - nfet_01v8
-     - 40 fingers of 4 um x 0.15 um
+     - 104 fingers of 2 um x 0.15 um
      - drain at the cascode node, gate rfin, source src
    * - M2
      - nfet_01v8
-     - 16 fingers of 4 um x 0.15 um
+     - 40 fingers of 2 um x 0.15 um
      - drain rfout, gate on the divider, source at the cascode node
    * - M3
      - nfet_01v8
-     - 2 fingers of 4 um x 0.15 um, diode
+     - 4 fingers of 2 um x 0.15 um, diode
      - reference node to vss
    * - M4
      - nfet_01v8
-     - 1 finger of 4 um x 0.15 um, dummy
+     - 1 finger of 2 um x 0.15 um, dummy
      - every terminal on vss
    * - R1
      - res_xhigh_po, 1.41 um
-     - 2.585 um, 3.87 kohm
+     - 3.29 um, 4.91 kohm
      - vload to the reference node
    * - R2
      - res_xhigh_po, 1.41 um
@@ -59,15 +59,15 @@ The core schematic
      - reference node to rfin
    * - RB1, RB2
      - res_xhigh_po, 1.41 um
-     - 1.755 um and 23.565 um, 2.64 kohm and 34.9 kohm
+     - 1.805 um and 23.415 um, 2.71 kohm and 34.6 kohm
      - divider from vload to vss, M2 gate at the middle
    * - CG
      - cap_mim_m3_1
      - 2 units of 22.215 um x 22.215 um, 2.00 pF
      - M2 gate to vss
    * - RF
-     - res_generic_po, 5 um
-     - 8.505 um, 82.9 ohm
+     - res_high_po, 5.73 um
+     - 0.515 um, 101.9 ohm
      - vdd to vload
    * - CF
      - cap_mim_m3_1
@@ -82,11 +82,11 @@ Each transistor is written at its finger width with ``mult`` and ``m`` equal to 
 
 CF and CG are written as ``lew::decap`` draws them. The sizing file asks for each value in farads, and ``lew::decap`` takes the fewest 30 um units that reach it, then cuts their side back to the least grid step that still reaches it. The generator asks ``lew::decap`` for that plan, so the schematic and the layout hold the same units. M4 is the dummy finger that the layout places between M1 and M3. It carries no current, but it is one more device in the mismatch draw, so each mismatch sample differs from that of a netlist without it.
 
-RF is written with the body that ``lew::res`` draws, 8.505 um long, and not with the 10.255 um of the sizing file. The kit model of res_generic_po leaves out the contacted heads, so ``lew::res`` draws the body shorter by the heads' resistance, and LVS compares that length. The schematic therefore simulates RF at 82.9 ohm, while the layout extracts to about 100 ohm.
+RF is a res_high_po, whose kit model holds its contacted heads, so the schematic simulates the 101.9 ohm that the layout extracts.
 
-A test of ``make test`` holds every size of the netlist equal to the sizing file, the decap plan, the drawn RF body and the layout's dummy, and the committed schematic equal to a fresh run of its generator.
+A test of ``make test`` holds every size of the netlist equal to the sizing file, the decap plan and the layout's dummy, and the committed schematic equal to a fresh run of its generator.
 
-RD damps the load for stability. The sizing method chose 600 ohm, and the benches give a least K of 2.76 at tt, 3.76 at ss and 2.21 at ff from 0.1 to 10 GHz, above the 1.1 of the plan's budget at every corner. No other value was tried.
+RD damps the load for stability. The sizing method chose 600 ohm, and the benches give a least K of 2.58 at tt, 3.10 at ss and 2.35 at ff from 0.1 to 10 GHz on the schematic, and 2.93, 3.59 and 2.57 on the extracted core, above the 1.1 of the plan's budget at every corner. No other value was tried.
 
 The benches
 -----------
@@ -135,15 +135,15 @@ Every bench puts the same ideal networks around the core. They live only in the 
      - SG13G2 value
    * - ``cin``
      - series capacitor from the input port to rfin
-     - 0.285 pF
+     - 0.368 pF
      - 0.453 pF
    * - ``lin``
      - shunt inductor at rfin
-     - 8.16 nH
+     - 5.66 nH
      - 4.70 nH
    * - ``cblock``
      - ideal DC block from ``lin`` to ground, 100 times ``cin``
-     - 28.5 pF
+     - 36.8 pF
      - 45.3 pF
    * - ``ls``
      - degeneration inductor from src to ground
@@ -151,16 +151,16 @@ Every bench puts the same ideal networks around the core. They live only in the 
      - 0.5 nH
    * - ``ld``
      - load inductor from rfout to vload
-     - 8.95 nH
+     - 8.28 nH
      - 7.51 nH
    * - ``cout``
      - series capacitor from rfout to the output port
-     - 0.432 pF
+     - 0.421 pF
      - 0.456 pF
 
-``benches/match.py`` writes these values into ``benches/match_sky130.spice`` and ``benches/match_ihp.spice``, which each kit's configuration includes in every run. You regenerate one with ``make matching KIT=sky130`` or ``make matching KIT=ihp`` whenever that core changes. The script simulates the core at tt with ``ls`` in place, a 1 mH choke from rfout to vload and 1 F blocks at both ports, reads its S-parameters at 2.44 GHz, and designs each L-section for the port it faces, with the other port's network in place. It repeats the two designs until they settle. It stops when a conductance cannot be matched by a shunt inductor and a series capacitor, or when ``cout`` comes out over 1.5 pF. ``ls`` comes from the bench entry of the sizing file.
+``benches/match.py`` writes these values into ``benches/match_sky130.spice`` and ``benches/match_ihp.spice``, which each kit's configuration includes in every run. You regenerate one with ``make matching KIT=sky130`` or ``make matching KIT=ihp`` whenever that core changes. A core that is laid out is matched on its extracted netlist, as you would match the real core. For SKY130 the target therefore runs ``signoff extract signoff/lna_core_sky130.toml`` first and matches ``build/sky130/extracted/lna_core.spice``. SG13G2 has no layout yet, so its networks come from its schematic netlist. The script simulates the core at tt with ``ls`` in place, a 1 mH choke from rfout to vload and 1 F blocks at both ports, reads its S-parameters at 2.44 GHz, and designs each L-section for the port it faces, with the other port's network in place. It repeats the two designs until they settle. It stops when a conductance cannot be matched by a shunt inductor and a series capacitor, or when ``cout`` comes out over 1.5 pF. ``ls`` comes from the bench entry of the sizing file.
 
-The sizing method's own conjugate match is given for comparison only, and the benches do not use it. It is 49.7 + j246.7 ohm at the source and 357.4 + j233.9 ohm at the load in ``sizing/lna_sky130.tcl``, and 30.6 + j116.6 ohm and 225.7 + j237.7 ohm in ``sizing/lna_ihp.tcl``.
+The sizing method's own conjugate match is given for comparison only, and the benches do not use it. It is 43.7 + j196.3 ohm at the source and 322.4 + j237.2 ohm at the load in ``sizing/lna_sky130.tcl``, and 30.6 + j116.6 ohm and 225.7 + j237.7 ohm in ``sizing/lna_ihp.tcl``.
 
 Noise figure
 ------------
@@ -172,14 +172,14 @@ The second copy sits between two ports for ``sp`` with noise. ngspice refers tha
 Gate bias rows
 --------------
 
-The rows ``gate_bias_sp``, ``gate_bias_noise`` and ``gate_bias_psrr`` are the project's own. They hold the M1 gate of each bench between 0.76 V and 0.88 V. The op bench puts the gate at 0.816 V to 0.829 V at the three corners, and the band leaves at least 50 mV on each side of that span. A DC path of about 130 kohm from the gate to ground, added to the psrr bench at ss, moves the gate out of the band, and an input network that shorts the gate bias reads 0 V.
+The rows ``gate_bias_sp``, ``gate_bias_noise`` and ``gate_bias_psrr`` are the project's own. They hold the M1 gate of each bench between 0.76 V and 0.88 V. The op bench puts the gate at 0.801 V to 0.828 V at the three corners on the schematic, and the other benches read 0.802 V to 0.832 V on the extracted core, so the band leaves 41 mV to 52 mV on each side of either span. A DC path of about 130 kohm from the gate to ground, added to the psrr bench at ss, moves the gate out of the band, and an input network that shorts the gate bias reads 0 V.
 
 Results
 -------
 
-The table holds every binding row on the schematic. The mismatch rows run 30 samples with fixed seeds at tt.
+Sign-off judges the extracted core, and the bench networks are matched to it. The first two tables hold every binding row of the extracted core, and the last two the same rows on the schematic. The mismatch rows run 30 samples with fixed seeds at tt.
 
-.. list-table::
+.. list-table:: Extracted core
    :header-rows: 1
 
    * - Row
@@ -190,34 +190,34 @@ The table holds every binding row on the schematic. The mismatch rows run 30 sam
      - Margin
    * - ga
      - at least 10 dB
-     - 20.89
-     - 19.77
-     - 21.61
-     - 9.77 dB
+     - 17.89
+     - 16.39
+     - 18.86
+     - 6.39 dB
    * - nf
      - at most 3.5 dB
-     - 0.582
-     - 1.008
-     - 0.312
-     - 2.49 dB
+     - 1.581
+     - 2.300
+     - 1.050
+     - 1.20 dB
    * - nf_xcheck
      - at most 0.1 dB
-     - 0.060
-     - 0.053
-     - 0.078
-     - 0.022 dB
+     - 0.083
+     - 0.075
+     - 0.095
+     - 0.005 dB
    * - s11
      - at most -10 dB
-     - -21.31
-     - -13.11
-     - -20.74
-     - 3.11 dB
+     - -19.91
+     - -14.15
+     - -17.99
+     - 4.15 dB
    * - k
      - above 1
-     - 2.76
-     - 3.76
-     - 2.21
-     - 1.21
+     - 2.93
+     - 3.59
+     - 2.57
+     - 1.57
    * - delta
      - below 1
      - 0.9997
@@ -226,30 +226,30 @@ The table holds every binding row on the schematic. The mismatch rows run 30 sam
      - 0.0002
    * - idd
      - at most 5 mA
-     - 3.174
-     - 2.246
-     - 4.560
-     - 0.44 mA
+     - 2.943
+     - 2.107
+     - 4.106
+     - 0.89 mA
    * - psrr_100m
      - at least 20 dB
-     - 40.82
-     - 42.41
-     - 39.72
-     - 19.72 dB
+     - 42.46
+     - 43.91
+     - 41.18
+     - 21.18 dB
    * - psrr_2g44
      - at least 20 dB
-     - 32.69
-     - 34.71
-     - 30.98
-     - 10.98 dB
+     - 29.79
+     - 31.83
+     - 27.97
+     - 7.97 dB
    * - s12 (stretch)
      - at most -30 dB
-     - -37.84
-     - -40.10
-     - -36.16
-     - 6.16 dB
+     - -34.41
+     - -34.88
+     - -34.26
+     - 4.26 dB
 
-.. list-table::
+.. list-table:: Extracted core, mismatch
    :header-rows: 1
 
    * - Row
@@ -258,14 +258,102 @@ The table holds every binding row on the schematic. The mismatch rows run 30 sam
      - Greatest over 30 samples
    * - idd_mc
      - at most 5 mA
-     - 2.951 mA
-     - 3.337 mA
+     - 2.786 mA
+     - 3.113 mA
    * - ga_mc
      - at least 10 dB
-     - 20.70 dB
-     - 21.01 dB
+     - 17.68 dB
+     - 18.06 dB
 
-The delta row has the least margin. Below about 1 GHz the series capacitors of both networks reflect almost all power, so abs(S11) and abs(S22) both approach 1, and abs(S11 S22 - S12 S21) approaches 1 from below at 100 MHz. The core's losses keep it under 1.
+.. list-table:: Schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+   * - ga
+     - at least 10 dB
+     - 18.45
+     - 16.43
+     - 19.84
+     - 6.43 dB
+   * - nf
+     - at most 3.5 dB
+     - 1.248
+     - 2.160
+     - 0.645
+     - 1.34 dB
+   * - nf_xcheck
+     - at most 0.1 dB
+     - 0.104
+     - 0.089
+     - 0.120
+     - -0.020 dB, missed
+   * - s11
+     - at most -10 dB
+     - -5.28
+     - -3.98
+     - -6.90
+     - -6.02 dB, missed
+   * - k
+     - above 1
+     - 2.58
+     - 3.10
+     - 2.35
+     - 1.35
+   * - delta
+     - below 1
+     - 0.9997
+     - 0.9998
+     - 0.9997
+     - 0.0002
+   * - idd
+     - at most 5 mA
+     - 2.990
+     - 2.135
+     - 4.191
+     - 0.81 mA
+   * - psrr_100m
+     - at least 20 dB
+     - 42.04
+     - 43.48
+     - 40.79
+     - 20.79 dB
+   * - psrr_2g44
+     - at least 20 dB
+     - 33.51
+     - 35.26
+     - 31.77
+     - 11.77 dB
+   * - s12 (stretch)
+     - at most -30 dB
+     - -38.32
+     - -39.67
+     - -37.46
+     - 7.46 dB
+
+.. list-table:: Schematic, mismatch
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least over 30 samples
+     - Greatest over 30 samples
+   * - idd_mc
+     - at most 5 mA
+     - 2.813 mA
+     - 3.256 mA
+   * - ga_mc
+     - at least 10 dB
+     - 18.16 dB
+     - 18.69 dB
+
+On the schematic, S11 misses the -10 dB row at every corner, by up to 6.0 dB at ss, because the input network is matched to the extracted core, whose wiring the schematic lacks. The noise cross-check misses at tt and ff by up to 0.020 dB. Sign-off judges only the extracted core, which meets both rows.
+
+On the extracted core the delta row has the least margin. Below about 1 GHz the series capacitors of both networks reflect almost all power, so abs(S11) and abs(S22) both approach 1, and abs(S11 S22 - S12 S21) approaches 1 from below at 100 MHz. The core's losses keep it under 1.
 
 The gains lie far above the 10 dB row because the bench matches both ports, while the sizing method's targets of 12.5 dB at tt and 10 dB at ss were set between plain 50 ohm ports.
 
@@ -287,19 +375,19 @@ Saturation margins
    * - ss_hot (ss, high passives)
      - 1.62 V
      - 85 C
-     - 2.246 mA
-     - 1.392 V
-     - 232.1 mV
-     - 872.6 mV
+     - 2.135 mA
+     - 1.371 V
+     - 241.7 mV
+     - 871.2 mV
    * - ss_cold_low (ss, high passives)
      - 1.62 V
      - -40 C
-     - 2.062 mA
-     - 1.433 V
-     - 281.6 mV
-     - 954.3 mV
+     - 1.861 mA
+     - 1.408 V
+     - 284.7 mV
+     - 958.6 mV
 
-M1 has the least margin, 232 mV at ss and 85 C. The plain divider holds both devices in saturation, so no replica leg is needed.
+M1 has the least margin, 242 mV at ss and 85 C. The plain divider holds both devices in saturation, so no replica leg is needed.
 
 Faults
 ------
@@ -314,17 +402,17 @@ Faults
    * - CS fingers halved
      - ``tests/faults/sky130_cs_fingers_halved.patch``, on the sizing file, the schematic and so the layout
      - ``spec:ga``
-     - not caught, the extracted core keeps GA at 11.9 dB at ss, so the fault is open in ``signoff/pending``
+     - caught, GA of the extracted core falls to 9.29 dB at ss
    * - CS fingers halved, on the match
      - the same patch
      - ``spec:s11``
-     - caught, S11 of the extracted core rises to -1.2 dB at ss
+     - caught, S11 of the extracted core rises to -0.73 dB at ss
    * - decap removed
      - ``tests/faults/sky130_decap_removed.patch``, on the schematic and the layout
      - ``spec:psrr_2g44``
-     - caught, 13.3 dB at tt on the extracted core
+     - caught, 12.54 dB at ff on the extracted core
 
-The faults are judged on the extracted core, with the figures of ``signoff run signoff/lna_core_sky130.toml``. Halving M1 halves its current through the mirror and detunes the input match, but the matched benches leave 11.9 dB to 15.6 dB of GA after extraction, over the 10 dB row. The design is not weakened to make the ga row catch it. The same patch is caught by the s11 row, which is listed as a second fault.
+The faults are judged on the extracted core, with the figures of ``signoff run signoff/lna_core_sky130.toml``. Halving M1 halves its current through the mirror and detunes the input match. After extraction GA falls under the 10 dB row at ss only, and reads up to 13.87 dB at the other corners. The s11 row catches the same patch at every corner, and it is listed as a second fault.
 
 The SG13G2 core
 ---------------
@@ -463,7 +551,7 @@ SG13G2 results
      - 17.48 dB
      - 18.15 dB
 
-The two noise figures agree within 1e-6 dB on SG13G2, against 0.05 dB to 0.08 dB on SKY130. The attenuator of the noise test reads alike by both methods, so the SKY130 difference lies in how the two analyses take the noise of the BSIM4 devices. It has not been traced further. The gate-bias rows hold the SG13G2 gate between 0.48 V and 0.59 V, 50 mV beyond the op bench's 0.535 V to 0.538 V.
+The two noise figures agree within 1e-6 dB on SG13G2, against 0.09 dB to 0.12 dB on the SKY130 schematic and 0.07 dB to 0.10 dB on its extracted core. The attenuator of the noise test reads alike by both methods, so the SKY130 difference lies in how the two analyses take the noise of the BSIM4 devices. It has not been traced further. The gate-bias rows hold the SG13G2 gate between 0.48 V and 0.59 V, 50 mV beyond the op bench's 0.535 V to 0.538 V.
 
 SG13G2 headroom
 ~~~~~~~~~~~~~~~
@@ -535,7 +623,7 @@ Checks of the bench figures
    * - ``tests/benches/test_match.py``
      - the matching generator on known loads, within 1% of the hand values, and its refusal of missing or garbled results
    * - ``tests/benches/schematic.test``
-     - both schematics against their sizing files and their generator, and the SKY130 CF, CG, RF and M4 against the decap plan, the drawn resistor body and the layout's dummy
+     - both schematics against their sizing files and their generator, and the SKY130 CF, CG and M4 against the decap plan and the layout's dummy
    * - ``tests/benches/margins.test``
      - the saturation margin check and the SG13G2 vload budget
    * - ``tests/benches/test_ihp_models.py``

@@ -21,13 +21,13 @@ First review
      - ngspice 45 adds 27 K to a resistor's ``temp=``, so ``temp=16.85`` reads 317 K at every corner. nf_diff came out 0.16 to 0.24 dB on trial SG13G2 stages.
      - blocker
      - The source and load are noiseless, F = 1 + inoise^2 / (4 k 290 K 50 ohm), and the ``.sp`` figure is referred to 290 K.
-     - ``tests/benches/test_noise_method.py``, which runs the noise bench's own lines on a 3 dB pad at -40 C and 85 C by both methods, and the nf_xcheck rows on both schematics (0.077 dB at most on SKY130, under 1e-6 dB on SG13G2). Open: the same rows after extraction.
+     - ``tests/benches/test_noise_method.py``, which runs the noise bench's own lines on a 3 dB pad at -40 C and 85 C by both methods, and the nf_xcheck rows, 0.075 to 0.095 dB on the extracted SKY130 core and under 1e-6 dB on the SG13G2 schematic. Open: the SG13G2 row after extraction.
    * - 2
      - The resistor-referenced bias moves more than budgeted.
      - Trial SG13G2 mirrors rose 34% from tt to ff and fell 28% at ss, so a 3.8 mA tt current fails idd at ff.
      - blocker
      - The tt current is set per kit from a sweep of the bias network over all corners and crossings, and GA and NF are closed at 0.65 times the tt current.
-     - The bias sweep of ``make sizing`` (``sizing/bias.tcl``, tables in ``doc/sizing.rst``), which sets 3.0 mA on SKY130 and 2.8 mA on SG13G2, and the chosen points, which meet GA and NF at 0.65 times the tt current. The idd and ga rows hold on both schematics at tt, ss and ff (GA 19.6 dB and 16.1 dB at ss). Open: the rows after extraction.
+     - The bias sweep of ``make sizing`` (``sizing/bias.tcl``, tables in ``doc/sizing.rst``), which sets 3.0 mA on SKY130 and 2.8 mA on SG13G2, and the chosen points, which meet GA and NF at 0.65 times the tt current. The idd and ga rows hold at tt, ss and ff on the extracted SKY130 core (GA 16.3 dB at ss, 4.11 mA at ff) and on the SG13G2 schematic (GA 16.1 dB at ss). Open: the SG13G2 rows after extraction.
    * - 3
      - The input shunt inductor shorts the M1 gate bias.
      - Returned to ground, the shunt inductor at ``rfin`` took the gate to 0 V and idd fell to 0.20 mA.
@@ -125,13 +125,13 @@ Findings 13 to 16 of the plan came from measuring the first primitives and a tri
      - Trial sizes had K min of 0.1 to 0.25 between 0.1 and 1 GHz, and 1 kohm across the load gave 0.94 at ff on SKY130.
      - blocker
      - RD from ``rfout`` to ``vload`` inside the core, sized for K min of at least 1.1 at every corner.
-     - The k and delta rows on both schematics, with a least K from 0.1 to 10 GHz of 2.30 on SKY130 (ff) and 1.43 on SG13G2 (tt). Open: the rows after extraction (``lna_core_*:spec:k``).
+     - The k and delta rows, with a least K from 0.1 to 10 GHz of 2.62 on the extracted SKY130 core (ff) and 1.43 on the SG13G2 schematic (tt). Open: the SG13G2 rows after extraction (``lna_core_ihp:spec:k``).
    * - 14
      - The rfmos gate resistance is too high for an LNA input.
      - The extracted 24-finger rfmos had 238 ohm (one end) and 154 ohm (both ends).
      - blocker
      - Every finger contacted into a metal gate bus, and M1 held under 10 ohm.
-     - The gallery rows ``rfmos_rg`` and ``rfmos_both_rg``, with 32.6 ohm and 16.4 ohm after extraction against 45 ohm and 25 ohm, and the geometry tests of the gate bus. The hand estimate of the README gives about 10 ohm for M1's 40 fingers of 4 um on both ends, at the edge of the plan's 10 ohm. The laid-out SKY130 core meets the nf row after extraction, with 2.13 dB at ss against the schematic's 1.05 dB. Open: the row of M1's gate resistance in the extracted core.
+     - The gallery rows ``rfmos_rg`` and ``rfmos_both_rg``, with 32.6 ohm and 16.4 ohm after extraction against 45 ohm and 25 ohm, and the geometry tests of the gate bus. The core's own row ``m1_rg`` reads 5.12 ohm at tt after extraction against 10 ohm, on fingers of 2 um. The first layout, on fingers of 4 um, read 10.4 ohm, so the SKY130 point was chosen again on 2 um fingers. The extracted SKY130 core meets the nf row with 2.30 dB at ss.
    * - 15
      - A bare diode-connected M2 replica as the lower divider leg takes M1 out of saturation.
      - On SG13G2 at ss, -40 C and 1.08 V, M1 kept 48 mV of VDS against a 184 mV edge.
@@ -143,7 +143,7 @@ Findings 13 to 16 of the plan came from measuring the first primitives and a tri
      - 3 pF into 50 ohm attenuates 100 MHz by about 20.5 dB.
      - serious
      - Output series capacitor of 1.5 pF or less, with the RF-CF filter adding at least 2 dB.
-     - The matching generator stops past 1.5 pF and gives 0.43 pF on SKY130 and 0.46 pF on SG13G2. The psrr_100m rows read 40.7 dB (SKY130) and 38.4 dB (SG13G2) at ff on the schematics, and ``tests/benches/test_rejection.py`` holds the SKY130 figure to a hand calculation. Open: the rows after extraction.
+     - The matching generator stops past 1.5 pF and gives 0.43 pF on SKY130 and 0.46 pF on SG13G2. The psrr_100m rows read 41.2 dB on the extracted SKY130 core and 38.4 dB on the SG13G2 schematic at ff, and ``tests/benches/test_rejection.py`` holds the SKY130 figure to a hand calculation. Open: the SG13G2 row after extraction.
 
 Findings from the sizing runs
 -----------------------------
@@ -216,7 +216,7 @@ Finding P1 came from a review of the gallery after the first primitives, besides
 Review before the core layout
 -----------------------------
 
-A reviewer of the changed plan read the core layout, the users' command lines, the resistor study and the fault analysis. Findings 19 and 20 came from a layout review of the gallery and are covered by the SKY130 core's layout. Findings 17, 18 and 21 to 23 concern the core's closure after extraction and are taken up with it. Findings 24 and 25 concern the command lines.
+A reviewer of the changed plan read the core layout, the users' command lines, the resistor study and the fault analysis. Findings 19 and 20 came from a layout review of the gallery and are covered by the SKY130 core's layout. Findings 21 and 23 are covered by rows of the core's own, and finding 18 changed once the bench networks were matched to the extracted core. Findings 17 and 22 are taken up with the core's closure. Findings 24 and 25 concern the command lines.
 
 .. list-table::
    :header-rows: 1
@@ -233,13 +233,31 @@ A reviewer of the changed plan read the core layout, the users' command lines, t
      - At 2.785 mA fed from one end, the stack's drain bar read 99.5% and the mirror's source bar 104% of 2.8 mA/um.
      - serious
      - Every conductor of the supply path is sized for the specification's 5 mA at the kit's DC limit, kept in the rule table with its source. The source and drain bars of ``lew::rfmos`` are 1.79 um wide, and the core's routes 2 um of metal3 or metal4.
-     - ``tests/tcl/current.test`` (each width against the rule), the bar widths read from the saved layouts in ``rfmos.test`` and ``stack.test`` with a bar narrowed by one grid step failing. Open: the kit states its limits at 90 C only and none for poly and li1 (``lewrfcells:current:kit_limits``), and the mirror's bars, which the core does not use, stay 1 um.
+     - ``tests/tcl/current.test`` (each width against the rule), the bar widths read from the saved layouts in ``rfmos.test`` and ``stack.test`` with a bar narrowed by one grid step failing. The mirror's source bar is 1.79 um wide as well, which also kept the 4:104 gallery mirror within its ratio row. Open: the kit states its limits at 90 C only and none for poly and li1 (``lewrfcells:current:kit_limits``).
    * - 20
      - The centred mirror cannot serve the core, and the decap's feed is lossy.
      - M1 lives in the stack with its source on ``src``, so M3 cannot share a centroid with it. The 20 pF array's 1 um metal4 bus gave 1.7 ohm of ESR against 3.4 ohm of reactance at 2.44 GHz.
      - minor
      - M3 stands beside the end of M1's row with M1's finger and one dummy finger between them. CF's top plate is fed along its whole width by a 3 um metal4 rail over its bus.
-     - ``tests/tcl/block.test`` (M3's finger against M1's, the extracted finger count of 59), and the psrr rows of the extracted SKY130 core, 29.3 dB at 2.44 GHz at ff against 20 dB. Open: the ESR of CF read from the extracted core.
+     - ``tests/tcl/block.test`` (M3's finger against M1's, the extracted finger count), the row ``idd_layout`` (the extracted current 1.6% under the schematic's at tt, within 3%), and the psrr rows of the extracted SKY130 core, 28.0 dB at 2.44 GHz at ff against 20 dB. Open: the ESR of CF read from the extracted core.
+   * - 18
+     - The specification's GA row cannot catch the halved CS fingers on SKY130.
+     - The mirror halves M1's current with its width, so fT and the gain at resonance stay. With networks matched to the schematic, the halved core kept 13.7 / 11.6 / 15.9 dB at tt / ss / ff, and on the first extracted core 11.9 dB at ss.
+     - serious
+     - The fault keeps an s11 entry beside the GA entry. The datasheet's guaranteed GA becomes a row of the project's own with the core's closure.
+     - The faults check of ``signoff/lna_core_sky130.toml``. With the bench networks matched to the whole extracted core, the halved core is detuned, and the GA row catches it at ss only, 9.29 dB against 10 dB, while s11 reads -1.13 to -0.73 dB. Open: the ``ga_datasheet`` row.
+   * - 21
+     - The input match has no budget for the source path.
+     - SG13G2 at ss with the bench networks fixed: S11 -11.5 / -10.4 / -9.87 dB with 0.5 / 1.5 / 2.0 ohm in series with the source.
+     - serious
+     - ``src`` is fed from the middle of M1's source strap through a via2 array, on a 4 um metal3 route with metal4 over most of it, and the source resistance that the layout adds is held under 1.0 ohm. The bench networks come from the extracted core at tt.
+     - The row ``m1_rs``, 0.94 ohm at tt against 1.0 ohm, with the bench ``benches/m1.sp`` held to resistors added to the schematic in ``tests/benches/test_m1_bench.py``, and the s11 rows of the extracted SKY130 core, -14.2 dB at ss. On the first layout, with 4 um fingers and a 2 um route, the row read 1.19 ohm.
+   * - 23
+     - Coupling inside the stack sets S12 and eats the K budget.
+     - 5 fF from ``rfin`` to the cascode node gave S12 -29.98 dB at ss on SG13G2, and 2 fF and 4 fF from ``rfin`` to ``rfout`` gave K min 1.17 and 1.004 at tt.
+     - minor
+     - The extracted coupling from ``rfin`` to ``rfout`` is held under 2 fF and the one to the cascode node is reported. The two ports leave the core on opposite sides.
+     - The rows ``rfin_rfout_ff`` (0.005 fF) and ``rfin_node_ff`` (19.3 fF, reported), from ``benches/coupling.py`` and its tests in ``tests/benches/test_coupling.py``, and the stretch row s12, -34.3 dB at its worst corner (ff) on the extracted SKY130 core, with a least K of 2.62. Most of the 19.3 fF lies where M1's drain strips cross its own upper gate bus.
    * - 24
      - The mirror's ratio rules contradicted each other.
      - "Any A:B" against "equal halves" with ``-centroid 1``. 1:21 cannot be halved, and with 1:20 the reference's drain column touches the first output column of the right half and shorts ``dref``.

@@ -51,7 +51,7 @@ The sweeps
      - VDS
    * - SKY130
      - nfet_01v8
-     - 4 um x 0.15 um
+     - 2 um x 0.15 um
      - ``m`` equal to the finger count, each finger with 0.29 um of diffusion on each side
      - 0.2 to 1.8 V
      - 0.9 V
@@ -137,18 +137,18 @@ The tables below come from ``make sizing KIT=sky130`` and ``make sizing KIT=ihp`
      - Deviation
      - Tolerance
    * - Cox
-     - 7.937 fF/um2
-     - 6.822 fF/um2
-     - +16.3%
+     - 7.694 fF/um2
+     - 6.818 fF/um2
+     - +12.8%
      - 20%
    * - Cov
-     - 0.2455 fF/um
+     - 0.2457 fF/um
      - 0.2449 fF/um
-     - +0.2%
+     - +0.3%
      - 5%
    * - Cj'
-     - 1.576 fF/um2
-     - 1.575 fF/um2
+     - 1.594 fF/um2
+     - 1.593 fF/um2
      - +0.1%
      - 3%
    * - LDiff
@@ -157,18 +157,18 @@ The tables below come from ``make sizing KIT=sky130`` and ``make sizing KIT=ihp`
      - 0
      - 1%
    * - n
-     - 1.162
-     - 1.162
+     - 1.170
+     - 1.170
      - 0
      - 5%
    * - (gm/ID)max
-     - 24.12 /V
-     - 24.57 /V
-     - -1.8%
+     - 24.53 /V
+     - 25.19 /V
+     - -2.6%
      - 3%
    * - VA
-     - 1.84 V
-     - 1.92 V
+     - 1.77 V
+     - 1.85 V
      - -4.3%
      - 15%
 
@@ -216,9 +216,9 @@ The tables below come from ``make sizing KIT=sky130`` and ``make sizing KIT=ihp`
      - +4.8%
      - 15%
 
-The tolerances follow from what each pair measures. Cov moves a few percent with bias. Cj' and LDiff compare the same junction and geometry read two ways, so only the end fingers and the gate bias differ. n and VA are single values over a range in which VA rises about threefold (0.9 V at 20 /V to 2.9 V at 5 /V on SG13G2), and the kit figure sits in the middle of that range. (gm/ID)max compares the fitted plateau with the lowest-bias point. Cox has the widest tolerance, because its fit sees saturation through the method's Table 1 while the kit figure sees the whole channel in strong inversion. On SKY130 at 0.15 um the Table 1 form under-reads Cgs at high gm/ID, so the least-squares fit lifts Cox by about a sixth.
+The tolerances follow from what each pair measures. Cov moves a few percent with bias. Cj' and LDiff compare the same junction and geometry read two ways, so only the end fingers and the gate bias differ. n and VA are single values over a range in which VA rises about threefold (0.9 V at 20 /V to 2.9 V at 5 /V on SG13G2), and the kit figure sits in the middle of that range. (gm/ID)max compares the fitted plateau with the lowest-bias point. Cox has the widest tolerance, because its fit sees saturation through the method's Table 1 while the kit figure sees the whole channel in strong inversion. On SKY130 at 0.15 um the Table 1 form under-reads Cgs at high gm/ID, so the least-squares fit lifts Cox by about an eighth.
 
-``sizing/process.tcl`` also prints how far the fitted Cgs strays from the simulated one over the design rows. It reads -27% to +9% on SKY130 and -8% to +13% on SG13G2. The SKY130 figure is the largest known error of the method's device model. The agreement check in ``doc/sizing.rst`` shows what the device model costs in S parameters.
+``sizing/process.tcl`` also prints how far the fitted Cgs strays from the simulated one over the design rows. It reads -24% to +7% on SKY130 and -8% to +13% on SG13G2. The SKY130 figure is the largest known error of the method's device model. The agreement check in ``doc/sizing.rst`` shows what the device model costs in S parameters.
 
 Using the library
 -----------------
@@ -230,9 +230,9 @@ Using the library
    source sizing/method.tcl
    set process [method::load_process sizing/sky130/process.tcl]
 
-   # M1 and M2 at 24 fingers of 4 um x 0.15 um
-   set m1 [method::device $process 12.0 4e-6 0.15e-6 24]
-   set m2 [method::device $process 14.0 4e-6 0.15e-6 24]
+   # M1 and M2 at 24 fingers of 2 um x 0.15 um
+   set m1 [method::device $process 12.0 2e-6 0.15e-6 24]
+   set m2 [method::device $process 14.0 2e-6 0.15e-6 24]
 
    # stage and cascode S matrices at 2.44 GHz
    set cs [method::y_to_s [method::cs_y $m1 2.44e9 -l1 1e-9]]
@@ -317,7 +317,7 @@ The method states the CG matrix only as "ascertained in the same way". The libra
 
 The method gives no noise model of its own. The library takes the channel noise as 4 k T gamma n gm, with gamma = (1/2 + qs/3) / (1 + qs/2) from the inversion level qs = 2 ((gm/ID)max / (gm/ID) - 1). This is the long-channel ACM form in saturation, 1/2 in weak inversion and 2/3 in strong inversion. The gate resistance adds its thermal noise. Each stage's noise factor is worked out on its nodal circuit with a 50 ohm source at 290 K and the output shorted.
 
-Two slope factors appear. gmb uses n from the body effect, 1 + gmb/gm, which is what the corrected Table 3 asks for. The inversion level and the method's Table 1 use (gm/ID)max, whose product with kT/q is the weak-inversion slope. The two differ on both kits (n = 1.16 against 1/((gm/ID)max kT/q) = 1.57 on SKY130), because the subthreshold slope of the models holds more than the depletion charge.
+Two slope factors appear. gmb uses n from the body effect, 1 + gmb/gm, which is what the corrected Table 3 asks for. The inversion level and the method's Table 1 use (gm/ID)max, whose product with kT/q is the weak-inversion slope. The two differ on both kits (n = 1.17 against 1/((gm/ID)max kT/q) = 1.58 on SKY130), because the subthreshold slope of the models holds more than the depletion charge.
 
 The method combines the stages with Friis' formula from each stage's noise factor at 50 ohm, and the library does the same. The CG stage of the cascode is fed from the output of the CS stage, not from 50 ohm, so this is an approximation of the method itself. The agreement check of ``doc/sizing.rst`` compares S parameters only, so it does not bound this approximation. The noise benches of the schematic will.
 

@@ -69,7 +69,7 @@ Each device is therefore swept at the bias it sees in the core, and the library 
    * - ``m2_tt``
      - tt
      - 27 C
-     - 1.05 V, 0.45 V
+     - 1.04 V, 0.45 V
      - 0.82 V, 0.30 V
      - M2 and the CG stage
    * - ``m1_ss``
@@ -81,7 +81,7 @@ Each device is therefore swept at the bias it sees in the core, and the library 
    * - ``m2_ss``
      - ss
      - 85 C
-     - 0.98 V, 0.45 V
+     - 0.97 V, 0.45 V
      - 0.73 V, 0.30 V
      - M2 at the ss current
    * - ``m3_tt``
@@ -156,7 +156,7 @@ On SKY130 each corner is put together from the kit's parameter and model files, 
 
 The check fails when any corner draws more than the specification's 5 mA, when the mismatch mean plus 3 sigma at ff_hot_high passes 5 mA, when M1 or M2 keeps less than 50 mV of VDS - VDSAT at any corner, or when ``vload`` of SG13G2 falls under 1.0 V at ss or ss_cold_low. It also fails when the ss current falls under the share of the tt current at which the chooser evaluates the point (``ss_ratio`` in the settings). A missing corner, a failed run or an unparsed result fails it too.
 
-The tt current of each kit was set from this sweep. With the chosen point, SKY130 at 3.0 mA reaches 4.57 mA at ff_hot_high with mismatch, and SG13G2 at 2.8 mA reaches 4.85 mA. SG13G2 has the least room, 3% under the limit. The ss current is 0.71 and 0.68 of the tt current, above the 0.65 at which the point is chosen.
+The tt current of each kit was set from this sweep. With the chosen point, SKY130 at 3.0 mA reaches 4.78 mA at ff_hot_high with mismatch, and SG13G2 at 2.8 mA reaches 4.85 mA. SG13G2 has the least room, 3% under the limit. The ss current is 0.71 and 0.68 of the tt current, above the 0.65 at which the point is chosen.
 
 .. list-table:: SKY130, currents in mA, voltages in V, margins (VDS - VDSAT) in mV
    :header-rows: 1
@@ -173,95 +173,95 @@ The tt current of each kit was set from this sweep. With the chosen point, SKY13
    * - tt
      - 1.80
      - 27
-     - 2.987
+     - 2.992
      - 1.000
-     - 1.501
-     - 0.452
-     - 341
-     - 907
+     - 1.495
+     - 0.451
+     - 352
+     - 914
    * - ss
      - 1.62
      - 85
-     - 2.117
-     - 0.709
-     - 1.361
-     - 0.340
-     - 219
-     - 867
+     - 2.136
+     - 0.714
+     - 1.371
+     - 0.356
+     - 245
+     - 873
    * - ff
      - 1.98
      - -40
-     - 4.269
-     - 1.429
-     - 1.630
-     - 0.581
-     - 494
-     - 937
+     - 4.196
+     - 1.402
+     - 1.614
+     - 0.550
+     - 468
+     - 955
    * - ss_cold_low
      - 1.62
      - -40
-     - 1.949
-     - 0.652
-     - 1.407
-     - 0.353
-     - 270
-     - 950
+     - 1.860
+     - 0.622
+     - 1.409
+     - 0.360
+     - 288
+     - 960
    * - ff_hot_low
      - 1.62
      - 85
-     - 2.811
-     - 0.941
-     - 1.362
-     - 0.404
-     - 285
-     - 814
+     - 2.955
+     - 0.988
+     - 1.355
+     - 0.388
+     - 275
+     - 826
    * - ff_hot_high
      - 1.98
      - 85
-     - 4.280
-     - 1.433
-     - 1.588
-     - 0.547
-     - 413
-     - 868
+     - 4.434
+     - 1.482
+     - 1.583
+     - 0.535
+     - 408
+     - 880
    * - ss_low_passives
      - 1.62
      - 85
-     - 2.739
-     - 0.917
-     - 1.367
-     - 0.316
-     - 183
-     - 879
+     - 2.757
+     - 0.921
+     - 1.374
+     - 0.332
+     - 210
+     - 884
    * - ff_high_passives
      - 1.98
      - -40
-     - 3.304
-     - 1.106
-     - 1.622
-     - 0.600
-     - 522
-     - 924
+     - 3.241
+     - 1.083
+     - 1.610
+     - 0.572
+     - 499
+     - 942
    * - sf
      - 1.80
      - 27
-     - 3.174
-     - 1.062
-     - 1.483
-     - 0.465
-     - 352
-     - 870
+     - 3.216
+     - 1.075
+     - 1.472
+     - 0.467
+     - 365
+     - 871
    * - fs
      - 1.80
      - 27
-     - 2.805
-     - 0.939
-     - 1.520
-     - 0.437
-     - 329
-     - 945
+     - 2.774
+     - 0.927
+     - 1.517
+     - 0.435
+     - 337
+     - 958
 
-The 30 mismatch samples at ff_hot_high on SKY130 have a mean of 4.288 mA and a sigma of 0.094 mA, which gives 4.569 mA at mean plus 3 sigma.
+The 30 mismatch samples at ff_hot_high on SKY130 have a mean of 4.444 mA and a sigma of 0.113 mA, which gives 4.784 mA at mean plus 3 sigma.
 
 .. list-table:: SG13G2, currents in mA, voltages in V, margins (VDS - VDSAT) in mV
    :header-rows: 1
@@ -370,14 +370,14 @@ The 30 mismatch samples at ff_hot_high on SG13G2 have a mean of 4.431 mA and a s
 
 Three results of the sweep matter for later work.
 
-* The slow, cold, low-supply crossing carries 0.65 of the tt current on SKY130 and 0.58 on SG13G2, less than the 0.65 at which the point was chosen. The point is not evaluated there, and the crossings run on the core must show GA and NF at that crossing. The row ``lewrfcells:crossings`` says so.
+* The slow, cold, low-supply crossing carries 0.62 of the tt current on SKY130 and 0.58 on SG13G2, less than the 0.65 at which the point was chosen. The point is not evaluated there, and the crossings run on the core must show GA and NF at that crossing. The row ``lewrfcells:crossings`` says so.
 * ``vload`` of SG13G2 falls to 0.997 V at ff_hot_low. The plan's 1.0 V budget covers ss and the slow, cold crossing only, so the check does not judge this corner.
 * The kit's SKY130 mismatch scales with the square root of ``w l mult``. A device written with ``mult=1 m=N`` copies one finger's draw to all N fingers and overstates the spread, about twice in sigma at this point. The bias decks write ``mult=N m=N``, and the mismatch benches of the core must do the same.
 
 The maps
 --------
 
-``sizing/maps.tcl`` follows the method's sections 3.1 to 3.3. It characterises the CS stage (with the bench's degeneration L1 of 0.5 nH) and the CG stage alone for every finger count from 8 to 96 in steps of 8 and every gm/ID from 5 to 20 /V in steps of 0.5. It takes the finger count of the largest GA of each stage (the gain design) and of the smallest NF (the noise design). It then maps GA, NF and K of the cascade over (gm/ID)CS x (gm/ID)CG at those sizes. P1 is the pair of stage optima read on the map, and P2 is the map's own best point. As in the method, each stage carries the current that its size and gm/ID give, so the two currents differ across the map.
+``sizing/maps.tcl`` follows the method's sections 3.1 to 3.3. It characterises the CS stage (with the bench's degeneration L1 of 0.5 nH) and the CG stage alone for every finger count from 8 to 192 in steps of 8 (of 2 um on SKY130 and 4 um on SG13G2) and every gm/ID from 5 to 20 /V in steps of 0.5. It takes the finger count of the largest GA of each stage (the gain design) and of the smallest NF (the noise design). It then maps GA, NF and K of the cascade over (gm/ID)CS x (gm/ID)CG at those sizes. P1 is the pair of stage optima read on the map, and P2 is the map's own best point. As in the method, each stage carries the current that its size and gm/ID give, so the two currents differ across the map.
 
 .. list-table:: Stage optima
    :header-rows: 1
@@ -392,35 +392,35 @@ The maps
      - K
    * - SKY130
      - CS max gain
-     - 72
-     - 7
-     - 13.83
-     - 14.75
-     - 0.62
+     - 144
+     - 6.5
+     - 14.74
+     - 14.62
+     - 0.63
      - 0.784
    * - SKY130
      - CG max gain
-     - 96
-     - 13
-     - 5.82
-     - 12.69
-     - 0.62
+     - 192
+     - 12
+     - 6.41
+     - 12.41
+     - 0.61
      - 1.000
    * - SKY130
      - CS min noise
-     - 96
+     - 192
      - 5
-     - 29.53
-     - 14.29
-     - 0.44
-     - 0.905
+     - 28.61
+     - 14.28
+     - 0.45
+     - 0.898
    * - SKY130
      - CG min noise
-     - 96
+     - 192
      - 5
-     - 33.23
-     - 11.56
-     - 0.33
+     - 31.77
+     - 11.52
+     - 0.34
      - 1.000
    * - SG13G2
      - CS max gain
@@ -432,27 +432,27 @@ The maps
      - 0.754
    * - SG13G2
      - CG max gain
-     - 96
+     - 192
      - 6.5
-     - 26.42
-     - 13.38
-     - 0.30
+     - 52.84
+     - 13.54
+     - 0.19
      - 1.000
    * - SG13G2
      - CS min noise
-     - 96
+     - 192
      - 5
-     - 38.06
-     - 12.40
-     - 0.33
-     - 0.936
+     - 76.11
+     - 10.62
+     - 0.21
+     - 0.986
    * - SG13G2
      - CG min noise
-     - 96
+     - 192
      - 5
-     - 45.82
-     - 13.25
-     - 0.23
+     - 91.64
+     - 13.37
+     - 0.15
      - 1.000
 
 .. list-table:: P1 and P2 of both designs
@@ -467,41 +467,41 @@ The maps
      - K
    * - SKY130
      - gain P1
-     - 7 / 13
-     - 13.83 / 5.82
-     - 27.52
-     - 0.64
-     - 1.004
+     - 6.5 / 12
+     - 14.74 / 6.41
+     - 27.12
+     - 0.65
+     - 1.002
    * - SKY130
      - gain P2
-     - 6.5 / 13.5
-     - 15.42 / 5.17
-     - 27.54
-     - 0.62
-     - 1.028
+     - 6 / 13
+     - 16.61 / 5.07
+     - 27.16
+     - 0.63
+     - 1.041
    * - SKY130
      - noise P1 = P2
      - 5 / 5
-     - 29.53 / 33.23
-     - 25.93
-     - 0.45
-     - 0.999
+     - 28.61 / 31.77
+     - 25.88
+     - 0.46
+     - 0.996
    * - SG13G2
      - gain P1 = P2
      - 7 / 6.5
-     - 13.80 / 26.42
-     - 26.80
-     - 0.61
-     - 0.825
+     - 13.80 / 52.84
+     - 26.82
+     - 0.60
+     - 0.820
    * - SG13G2
      - noise P1 = P2
      - 5 / 5
-     - 38.06 / 45.82
-     - 25.69
-     - 0.34
-     - 0.971
+     - 76.11 / 91.64
+     - 23.96
+     - 0.23
+     - 1.005
 
-The maps reproduce the method, and they also show why its points cannot be the design. Every optimum sits at the largest size or the lowest gm/ID of the grid, and its current is 5 to 45 mA a stage, far above the current budget. More current and more width keep improving GA and NF as long as nothing limits them. With the gate at an ideal ground and no gate resistance, the CG stage has K of exactly 1, because its Y matrix then has real off-diagonal entries. Several gain-design points have K under 1, since the maps leave out the output resistor RD that the core uses for stability.
+The maps reproduce the method, and they also show why its points cannot be the design. Every optimum except the gain optimum of the CS stage sits at the largest size of the grid, and the noise optima also sit at its lowest gm/ID. Their currents are 5 to 92 mA a stage, far above the current budget. More current and more width keep improving GA and NF as long as nothing limits them. With the gate at an ideal ground and no gate resistance, the CG stage has K of exactly 1, because its Y matrix then has real off-diagonal entries. Several gain-design points have K under 1, since the maps leave out the output resistor RD that the core uses for stability.
 
 The figures below are the gain design's GA and K maps and the noise design's NF map. ``make sizing`` draws all six maps of each kit with gnuplot into ``build/sizing/KIT/maps/``, and these copies of three of them were made by ``sizing/maps.tcl`` in that run.
 
@@ -530,47 +530,50 @@ The reference current follows from M3's own sweep at M1's gate voltage. M3 sits 
    * - Figure
      - SKY130
      - SG13G2
-   * - M1 fingers (4 um wide)
-     - 40
+   * - Finger
+     - 2 um x 0.15 um
+     - 4 um x 0.13 um
+   * - M1 fingers
+     - 104
      - 72
    * - M2 fingers
-     - 16
+     - 40
      - 40
    * - M3 fingers
-     - 2
+     - 4
      - 2
    * - M1 and M2 current at tt
-     - 2.785 mA
+     - 2.821 mA
      - 2.668 mA
    * - (gm/ID)CS / (gm/ID)CG at tt
-     - 11.72 / 8.06 /V
+     - 12.36 / 8.63 /V
      - 13.51 / 10.66 /V
    * - GA / NF / K at tt
-     - 13.40 dB / 1.61 dB / 3.40
+     - 13.72 dB / 1.52 dB / 3.38
      - 13.35 dB / 1.47 dB / 2.90
    * - M1 current at ss
-     - 1.810 mA
+     - 1.834 mA
      - 1.734 mA
    * - GA / NF at ss, 85 C
-     - 10.62 dB / 2.48 dB
+     - 10.53 dB / 2.46 dB
      - 10.51 dB / 2.26 dB
    * - M1 gate / M2 gate / node / vload
-     - 0.823 / 1.394 / 0.45 / 1.500 V
+     - 0.813 / 1.385 / 0.45 / 1.494 V
      - 0.534 / 0.882 / 0.30 / 1.116 V
    * - R1 / R2 / RB1 / RB2
-     - 3.87 / 10.0 / 2.64 / 34.9 kohm
+     - 4.91 / 10.0 / 2.71 / 34.6 kohm
      - 6.29 / 10.0 / 5.85 / 22.0 kohm
    * - RF / RD
-     - 100 / 600 ohm
+     - 102 / 600 ohm
      - 30 / 600 ohm
    * - CF / CG
      - 20 / 2 pF
      - 40 / 2 pF
    * - conjugate-match source / load impedance
-     - 49.7 + j246.7 / 357.4 + j233.9 ohm
+     - 43.7 + j196.3 / 322.4 + j237.2 ohm
      - 30.6 + j116.6 / 225.7 + j237.7 ohm
 
-GA and NF here are the method's figures between 50 ohm ports, without matching networks. The sp and noise benches add the matching networks and will read higher gain. The conjugate-match impedances are the method's values of its section 3.4 and are given for reference only. The benches compute their own matching values from ngspice, as the design review's finding 4 requires. The binding margin on both kits is GA at ss, 0.62 dB and 0.51 dB above 10 dB.
+GA and NF here are the method's figures between 50 ohm ports, without matching networks. The sp and noise benches add the matching networks and will read higher gain. The conjugate-match impedances are the method's values of its section 3.4 and are given for reference only. The benches compute their own matching values from ngspice, as the design review's finding 4 requires. The binding margin on both kits is GA at ss, 0.53 dB and 0.51 dB above 10 dB.
 
 The sizing file
 ---------------
@@ -621,110 +624,110 @@ An entry passes when its magnitude error is at most 1 dB and its phase error at 
      - Status
    * - cs
      - s11
-     - -0.63
-     - -0.63
-     - +0.00
-     - -22.0
-     - -21.2
-     - -0.8
+     - -0.87
+     - -0.88
+     - +0.01
+     - -27.6
+     - -27.2
+     - -0.4
      - ok
    * - cs
      - s12
-     - -25.51
-     - -25.48
-     - -0.04
-     - 78.8
-     - 79.1
-     - -0.2
+     - -23.48
+     - -23.47
+     - -0.02
+     - 75.1
+     - 75.2
+     - -0.1
      - ok
    * - cs
      - s21
-     - 8.77
-     - 8.60
-     - +0.16
-     - 147.3
-     - 147.0
-     - +0.4
+     - 9.05
+     - 8.86
+     - +0.19
+     - 141.9
+     - 141.3
+     - +0.7
      - ok
    * - cs
      - s22
-     - -2.04
-     - -2.00
-     - -0.03
-     - -12.4
-     - -12.5
-     - +0.1
+     - -2.31
+     - -2.27
+     - -0.04
+     - -17.0
+     - -17.0
+     - +0.0
      - ok
    * - cg
      - s11
-     - -19.22
-     - -20.66
-     - +1.44
-     - -163.1
-     - -164.9
-     - +1.8
+     - -16.60
+     - -17.61
+     - +1.01
+     - -166.2
+     - -167.7
+     - +1.6
      - listed miss
    * - cg
      - s12
-     - -25.02
-     - -25.11
-     - +0.09
-     - -3.7
-     - -3.2
+     - -24.69
+     - -24.79
+     - +0.11
+     - -4.5
+     - -3.9
      - -0.5
      - ok
    * - cg
      - s21
-     - 0.85
-     - 0.73
-     - +0.12
-     - -3.7
-     - -3.9
+     - 1.14
+     - 1.03
+     - +0.11
+     - -4.5
+     - -4.7
      - +0.2
      - ok
    * - cg
      - s22
-     - -0.50
-     - -0.50
+     - -0.52
+     - -0.52
      - -0.01
-     - -3.7
-     - -3.7
+     - -4.7
+     - -4.7
      - +0.0
      - ok
    * - cascode
      - s11
-     - -0.61
-     - -0.61
-     - +0.00
-     - -21.1
-     - -20.4
-     - -0.7
+     - -0.82
+     - -0.83
+     - +0.01
+     - -26.1
+     - -25.9
+     - -0.2
      - ok
    * - cascode
      - s12
-     - -51.25
-     - -51.20
-     - -0.05
-     - 74.8
-     - 75.7
-     - -1.0
+     - -49.10
+     - -49.09
+     - -0.01
+     - 70.9
+     - 71.7
+     - -0.7
      - ok
    * - cascode
      - s21
-     - 8.89
-     - 8.72
-     - +0.18
-     - 143.3
-     - 142.9
-     - +0.4
+     - 9.26
+     - 9.06
+     - +0.21
+     - 137.8
+     - 137.0
+     - +0.8
      - ok
    * - cascode
      - s22
-     - -0.11
-     - -0.11
+     - -0.14
+     - -0.13
      - -0.00
-     - -4.5
-     - -4.5
+     - -5.7
+     - -5.6
      - -0.0
      - ok
 
@@ -858,16 +861,16 @@ An entry passes when its magnitude error is at most 1 dB and its phase error at 
      - Phase
    * - SKY130
      - cs
-     - +0.16 dB (s21)
-     - -0.8 degrees (s11)
+     - +0.19 dB (s21)
+     - +0.7 degrees (s21)
    * - SKY130
      - cg
-     - +1.44 dB (s11)
-     - +1.8 degrees (s11)
+     - +1.01 dB (s11)
+     - +1.6 degrees (s11)
    * - SKY130
      - cascode
-     - +0.18 dB (s21)
-     - -1.0 degrees (s12)
+     - +0.21 dB (s21)
+     - +0.8 degrees (s21)
    * - SG13G2
      - cs
      - +0.32 dB (s12)
@@ -881,9 +884,9 @@ An entry passes when its magnitude error is at most 1 dB and its phase error at 
      - +0.26 dB (s12)
      - -3.5 degrees (s11)
 
-The operating point of the run is close to the method's. On SKY130 M1 draws 2.780 mA against the method's 2.785 mA, and on SG13G2 2.643 mA against 2.667 mA. The cascode node sits within 1 mV of the sizing's node voltage on both kits.
+The operating point of the run is close to the method's. On SKY130 M1 draws 2.802 mA against the method's 2.821 mA, and on SG13G2 2.643 mA against 2.667 mA. The cascode node sits within 1 mV of the sizing's node voltage on both kits.
 
-One entry misses, S11 of the SKY130 CG stage, by 1.44 dB. It is listed in ``signoff/pending`` and does not fail CI. The entry lies near the match null, at -19 dB, where the input conductance of the stage is within a few percent of 20 mS. A 2% error of that conductance then moves S11 by about 1.3 dB, while the same error moves the large entries by hundredths of a dB. The miss was narrowed in three steps. The first two ran on earlier sizings, so their figures are not those of the tables above.
+One entry misses, S11 of the SKY130 CG stage, by 1.01 dB. It is listed in ``signoff/pending`` and does not fail CI. The entry lies near the match null, at -17 dB, where the input conductance of the stage, about 26 mS, is close to the 20 mS of the port. The method's conductance is 3% above the simulated one, and an error of 3% there moves S11 by about 0.9 dB, while the same error moves the large entries by hundredths of a dB. The miss was narrowed in three steps. The first two ran on earlier sizings, so their figures are not those of the tables above.
 
 .. list-table::
    :header-rows: 1
@@ -896,14 +899,14 @@ One entry misses, S11 of the SKY130 CG stage, by 1.44 dB. It is listed in ``sign
    * - each device characterised at its own VDS and VSB, on a point of 56 and 16 fingers
      - CG S11 +1.24 dB, CG S12 +1.38 dB and cascode S12 +1.30 dB, with every other entry within 0.25 dB
    * - the Early voltage taken row by row from the sweep instead of one median, on the chosen point
-     - CG S12 +0.09 dB and cascode S12 -0.05 dB. CG S11 remains at +1.44 dB
+     - CG S12 +0.11 dB and cascode S12 -0.01 dB. CG S11 remains at +1.01 dB
 
-The remaining error lies in the CG input admittance, gm + gmb + gds loaded by the output port and the source-side capacitances. A 2% error there is within what the method's single n and its Table 1 capacitances can be expected to give, so the miss stays listed rather than tuned away.
+The remaining error lies in the CG input admittance, gm + gmb + gds loaded by the output port and the source-side capacitances. A 3% error there is within what the method's single n and its Table 1 capacitances can be expected to give, so the miss stays listed rather than tuned away.
 
 Speed
 -----
 
-``make speed KIT=K`` runs ``sizing/speed.tcl``. It evaluates a 3 x 3 patch of the map around the chosen point in two ways. The Tcl method forms both devices, both stage matrices, the cascade, GA, K and the Friis noise figure, 200 times a point. ngspice runs one ``.sp`` of the cascode a point, with its VGS values from the method, timed from start to exit. The ratio is the mean of the ngspice time over the Tcl time of each point. The table gives the means of the nine points of one run of each kit on a machine of 8 cores. Earlier runs of the same script gave Tcl times of 2.2 to 3.2 ms a point, so the times move by up to a half between runs, and only the order of the ratio carries meaning.
+``make speed KIT=K`` runs ``sizing/speed.tcl``. It evaluates a 3 x 3 patch of the map around the chosen point in two ways. The Tcl method forms both devices, both stage matrices, the cascade, GA, K and the Friis noise figure, 200 times a point. ngspice runs one ``.sp`` of the cascode a point, with its VGS values from the method, timed from start to exit. The ratio is the mean of the ngspice time over the Tcl time of each point. The table gives the means of the nine points of one run of each kit on a machine of 8 cores. Runs of the same script have given Tcl times of 2.2 to 3.8 ms a point, so the times move by up to three quarters between runs, and only the order of the ratio carries meaning.
 
 .. list-table::
    :header-rows: 1
@@ -915,11 +918,11 @@ Speed
      - Kit load in ngspice
      - ngspice analysis alone
    * - SKY130
-     - 3.35 ms
-     - 5.15 s
-     - 1536
-     - 5.12 s
-     - 0.71 ms
+     - 3.83 ms
+     - 6.81 s
+     - 1776
+     - 6.77 s
+     - 0.68 ms
    * - SG13G2
      - 3.75 ms
      - 161 ms
@@ -927,7 +930,7 @@ Speed
      - 143 ms
      - 1.05 ms
 
-Almost all of the ngspice time is the kit load. The analysis alone takes less time than a Tcl point, so a deck that loads the kit once and steps the bias in a ``.control`` loop would close most of the gap. Over the full map of 31 x 31 points, one ngspice run a point would take about 80 minutes on SKY130 and 2.5 minutes on SG13G2, against about 3 s in Tcl. The method's speed comes from skipping the simulator, not from faster arithmetic. ``build/sizing/KIT/speed/speed.txt`` holds the figure of every point.
+Almost all of the ngspice time is the kit load. The analysis alone takes less time than a Tcl point, so a deck that loads the kit once and steps the bias in a ``.control`` loop would close most of the gap. Over the full map of 31 x 31 points, one ngspice run a point would take about 110 minutes on SKY130 and 2.5 minutes on SG13G2, against about 4 s in Tcl. The method's speed comes from skipping the simulator, not from faster arithmetic. ``build/sizing/KIT/speed/speed.txt`` holds the figure of every point.
 
 What is not covered
 -------------------

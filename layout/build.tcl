@@ -38,7 +38,14 @@ proc write_views {out cell} {
 
     # Magic's LEF writer always prints three Diagnostic lines for a cell.
     # They report progress, not a fault.
-    lef write [file join $out lef $cell]
+    # The core's PINs are only its labelled metal3 squares, and the rest of
+    # each net goes under OBS. A gallery cell keeps its whole nets as PINs,
+    # because its labels mark a single contact of a bar or ring.
+    set options {}
+    if {$cell eq "lna_core"} {
+        set options -pinonly
+    }
+    lef write [file join $out lef $cell] {*}$options
     set here [pwd]
     cd [file join $out mag]
     foreach name [cellname list allcells] {

@@ -17,11 +17,11 @@ set gallery {
     rfmos_min       {rfmos -dev nfet_01v8 -w 0.42 -l 0.15 -nf 1 -gate one_end} {-type ptap -dnw 0}
     ring_ptap       {rfmos -dev nfet_01v8 -w 2 -l 0.15 -nf 4 -gate both_ends} {-type ptap -dnw 0}
     ring_dnw        {rfmos -dev nfet_01v8 -w 2 -l 0.15 -nf 4 -gate both_ends} {-type ptap -dnw 1}
-    stack_core       {stack -dev nfet_01v8 -shared_diff 0 -cs {-w 4 -l 0.15 -nf 40 -gate both_ends} -cg {-w 4 -l 0.15 -nf 16 -gate one_end}} {-type ptap -dnw 0}
+    stack_core       {stack -dev nfet_01v8 -shared_diff 0 -cs {-w 2 -l 0.15 -nf 104 -gate both_ends} -cg {-w 2 -l 0.15 -nf 40 -gate one_end}} {-type ptap -dnw 0}
     stack_shared     {stack -dev nfet_01v8 -shared_diff 1 -cs {-w 4 -l 0.15 -nf 8 -gate one_end} -cg {-w 4 -l 0.15 -nf 8 -gate one_end}} {-type ptap -dnw 0}
     stack_min_split  {stack -dev nfet_01v8 -shared_diff 0 -cs {-w 0.42 -l 0.15 -nf 1 -gate one_end} -cg {-w 0.42 -l 0.15 -nf 1 -gate one_end}} {-type ptap -dnw 0}
     stack_min_shared {stack -dev nfet_01v8 -shared_diff 1 -cs {-w 0.42 -l 0.15 -nf 1 -gate one_end} -cg {-w 0.42 -l 0.15 -nf 1 -gate one_end}} {-type ptap -dnw 0}
-    mirror_core        {mirror -dev nfet_01v8 -ratio 2:40 -dummies 2 -centroid 1 -w 4 -l 0.15}   {-type ptap -dnw 0}
+    mirror_core        {mirror -dev nfet_01v8 -ratio 4:104 -dummies 2 -centroid 1}   {-type ptap -dnw 0}
     mirror_min         {mirror -dev nfet_01v8 -ratio 2:2 -dummies 0 -centroid 0 -w 0.42 -l 0.15} {-type ptap -dnw 0}
     mirror_min_centred {mirror -dev nfet_01v8 -ratio 2:4 -dummies 1 -centroid 1 -w 0.42 -l 0.15} {-type ptap -dnw 0}
     mirror_1_20        {mirror -ratio 1:20 -dummies 2 -centroid 1}   {-type ptap -dnw 0}
@@ -33,6 +33,7 @@ set gallery {
     res_10k {res -dev res_xhigh_po -r 10000 -w 1.41} {-type ptap -dnw 0}
     res_600 {res -dev res_xhigh_po -r 600 -w 5.73}   {-type ptap -dnw 0}
     res_min {res -dev res_xhigh_po -r 3549 -w 0.35}  {-type ptap -dnw 0}
-    res_35k {res -dev res_xhigh_po -r 34857 -w 1.41} {-type ptap -dnw 0}
+    res_35k {res -dev res_xhigh_po -r 34635 -w 1.41} {-type ptap -dnw 0}
     res_100 {res -dev res_generic_po -r 99.978 -w 5} {-type ptap -dnw 0}
+    res_rf  {res -dev res_high_po -r 101.93 -w 5.73} {-type ptap -dnw 0}
 }

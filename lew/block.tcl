@@ -178,6 +178,21 @@ proc ::lew::block_via {x1 y1 x2 y2 from to} {
     }
 }
 
+# Feed a resistor head from metal1 to metal4 over a pad beside it
+# A head is about 1 um tall, too little room for the contacts of a resistor
+# that carries the supply current, so the pad reaches out from the head's
+# outer edge by a given length and takes the contacts of every level.
+proc ::lew::block_feed {box side reach} {
+    lassign $box x1 y1 x2 y2
+    if {$side eq "up"} {
+        set pad [list $x1 $y2 $x2 [expr {$y2 + $reach}]]
+    } else {
+        set pad [list $x1 [expr {$y1 - $reach}] $x2 $y1]
+    }
+    rect m1 {*}$pad
+    block_via {*}[block_inset $pad 100] 1 4
+}
+
 # Shrink a box given in nm on every side
 proc ::lew::block_inset {box distance} {
     return [grow $box [expr {-$distance}]]
@@ -247,11 +262,15 @@ proc ::lew::block_island {name} {
     set reference [list $rx1 $ry1 $rx2 $ey2]
 
     # M3 source to the dummy's plate and down to the island's floor
+    # The floor is wider than 3 um, so it stands 0.4 um below M3's source bar
+    # and meets it through a neck under the dummy. M3's drain strips end
+    # closer to the bar than the wide-metal spacing (met2.3a) allows.
     lassign [block_port ${name}_M3 s $m3_x 0] sx1 sy1 sx2 sy2
     lassign [dict get $ports s] px1 py1 px2 py2
     rect m2 $sx1 $sy1 $dx2 $sy2
-    set floor [list $sx1 $py1 $dx2 $sy2]
+    set floor [list $sx1 $py1 $dx2 [expr {$sy1 - 400}]]
     rect m2 {*}$floor
+    rect m2 $dx1 [lindex $floor 3] $dx2 $sy1
 
     # pads that the core routes reach
     # M1's and M2's gates are reached on the metal1 link at the left end of
@@ -263,6 +282,7 @@ proc ::lew::block_island {name} {
         rfin [list $ax1 $ay1 [expr {$ax1 + $link - [rule_nm m2_space]}] $ay2] \
         gate2 [list $bx1 $by1 [expr {$bx1 + $link - [rule_nm m2_space]}] $by2] \
         src [dict get $ports s] \
+        node [dict get $ports x] \
         rfout [dict get $ports d] \
         reference $reference \
         vss $floor]
@@ -335,6 +355,12 @@ proc ::lew::block_core {name island} {
     magic::property lew_parts $parts
 }
 
+# Label an inner net on a metal box in nm, without making it a port
+proc ::lew::block_label {name key box} {
+    set_box {*}$box
+    magic::label $name c [layer $key]
+}
+
 # Give a port box of a placed part in the core's frame
 proc ::lew::block_pin {name placed part port} {
     return [block_port ${name}_$part $port {*}[dict get $placed $part]]
@@ -346,6 +372,7 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     set route [nm $block_route]
     set half [expr {$route / 2}]
     set space [nm 0.3]
+    set feed_reach [nm 3.0]
     lassign $ring_box ix1 iy1 ix2 iy2
     lassign $cf_box fx1 fy1 fx2 fy2
     lassign $cg_box gx1 gy1 gx2 gy2
@@ -366,20 +393,35 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     set ntap_top [expr {$iy2 - $ntap_shrink - $tap_in}]
 
     # src: the source strap under a via2 array, fed from its middle
+    # The route is twice the route width, since its metal3 adds to M1's
+    # source resistance, which the input match has little room for.
     set src [dict get $island src]
     block_via {*}[block_inset $src 200] 2 3
     rect m3 {*}$src
     lassign [block_middle $src] src_x src_y
+    set src_width [expr {2 * $route}]
     set channel_y [expr {$fy2 + 3 * $route}]
-    set src_end [list [expr {$fx1 + $half}] $channel_y]
-    block_route m3 $route [list $src_x [lindex $src 1] $src_x $channel_y {*}$src_end]
+    set src_y [expr {$channel_y + $half}]
+    set src_end [list [expr {$fx1 + $route}] $src_y]
+    block_route m3 $src_width [list $src_x [lindex $src 1] $src_x $src_y {*}$src_end]
+
+    # Double the src route on metal4 up to R1's route down to the vload rail
+    lassign [block_middle [block_pin $name $placed R1 plus]] r1_x
+    set band_low [expr {$src_y - $route + 100}]
+    set band_high [expr {$src_y + $route - 100}]
+    set band_left [expr {$r1_x + $half + $space + 200}]
+    block_via $band_left $band_low [expr {$src_x + $route - 100}] $band_high 3 4
+    block_via [expr {$src_x - $route + 100}] $band_high [expr {$src_x + $route - 100}] [expr {[lindex $src 1] - 100}] 3 4
     dict set port_boxes src [list $fx1 [expr {$channel_y - $half}] [expr {$fx1 + $route}] [expr {$channel_y + $half}]]
 
     # rfin: M1's gate link to R2's minus head and on to the left edge
+    # The contacts fill the link from the lower bus to the upper one, since
+    # they stand in series with every finger's gate.
     lassign [dict get $island rfin] ax1 ay1 ax2 ay2
-    set link_via [list [expr {$ax1 + 100}] [expr {$ay1 - 2800}] [expr {$ax2 - 100}] [expr {$ay1 - 1400}]]
+    set lower_bus [expr {[lindex $src 3] + [rule_nm m2_space]}]
+    set link_via [list [expr {$ax1 + 100}] [expr {$lower_bus + 100}] [expr {$ax2 - 100}] [expr {$ay1 - 100}]]
     block_via {*}$link_via 1 3
-    set rfin_y [lindex $link_via 3]
+    set rfin_y [expr {$ay1 - 1400}]
     set r2_minus [block_pin $name $placed R2 minus]
     set r2_via [block_inset $r2_minus 350]
     block_via {*}$r2_via 1 3
@@ -401,18 +443,29 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     block_route m4 $route [list $r2_x $r1_y $r1_x $r1_y]
 
     # vload: a metal4 rail over CF's top bus, fed along its whole width
+    # The rail runs on under CG to the core's right edge, which CG sets when
+    # a wide island pushes it past CF.
     set cf_bus [block_pin $name $placed CF top]
     set rail_top [expr {$fy2 + $route}]
+    set right_edge [expr {max($fx2, $gx2)}]
     rect m4 $fx1 [lindex $cf_bus 1] $fx2 $rail_top
+    if {$right_edge > $fx2} {
+        rect m4 $fx2 [expr {$rail_top - $route}] $right_edge $rail_top
+    }
+    # RF carries the supply current, so its head is fed from a pad below it.
     foreach {part port} {R1 plus RD minus RF minus RB1 plus} {
         set head [block_pin $name $placed $part $port]
-        block_via {*}[block_inset $head 350] 1 4
+        if {$part eq "RF"} {
+            block_feed $head down $feed_reach
+        } else {
+            block_via {*}[block_inset $head 350] 1 4
+        }
         lassign [block_middle $head] x y
         block_route m4 $route [list $x $y $x [expr {$rail_top - $half}]]
     }
     # Stand the port above the rail's top edge, clear of CF's last unit by
     # the MIM spacing to other metal3 (capm.11).
-    set vload_box [list [expr {$fx2 - $route}] [expr {$rail_top - $half}] $fx2 [expr {$rail_top + $half}]]
+    set vload_box [list [expr {$right_edge - $route}] [expr {$rail_top - $half}] $right_edge [expr {$rail_top + $half}]]
     block_via {*}[block_inset $vload_box 300] 3 4
     dict set port_boxes vload $vload_box
 
@@ -426,7 +479,7 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     rect m1 [expr {$vx1 + 200}] $tie_low [expr {$vx2 - 200}] $by2
     rect via1 [expr {$vx1 + 300}] [expr {$tie_low + 100}] [expr {$vx2 - 300}] [expr {$by1 - 30}]
     # Stand the spine right of the src route, on the p-tap frame's lower side
-    set spine_x [expr {$src_x + $route + $space + 200}]
+    set spine_x [expr {$src_x + $src_width / 2 + $half + $space + 200}]
     set frame_right [expr {$lx2 + $ptap_outer - $tap_in}]
     if {$spine_x + $half > $frame_right - 200} {
         error "lew::block: the island is too narrow to tie its p-tap ring to vss beside the src route"
@@ -438,8 +491,11 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     block_route m3 $route [list $spine_x $spine_top $spine_x [expr {$fy2 - $half}]]
 
     # vss: CG's bottom plate down to CF's plate, and RB2's minus head to CG
+    # The strap ends short of the vload port at the core's right edge, which
+    # a wide island pushes CG towards.
     set cg_middle [lindex [block_middle $cg_box] 0]
-    rect m3 [expr {$cg_middle - 5 * $route}] [expr {$fy2 - $route}] [expr {$cg_middle + 5 * $route}] [expr {$gy1 + $route}]
+    set strap_right [expr {min($cg_middle + 5 * $route, $right_edge - $route - 2 * $space)}]
+    rect m3 [expr {$cg_middle - 5 * $route}] [expr {$fy2 - $route}] $strap_right [expr {$gy1 + $route}]
     set rb2_minus [block_pin $name $placed RB2 minus]
     block_via {*}[block_inset $rb2_minus 350] 1 3
     lassign [block_middle $rb2_minus] x y
@@ -449,7 +505,7 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     # The rail keeps vss whole without CF's plate, so that a core without CF
     # still has one vss net.
     set vss_y [expr {$channel_y - $route - $space - $half}]
-    rect m3 $fx1 [expr {$vss_y - $half}] [expr {$cg_middle + 5 * $route}] [expr {$vss_y + $half}]
+    rect m3 $fx1 [expr {$vss_y - $half}] $strap_right [expr {$vss_y + $half}]
     dict set port_boxes vss [list $fx1 [expr {$vss_y - $half}] [expr {$fx1 + $route}] [expr {$vss_y + $half}]]
 
     # rfout: M2's drain bar up to a track above the island, down to RD
@@ -461,39 +517,49 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     set rd_plus [block_pin $name $placed RD plus]
     block_via {*}[block_inset $rd_plus 350] 1 4
     lassign [block_middle $rd_plus] rd_x rd_y
-    block_route m3 $route [list $drain_x $drain_y $drain_x $track_y [expr {$fx2 - $half}] $track_y]
+    block_route m3 $route [list $drain_x $drain_y $drain_x $track_y [expr {$right_edge - $half}] $track_y]
     set turn [list [expr {$rd_x - $half}] [expr {$track_y - $half}] [expr {$rd_x + $half}] [expr {$track_y + $half}]]
     block_via {*}[block_inset $turn 300] 3 4
     block_route m4 $route [list $rd_x $track_y $rd_x $rd_y]
-    dict set port_boxes rfout [list [expr {$fx2 - $route}] [expr {$track_y - $half}] $fx2 [expr {$track_y + $half}]]
+    dict set port_boxes rfout [list [expr {$right_edge - $route}] [expr {$track_y - $half}] $right_edge [expr {$track_y + $half}]]
 
     # gate2: M2's gate link to RB1, RB2 and CG's top plate
     lassign [dict get $island gate2] ax1 ay1 ax2 ay2
     set link_via [list [expr {$ax1 + 100}] [expr {$ay1 - 2800}] [expr {$ax2 - 100}] [expr {$ay1 - 1400}]]
     block_via {*}$link_via 1 3
-    set gate_y [expr {[lindex $link_via 1] + $half}]
     lassign [block_middle $link_via] link_x
     set rb1_minus [block_pin $name $placed RB1 minus]
     set rb2_plus [block_pin $name $placed RB2 plus]
     set end_x [expr {$gx1 - $space - $route}]
-    block_route m3 $route [list $link_x [lindex $link_via 3] $link_x $gate_y $end_x $gate_y]
-    # Reach RB2's heads with narrow routes, since its two heads stand only
-    # 0.1 um apart and each route carries a bias current of microamperes.
+
+    # Run a narrow route between the output resistors' top heads, with RF's
+    # feed pad, and M2's drain bar, which rfout leaves upwards on metal3.
+    # Each route of gate2 carries a bias current of microamperes.
     set narrow [nm 0.8]
-    foreach head [list $rb1_minus $rb2_plus] width [list $route $narrow] {
+    set heads_top [expr {[lindex [block_pin $name $placed RF plus] 3] + $feed_reach}]
+    foreach {part port} {RD plus RB1 minus RB2 plus RB2 minus} {
+        set heads_top [expr {max($heads_top, [lindex [block_pin $name $placed $part $port] 3])}]
+    }
+    set gate_y [expr {max([lindex $link_via 1] + $narrow / 2, $heads_top + $space + $narrow / 2)}]
+    set drain_low [lindex [dict get $island rfout] 1]
+    if {$gate_y + $narrow / 2 + $space > $drain_low} {
+        error "lew::block: the gate2 route finds no room between the output resistors' heads and M2's drain bar"
+    }
+    block_route m3 $narrow [list $link_x [lindex $link_via 3] $link_x $gate_y $end_x $gate_y]
+    foreach head [list $rb1_minus $rb2_plus] {
         block_via {*}[block_inset $head 350] 1 3
         lassign [block_middle $head] x y
-        block_route m3 $width [list $x $gate_y $x $y]
+        block_route m3 $narrow [list $x $gate_y $x $y]
     }
     set cg_bus [block_pin $name $placed CG top]
-    set turn [list [expr {$end_x - $half}] [expr {$gate_y - $half}] [expr {$end_x + $half}] [expr {$gate_y + $half}]]
-    block_via {*}[block_inset $turn 300] 3 4
+    set turn [list [expr {$end_x - $half}] [expr {$gate_y - $narrow / 2}] [expr {$end_x + $half}] [expr {$gate_y + $narrow / 2}]]
+    block_via {*}[block_inset $turn 100] 3 4
     lassign [block_middle $cg_bus] bus_x bus_y
     block_route m4 $route [list $end_x $gate_y $end_x $bus_y $bus_x $bus_y]
 
     # vdd: RF's plus head up to the top edge, and the deep n-well's ring
     set rf_plus [block_pin $name $placed RF plus]
-    block_via {*}[block_inset $rf_plus 350] 1 4
+    block_feed $rf_plus up $feed_reach
     lassign [block_middle $rf_plus] rf_x rf_y
     set top_y [expr {$track_y + $half + $space + $route}]
     block_route m4 $route [list $rf_x $rf_y $rf_x [expr {$top_y - $half}]]
@@ -513,4 +579,13 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
         rect m3 {*}[dict get $port_boxes $port]
         port $port m3 {*}[dict get $port_boxes $port]
     }
+
+    # names of the inner nets that the benches reach
+    # Magic joins a label only to paint of the cell that holds it, so each
+    # label stands on a copy of the net's metal in the core's own cell.
+    set node [block_inset [dict get $island node] 100]
+    rect m2 {*}$node
+    block_label node m2 $node
+    block_label reference m3 [block_inset [dict get $island reference] 100]
+    block_label gate2 m3 $link_via
 }

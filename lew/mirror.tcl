@@ -254,9 +254,13 @@ proc ::lew::draw_mirror {name device width length roles nets} {
     }
 
     # source bar on metal1 below the row
+    # The source bar is as wide as the kit's current density asks for the
+    # core's supply current on metal1, which also keeps the drop along it
+    # from starving the output fingers far from the source port.
     set bar_width [nm 1.0]
+    set source_width [nm [current_width m1 [supply_current]]]
     set source_top [expr {-$m1_space}]
-    set source_bottom [expr {$source_top - $bar_width}]
+    set source_bottom [expr {$source_top - $source_width}]
     set overhang [expr {($via_metal - $licon) / 2}]
     set source_bar [list [expr {$edge - $overhang}] $source_bottom \
         [expr {$edge + $fingers * $pitch + $licon + $overhang}] $source_top]

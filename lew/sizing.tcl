@@ -5,7 +5,7 @@ namespace eval ::lew::sizing {
     variable models {
         sky130 {
             transistor {sky130_fd_pr__nfet_01v8}
-            resistor {sky130_fd_pr__res_xhigh_po sky130_fd_pr__res_generic_po}
+            resistor {sky130_fd_pr__res_xhigh_po sky130_fd_pr__res_high_po sky130_fd_pr__res_generic_po}
             capacitor {sky130_fd_pr__cap_mim_m3_1}
         }
         ihp {

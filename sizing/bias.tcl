@@ -91,7 +91,7 @@ proc bias::resistor {kit name first second entry} {
     set width [dict get $entry width]
     set length [dict get $entry length]
     switch -- $kit,$model {
-        sky130,sky130_fd_pr__res_xhigh_po {
+        sky130,sky130_fd_pr__res_xhigh_po - sky130,sky130_fd_pr__res_high_po {
             return "x$name $first $second 0 $model w=[format %.6g [expr {$width * 1e6}]] l=[format %.6g [expr {$length * 1e6}]]"
         }
         sky130,sky130_fd_pr__res_generic_po {

@@ -8,16 +8,16 @@ supply 1.8
 temperature 27
 
 # Transistors: finger width and length in m
-m1 {model sky130_fd_pr__nfet_01v8 finger_width 4e-06 length 1.5e-07 fingers 40}
-m2 {model sky130_fd_pr__nfet_01v8 finger_width 4e-06 length 1.5e-07 fingers 16}
-m3 {model sky130_fd_pr__nfet_01v8 finger_width 4e-06 length 1.5e-07 fingers 2}
+m1 {model sky130_fd_pr__nfet_01v8 finger_width 2e-06 length 1.5e-07 fingers 104}
+m2 {model sky130_fd_pr__nfet_01v8 finger_width 2e-06 length 1.5e-07 fingers 40}
+m3 {model sky130_fd_pr__nfet_01v8 finger_width 2e-06 length 1.5e-07 fingers 4}
 
 # Resistors: width and length in m, nominal ohms at tt and 27 C
-r1 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 2.585e-06 ohms 3866.6}
+r1 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 3.29e-06 ohms 4907.9}
 r2 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 6.735e-06 ohms 9996.6}
-rf {model sky130_fd_pr__res_generic_po width 5e-06 length 1.0255e-05 ohms 99.978}
-rb1 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 1.755e-06 ohms 2640.5}
-rb2 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 2.3565e-05 ohms 34857}
+rf {model sky130_fd_pr__res_high_po width 5.73e-06 length 5.15e-07 ohms 101.93}
+rb1 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 1.805e-06 ohms 2714.4}
+rb2 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 2.3415e-05 ohms 34635}
 rd {model sky130_fd_pr__res_xhigh_po width 5.73e-06 length 1.61e-06 ohms 599.59}
 
 # Capacitors: unit cell width and length in m, cell count, farads asked for
@@ -25,11 +25,11 @@ cf {model sky130_fd_pr__cap_mim_m3_1 width 3e-05 length 3e-05 count 12 farads 2e
 cg {model sky130_fd_pr__cap_mim_m3_1 width 3e-05 length 3e-05 count 2 farads 2e-12}
 
 # Bias at tt: currents in A, voltages in V, gm/ID in 1/V
-bias {idd 0.003 m1_current 0.0027849 reference_current 0.00017512 divider_current 4e-05 m1_gate 0.82321 m2_gate 1.3944 node 0.45 vload 1.5 m1_gm_id 11.721 m2_gm_id 8.0576}
+bias {idd 0.003 m1_current 0.0028214 reference_current 0.00013863 divider_current 4e-05 m1_gate 0.81331 m2_gate 1.3853 node 0.45 vload 1.494 m1_gm_id 12.361 m2_gm_id 8.6344}
 
 # Bench elements outside the core: degeneration inductor in H
 bench {l1 5e-10}
 
 # Figures of the method, for reference only: dB, currents in A, source and load
 # impedances of the simultaneous conjugate match in ohm
-method {tt {ga_db 13.401 nf_db 1.6078 k 3.4006} ss {ga_db 10.616 nf_db 2.4832 current 0.0018102} input_impedance {49.661 246.66} output_impedance {357.41 233.9}}
+method {tt {ga_db 13.723 nf_db 1.5247 k 3.385} ss {ga_db 10.525 nf_db 2.464 current 0.0018339} input_impedance {43.694 196.25} output_impedance {322.4 237.17}}

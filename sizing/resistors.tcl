@@ -10,14 +10,15 @@ namespace eval resistors {
     variable widths
     dict set widths sky130 {
         "sky130_fd_pr__res_xhigh_po comes only in the kit's widths 0.35, 0.69, 1.41, 2.85 and 5.73 um."
-        "sky130_fd_pr__res_generic_po takes any drawn width."
+        "sky130_fd_pr__res_high_po comes in the same widths."
+        "Both take a model length of at least 0.51 um, Magic's least body of 0.35 um (poly.1a) and the 0.16 um that its extraction adds."
     }
     dict set widths ihp {
         "rppd takes any width of at least 0.5 um (Rppd.a) and a body of at least 0.5 um (Rppd.e)."
     }
 
     # Least body length of each kit, where its rules set one
-    variable least_lengths {sky130 {} ihp 0.5e-6}
+    variable least_lengths {sky130 0.51e-6 ihp 0.5e-6}
 
     # Largest departure of a row from the straight line
     variable tolerance 0.002

@@ -24,13 +24,15 @@ xd2 d2 0 0 sky130_fd_pr__res_xhigh_po w=5.73 l=4
 vd3 d3 0 dc {drop}
 xd3 d3 0 0 sky130_fd_pr__res_xhigh_po w=5.73 l=16
 
-* Kind supply: res_generic_po at 5 um for RF, which carries the whole supply current
+* Kind supply: res_high_po at 5.73 um for RF, which carries the whole supply current
+* Its model holds the contacted heads, so the schematic simulates what the
+* layout extracts.
 vf1 f1 0 dc {drop}
-xf1 f1 0 sky130_fd_pr__res_generic_po w=5 l=1
+xf1 f1 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.51
 vf2 f2 0 dc {drop}
-xf2 f2 0 sky130_fd_pr__res_generic_po w=5 l=3
+xf2 f2 0 0 sky130_fd_pr__res_high_po w=5.73 l=2
 vf3 f3 0 dc {drop}
-xf3 f3 0 sky130_fd_pr__res_generic_po w=5 l=10
+xf3 f3 0 0 sky130_fd_pr__res_high_po w=5.73 l=8
 
 .control
 set num_threads=1
@@ -57,11 +59,11 @@ echo "load sky130_fd_pr__res_xhigh_po 5.73e-6 4e-6 $&ohms" >> resistors.txt
 let ohms = drop / (-i(vd3))
 echo "load sky130_fd_pr__res_xhigh_po 5.73e-6 16e-6 $&ohms" >> resistors.txt
 let ohms = drop / (-i(vf1))
-echo "supply sky130_fd_pr__res_generic_po 5e-6 1e-6 $&ohms" >> resistors.txt
+echo "supply sky130_fd_pr__res_high_po 5.73e-6 0.51e-6 $&ohms" >> resistors.txt
 let ohms = drop / (-i(vf2))
-echo "supply sky130_fd_pr__res_generic_po 5e-6 3e-6 $&ohms" >> resistors.txt
+echo "supply sky130_fd_pr__res_high_po 5.73e-6 2e-6 $&ohms" >> resistors.txt
 let ohms = drop / (-i(vf3))
-echo "supply sky130_fd_pr__res_generic_po 5e-6 10e-6 $&ohms" >> resistors.txt
+echo "supply sky130_fd_pr__res_high_po 5.73e-6 8e-6 $&ohms" >> resistors.txt
 echo "resistors: sky130 wrote 9 rows"
 .endc
 .end

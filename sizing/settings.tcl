@@ -7,9 +7,13 @@
 # the GA and NF targets are the budget's at tt and the specification's at ss.
 # The chooser asks margin_db beyond every target, which covers the largest
 # S21 error that the agreement check has shown on either kit.
-# RF is 100 ohm on SKY130, where the ss headroom allows it and the larger
-# drop narrows the spread of the current; SG13G2 keeps 30 ohm for its 1.0 V
-# rail at ss.
+# RF is about 100 ohm on SKY130, where the ss headroom allows it and the
+# larger drop narrows the spread of the current. It is 102 ohm there, the
+# value of a res_high_po of 5.73 um near its least length, whose model holds
+# its contacted heads. SG13G2 keeps 30 ohm for its 1.0 V rail at ss.
+# The SKY130 fingers are 2 um wide (the sweep deck's width), since 4 um
+# fingers gave M1 10.4 ohm of gate resistance after extraction against the
+# budget's 10 ohm. M3 then takes 4 fingers for the reference current of 2.
 dict set settings sky130 {
     supply 1.8
     current 3.0e-3
@@ -25,10 +29,10 @@ dict set settings sky130 {
     rd 600
     rg 0
     node 0.45
-    m3_fingers 2
+    m3_fingers 4
     m3_vds 0.8
     divider_current 40e-6
-    resistors {r2 10000 rf 100}
+    resistors {r2 10000 rf 102}
     resistor_roles {r1 bias r2 bias rf supply rb1 bias rb2 bias rd load}
     cf 20e-12
     cg 2e-12
@@ -64,10 +68,10 @@ dict set settings ihp {
 }
 
 # Set the grids of the maps
-# Finger counts of 4 um run from 8 to 96, and gm/ID spans the range that the
-# constants were fitted on.
+# Finger counts run from 8 to 192, of 2 um on SKY130 and 4 um on SG13G2, and
+# gm/ID spans the range that the constants were fitted on.
 dict set settings grid {
-    fingers {8 16 24 32 40 48 56 64 72 80 88 96}
+    fingers {8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 128 136 144 152 160 168 176 184 192}
     gm_id_low 5.0
     gm_id_high 20.0
     gm_id_step 0.5

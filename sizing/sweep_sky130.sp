@@ -3,10 +3,10 @@ SKY130 gm/ID sweep
 * Kit, corner, temperature and bias, written by sizing/run_sweep.sh
 .include corner.spice
 
-* Finger form of the drawn rfmos: 4 um x 0.15 um, one finger a unit, m = finger count
+* Finger form of the drawn rfmos: 2 um x 0.15 um, one finger a unit, m = finger count
 * Each finger carries the junction area and perimeter that the kit's schematic
 * symbol gives a single finger, 0.29 um of diffusion on each side.
-.param width=4 length=0.15 diffusion=0.29
+.param width=2 length=0.15 diffusion=0.29
 .param area={width*diffusion} perimeter={2*(width+diffusion)}
 
 * Bias
@@ -32,7 +32,7 @@ let vsb = -@vbulk[dc]
 let vgs_stop = 1.8 + 0.001
 
 * Table header
-echo "# SKY130 nfet_01v8, 4 um x 0.15 um fingers" > sweep.txt
+echo "# SKY130 nfet_01v8, 2 um x 0.15 um fingers" > sweep.txt
 echo "# written by sizing/sweep_sky130.sp; capacitances positive, overlap and junction apart" >> sweep.txt
 echo "fingers vgs vds id gm gds gmb cgg cgs cgd cgb cgs_ov cgd_ov cjd cjs width length ad vsb" >> sweep.txt
 
@@ -88,8 +88,8 @@ echo "cj $&cj" >> kit.txt
 destroy
 
 * Overlap capacitance of the model card
-* The binned card for 4 um x 0.15 um is number 24 of nshort_model.
-let cov = @xf24:nshort_model.24[cgdo]
+* The binned card for 2 um x 0.15 um is number 32 of nshort_model.
+let cov = @xf24:nshort_model.32[cgdo]
 echo "cov $&cov" >> kit.txt
 
 * Weak inversion

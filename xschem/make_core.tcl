@@ -22,7 +22,7 @@ set ports {rfin src rfout vload vdd vss}
 # The nets follow the symbol's pins, which are drain, gate, source and body
 # for a transistor, plus, minus and body for a resistor, and top and bottom
 # for a capacitor. A resistor whose symbol has no body pin takes its body net
-# as an attribute (rppd) or leaves it out (res_generic_po).
+# as an attribute (rppd).
 set devices {
     M1  m1  {node rfin src vss}
     M2  m2  {rfout gate2 node vss}
@@ -58,7 +58,7 @@ set symbols {
         }
         resistor {
             sky130_fd_pr__res_xhigh_po {symbol sky130_fd_pr/res_xhigh_po_WIDTH.sym pins {P {0 -30} M {0 30} B {-20 0}}}
-            sky130_fd_pr__res_generic_po {symbol sky130_fd_pr/res_generic_po.sym pins {P {0 -30} M {0 30}} body none}
+            sky130_fd_pr__res_high_po {symbol sky130_fd_pr/res_high_po_WIDTH.sym pins {P {0 -30} M {0 30} B {-20 0}}}
         }
         capacitor {
             sky130_fd_pr__cap_mim_m3_1 {symbol sky130_fd_pr/cap_mim_m3_1.sym pins {c0 {0 -30} c1 {0 30}}}
@@ -82,23 +82,6 @@ proc um {metres} {
     return [format %.6g [expr {$metres * 1e6}]]
 }
 
-# Give the body that lew::res draws for a res_generic_po, in um
-# The kit model leaves the contacted heads out, so lew::res draws the body
-# shorter by the heads' resistance and the layout extracts to the value.
-# LVS compares this length, so the schematic writes the drawn body.
-proc generic_length {kit entry} {
-    lew::load_kit make_core $kit
-    set device [dict get [set ::lew::kit::${kit}::devices] res_generic_po]
-    set width [um [dict get $entry width]]
-    set grid [lindex [set ::lew::kit::${kit}::grid] 0]
-    set most [lindex [dict get [set ::lew::kit::${kit}::limits] res_legs] 0]
-    lassign [::lew::res_legs $device [dict get $entry ohms] $width $grid $most] count length
-    if {$count != 1} {
-        fail "RF needs $count legs of res_generic_po, but the schematic writes one"
-    }
-    return [format %g $length]
-}
-
 # Write the attributes of one kit device
 proc attributes {kit kind name entry {body ""}} {
     set model [dict get $entry model]
@@ -115,13 +98,8 @@ proc attributes {kit kind name entry {body ""}} {
                 "model=[string map {sky130_fd_pr__ {}} $model]" "spiceprefix=X"] \n]
         }
         sky130,resistor {
-            set short [string map {sky130_fd_pr__ {}} $model]
-            if {$model eq "sky130_fd_pr__res_xhigh_po"} {
-                set short ${short}_[width_tag [dict get $entry width]]
-                return [join [list "name=$name" "L=[um [dict get $entry length]]" \
-                    "model=$short" "spiceprefix=X" "mult=1"] \n]
-            }
-            return [join [list "name=$name" "W=[um [dict get $entry width]]" "L=[generic_length $kit $entry]" \
+            set short [string map {sky130_fd_pr__ {}} $model]_[width_tag [dict get $entry width]]
+            return [join [list "name=$name" "L=[um [dict get $entry length]]" \
                 "model=$short" "spiceprefix=X" "mult=1"] \n]
         }
         sky130,capacitor {
@@ -151,7 +129,7 @@ proc attributes {kit kind name entry {body ""}} {
     fail "kit $kit has no $kind symbols"
 }
 
-# Name the kit's fixed width of res_xhigh_po
+# Name the kit's fixed width of res_xhigh_po and res_high_po
 proc width_tag {metres} {
     set width [um $metres]
     foreach tag {0p35 0p69 1p41 2p85 5p73} {
@@ -159,7 +137,7 @@ proc width_tag {metres} {
             return $tag
         }
     }
-    fail "res_xhigh_po has no symbol of width $width um"
+    fail "the kit's poly resistors have no symbol of width $width um"
 }
 
 # Find a symbol and its pins for a device

@@ -1,10 +1,11 @@
 mirror characterisation bench, mirror_core
 
 * Force the reference current into the diode
-* 139.2 uA into the 2 reference fingers sets the 40 output fingers at the
-* core's M1 current of 2.785 mA (m1_current in sizing/lna_sky130.tcl) times
-* 2/40. The gate port joins the reference drain.
-iref 0 dref dc 139.2u
+* 138.63 uA into the 4 reference fingers is the core's reference current
+* (reference_current in sizing/lna_sky130.tcl), so that every finger runs at
+* the current density of the core's M3. The gate port joins the reference
+* drain.
+iref 0 dref dc 138.63u
 xdut dref dout dref 0 0 mirror_core
 
 * Hold the output drain at the reference drain voltage
@@ -19,14 +20,14 @@ set num_threads=1
 
 * Measure the currents and the diode voltage
 op
-let iref_ua = 139.2
+let iref_ua = 138.63
 let iout_ua = i(vsense) * 1e6
 let vgs_v = v(dref)
 print iout_ua
 print vgs_v
 
-* Refer the output current to the ratio 2:40
-let ratio_error_pct = 100 * ((iout_ua / iref_ua) / (40 / 2) - 1)
+* Refer the output current to the ratio 4:104
+let ratio_error_pct = 100 * ((iout_ua / iref_ua) / (104 / 4) - 1)
 print ratio_error_pct
 .endc
 

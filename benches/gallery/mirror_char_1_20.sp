@@ -1,11 +1,11 @@
 mirror characterisation bench, mirror_1_20
 
 * Force the reference current into the diode
-* 69.6 uA into the one reference finger gives every finger the current
-* density of mirror_core (139.2 uA into 2 fingers), so that the two mirrors
-* compare at one bias and the 20 output fingers carry 1.392 mA. The gate port
-* joins the reference drain.
-iref 0 dref dc 69.6u
+* 34.6575 uA into the one reference finger gives every finger the current
+* density of mirror_core (138.63 uA into 4 fingers), so that the two mirrors
+* compare at one bias and the 20 output fingers carry 693.15 uA. The gate
+* port joins the reference drain.
+iref 0 dref dc 34.6575u
 xdut dref dout dref 0 0 mirror_1_20
 
 * Hold the output drain at the reference drain voltage
@@ -20,7 +20,7 @@ set num_threads=1
 
 * Measure the currents and the diode voltage
 op
-let iref_ua = 69.6
+let iref_ua = 34.6575
 let iout_ua = i(vsense) * 1e6
 let vgs_v = v(dref)
 print iout_ua

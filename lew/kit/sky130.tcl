@@ -26,7 +26,7 @@ namespace eval ::lew::kit::sky130 {
     # Default the MOSFET commands to the core's finger
     # The values are those of m1 in sizing/lna_sky130.tcl, and a test holds
     # them equal.
-    variable core_finger {-dev nfet_01v8 -w 4 -l 0.15}
+    variable core_finger {-dev nfet_01v8 -w 2 -l 0.15}
 
     # Upper limits where the kit sets none
     # Each is a value and its reason. The core's area budget is 0.04 mm2
@@ -209,6 +209,39 @@ namespace eval ::lew::kit::sky130 {
         head_length {2.16 licon.1c}
     }
 
+    # Model terms of res_high_po at tt
+    # The subcircuit sky130_fd_pr__res_high_po in the kit's
+    # combined/continuous/models_resistors.spice is a head of
+    #   345.8312 / (W' + 0.1558)
+    # for both contacted ends together, in series with a body of
+    #   325 * (L + 0.247) / W'
+    # with W' = W - 0.001 - 0.0672 * max(0.69 - W, 0), the sheet resistance
+    # sw_sky130_fd_pr__res_high_po_rs = 325 ohm from parameters_res_nom.spice
+    # and sw_poly_head_res = 1 and sw_polycd = 0 at tt. Both terms are plain
+    # resistors of the model, so the heads show in a schematic's simulation.
+    # lew counts each of the two heads as half the model's head. L is the
+    # model's length, which Magic extracts as the drawn body plus 0.16 um, as
+    # for res_xhigh_po, whose heads and contacts it shares.
+    dict set devices res_high_po {
+        model sky130_fd_pr__res_high_po
+        type resistor
+        body ppres
+        head xres_cont
+        widths {{0.35 0.69 1.41 2.85 5.73} sky130_fd_pr__res_high_po_*}
+        length_min {0.50 lmin}
+        body_min {0.35 poly.1a}
+        sheet {325.0 sw_sky130_fd_pr__res_high_po_rs}
+        length_offset {-0.247 leff}
+        width_offset {0.001 rbody_dw}
+        crowding {0.0672 weff}
+        crowding_width {0.69 weff}
+        head_ohm_um {172.9156 rhead_ps}
+        head_width {0.1558 rhead}
+        length_extracted {0.16 l=l+0.16}
+        leg_space {0.21 poly.2}
+        head_length {2.16 licon.1c}
+    }
+
     # Model terms of res_generic_po at tt
     # The subcircuit sky130_fd_pr__res_generic_po in the kit's
     # combined/continuous/models_resistors.spice is one resistor of
@@ -260,11 +293,13 @@ namespace eval ::lew::kit::sky130 {
     dict set rules res_to_diff     {0.48 poly.9}
 
     # Magic layers of the resistor body and its contacted heads
-    # Magic's GDS writer adds the p+ and URPM implants, the nitride poly cut
-    # and the poly resistor marker to xpolyres and xpolycontact, and the poly
+    # Magic's GDS writer adds the p+ implant, the nitride poly cut and the
+    # poly resistor marker to xpolyres, ppolyres and xpolycontact, with the
+    # URPM implant on xpolyres and the RPM implant on ppolyres, and the poly
     # resistor marker to npolyres. The heads of npolyres are plain poly with
     # poly contacts.
     dict set layers xres      xpolyres
+    dict set layers ppres     ppolyres
     dict set layers xres_cont xpolycontact
     dict set layers poly_res  npolyres
 }

@@ -64,18 +64,6 @@ proc planned_decap {entry} {
     return [list [dict get $plan side] [dict get $plan units]]
 }
 
-# Give the body in um that lew::res draws for a SKY130 res_generic_po
-# The kit model leaves the heads out, so lew::res draws the body shorter
-# than the sizing file's length, and LVS holds the schematic to it.
-proc planned_generic {entry} {
-    set space [lew::load_kit schematic sky130]
-    set device [dict get [set ${space}::devices] res_generic_po]
-    set grid [lindex [set ${space}::grid] 0]
-    set most [lindex [dict get [set ${space}::limits] res_legs] 0]
-    set width [expr {[dict get $entry width] * 1e6}]
-    return [lindex [lew::res_legs $device [dict get $entry ohms] $width $grid $most] 1]
-}
-
 # Give the entries that the kit's netlist must hold
 # These are the sizing file's entries and the layout's dummies, each dummy
 # an entry of the device it copies with its own finger count and nodes.
@@ -137,15 +125,9 @@ proc size_differences {devices sizing {kit sky130}} {
                 }
             }
             sky130,resistor {
-                set model [dict get $entry model]
                 set width [expr {[dict get $entry width] * 1e6}]
-                if {$model eq "sky130_fd_pr__res_xhigh_po"} {
-                    set model ${model}_[string map {. p} [format %.2f $width]]
-                    set wanted [list model $model l [expr {[dict get $entry length] * 1e6}] m 1]
-                } else {
-                    set wanted [list model $model w $width l [planned_generic $entry] m 1]
-                    set source lew::res
-                }
+                set model [dict get $entry model]_[string map {. p} [format %.2f $width]]
+                set wanted [list model $model l [expr {[dict get $entry length] * 1e6}] m 1]
             }
             sky130,capacitor {
                 lassign [planned_decap $entry] side units
@@ -273,16 +255,16 @@ test typed-no-value {a CF without its value stops the generator} -body {
 set sizing [lew::read_sizing $sizing_file(sky130) sky130]
 set sample {
 .subckt lna_core rfin src rfout vload vdd vss
-XM1 node rfin src vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 mult=40 m=40
-XM2 rfout gate2 node vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 mult=16 m=16
-XM3 reference reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 mult=2 m=2
-XM4 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 mult=1 m=1
-XR1 reference vload vss sky130_fd_pr__res_xhigh_po_1p41 L=2.585 mult=1 m=1
+XM1 node rfin src vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=104 m=104
+XM2 rfout gate2 node vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=40 m=40
+XM3 reference reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=4 m=4
+XM4 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
+XR1 reference vload vss sky130_fd_pr__res_xhigh_po_1p41 L=3.29 mult=1 m=1
 XR2 rfin reference vss sky130_fd_pr__res_xhigh_po_1p41 L=6.735 mult=1 m=1
-XRB1 gate2 vload vss sky130_fd_pr__res_xhigh_po_1p41 L=1.755 mult=1 m=1
-XRB2 vss gate2 vss sky130_fd_pr__res_xhigh_po_1p41 L=23.565 mult=1 m=1
+XRB1 gate2 vload vss sky130_fd_pr__res_xhigh_po_1p41 L=1.805 mult=1 m=1
+XRB2 vss gate2 vss sky130_fd_pr__res_xhigh_po_1p41 L=23.415 mult=1 m=1
 XRD vload rfout vss sky130_fd_pr__res_xhigh_po_5p73 L=1.61 mult=1 m=1
-XRF vload vdd sky130_fd_pr__res_generic_po W=5 L=8.505 m=1
+XRF vload vdd vss sky130_fd_pr__res_high_po_5p73 L=0.515 mult=1 m=1
 XCF vload vss sky130_fd_pr__cap_mim_m3_1 W=28.72 L=28.72 MF=12 m=12
 XCG gate2 vss sky130_fd_pr__cap_mim_m3_1 W=22.215 L=22.215 MF=2 m=2
 .ends
@@ -293,12 +275,12 @@ test compare-sample {the sample netlist matches the sizing file and the layout} 
 } -result {}
 
 test compare-fingers {a halved M1 is named} -body {
-    size_differences [netlist_devices [string map {{mult=40 m=40} {mult=20 m=20}} $sample]] $sizing
-} -result {{XM1: mult is 20, the sizing file asks 40} {XM1: m is 20, the sizing file asks 40}}
+    size_differences [netlist_devices [string map {{mult=104 m=104} {mult=52 m=52}} $sample]] $sizing
+} -result {{XM1: mult is 52, the sizing file asks 104} {XM1: m is 52, the sizing file asks 104}}
 
 test compare-mult-only {m without the same mult is named} -body {
-    size_differences [netlist_devices [string map {{mult=16 m=16} {mult=1 m=16}} $sample]] $sizing
-} -result {{XM2: mult is 1, the sizing file asks 16}}
+    size_differences [netlist_devices [string map {{mult=40 m=40} {mult=1 m=40}} $sample]] $sizing
+} -result {{XM2: mult is 1, the sizing file asks 40}}
 
 test compare-missing {a missing decap is named} -body {
     set text [regsub -line {^XCF .*$} $sample {}]
@@ -337,19 +319,19 @@ test compare-dummy-nodes {an M4 dummy with its drain off vss is named} -body {
 } -result {{XM4: nodes is node vss vss vss, the layout's dummy asks vss vss vss vss}}
 
 test compare-dummy-fingers {an M4 dummy of two fingers or of another width is named} -body {
-    set text [string map {{W=4 nf=1 mult=1 m=1} {W=4 nf=1 mult=2 m=2}} $sample]
-    set wide [string map {{W=4 nf=1 mult=1 m=1} {W=5 nf=1 mult=1 m=1}} $sample]
+    set text [string map {{W=2 nf=1 mult=1 m=1} {W=2 nf=1 mult=2 m=2}} $sample]
+    set wide [string map {{W=2 nf=1 mult=1 m=1} {W=5 nf=1 mult=1 m=1}} $sample]
     concat [size_differences [netlist_devices $text] $sizing] [size_differences [netlist_devices $wide] $sizing]
-} -result {{XM4: mult is 2, the layout's dummy asks 1} {XM4: m is 2, the layout's dummy asks 1} {XM4: w is 5, the layout's dummy asks 4.0}}
+} -result {{XM4: mult is 2, the layout's dummy asks 1} {XM4: m is 2, the layout's dummy asks 1} {XM4: w is 5, the layout's dummy asks 2.0}}
 
 test compare-resistor {a resistor of another length and one of another width are named} -body {
-    set text [string map {L=2.585 L=2.6 res_xhigh_po_5p73 res_xhigh_po_2p85} $sample]
+    set text [string map {L=3.29 L=3.3 res_xhigh_po_5p73 res_xhigh_po_2p85} $sample]
     size_differences [netlist_devices $text] $sizing
-} -result {{XR1: l is 2.6, the sizing file asks 2.585} {XRD: model is sky130_fd_pr__res_xhigh_po_2p85, the sizing file asks sky130_fd_pr__res_xhigh_po_5p73}}
+} -result {{XR1: l is 3.3, the sizing file asks 3.29} {XRD: model is sky130_fd_pr__res_xhigh_po_2p85, the sizing file asks sky130_fd_pr__res_xhigh_po_5p73}}
 
 test compare-garbled {a size that is not a number is named} -body {
-    size_differences [netlist_devices [string map {L=1.755 L=abc} $sample]] $sizing
-} -result {{XRB1: l is abc, the sizing file asks 1.755}}
+    size_differences [netlist_devices [string map {L=1.805 L=abc} $sample]] $sizing
+} -match glob -result {{XRB1: l is abc, the sizing file asks 1.805*}}
 
 test compare-ihp-fingers {a halved SG13G2 M1 is named} -body {
     set text [string map {{w=288u l=0.13u ng=72} {w=144u l=0.13u ng=36}} [schematic_text $netlist(ihp)]]

@@ -46,7 +46,7 @@ def read_signoff_figures(text, bench, corner, names):
     return figures
 
 
-def run_signoff(bench, out, netlist=NETLIST, config=CONFIG):
+def run_signoff(bench, out, netlist=NETLIST, config=CONFIG, missed=()):
     # Refuse a run that cannot start
     if shutil.which("signoff") is None:
         raise RuntimeError("signoff is not on the path")
@@ -59,6 +59,10 @@ def run_signoff(bench, out, netlist=NETLIST, config=CONFIG):
     print("running", " ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     print(result.stdout, result.stderr)
-    if result.returncode != 0:
+    # Take a run whose only failures are the rows that the caller expects
+    # to miss on the schematic
+    missed_rows = set(re.findall(r"^row (\S+), missed on the schematic", result.stdout, re.MULTILINE))
+    expected = result.returncode == 1 and missed_rows and missed_rows <= set(missed)
+    if result.returncode != 0 and not expected:
         raise RuntimeError(f"signoff sim {bench} exited with {result.returncode}")
     return result.stdout, out / "spec" / bench / CORNER

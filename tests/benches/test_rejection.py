@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from signoff_figures import CORNER, NETLIST, parse_number, read_signoff_figures, run_signoff
+from signoff_figures import CORNER, parse_number, read_signoff_figures, run_signoff
 
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -59,25 +59,7 @@ def read_sizing_entry(text, name):
     return dict(zip(words[0::2], words[1::2]))
 
 
-# Model terms of res_generic_po at tt: sheet resistance and width offset
-GENERIC_SHEET = 48.2
-GENERIC_WIDTH_OFFSET = 0.056
-
-
-def netlist_rf(netlist_text):
-    # Read RF's body from the core netlist and give its model value
-    # The schematic writes the body that lew::res draws, shorter than the
-    # sizing file's by the heads that the kit model leaves out, so the bench
-    # simulates this value and not the sizing file's.
-    found = re.findall(r"^XRF\s+\S+\s+\S+\s+sky130_fd_pr__res_generic_po\s+W=(\S+)\s+L=(\S+)", netlist_text, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"netlist holds {len(found)} res_generic_po lines of RF, expected 1")
-    width = parse_number(found[0][0], "RF W")
-    length = parse_number(found[0][1], "RF L")
-    return GENERIC_SHEET * length / (width - GENERIC_WIDTH_OFFSET)
-
-
-def filter_values(sizing_text, matching_text, netlist_text=None):
+def filter_values(sizing_text, matching_text):
     # Read RF and CF from the sizing file
     # The schematic's CF is the array that lew::decap draws, which reaches the
     # entry's farads within a grid step of its side, so the value asked for
@@ -90,8 +72,6 @@ def filter_values(sizing_text, matching_text, netlist_text=None):
             raise ValueError(f"sizing entry {what} has no {key}")
     values["rf"] = parse_number(rf_entry["ohms"], "rf ohms")
     values["cf"] = parse_number(cf_entry["farads"], "cf farads")
-    if netlist_text is not None:
-        values["rf"] = netlist_rf(netlist_text)
 
     # Read ld and cout from the matching include
     for name in ("ld", "cout"):
@@ -110,7 +90,7 @@ def simulated():
 
 @functools.lru_cache(maxsize=None)
 def design_values():
-    values = filter_values(SIZING.read_text(), MATCHING.read_text(), NETLIST.read_text())
+    values = filter_values(SIZING.read_text(), MATCHING.read_text())
     print("filter at tt:", ", ".join(f"{name} {value:.5g}" for name, value in values.items()))
     return values
 
@@ -163,7 +143,7 @@ def test_comparison_limit(offset, passes):
 
 # Readers
 SIZING_CASE = """\
-rf {model sky130_fd_pr__res_generic_po width 5e-06 length 1.0255e-05 ohms 99.978}
+rf {model sky130_fd_pr__res_high_po width 5.73e-06 length 5.15e-07 ohms 101.93}
 cf {model sky130_fd_pr__cap_mim_m3_1 width 3e-05 length 3e-05 count 12 farads 2e-11}
 """
 MATCHING_CASE = ".param ld = 9.03781e-09\n.param cout = 4.2998e-13\n"
@@ -172,7 +152,7 @@ MATCHING_CASE = ".param ld = 9.03781e-09\n.param cout = 4.2998e-13\n"
 def test_reader_takes_filter_values():
     values = filter_values(SIZING_CASE, MATCHING_CASE)
     print(values)
-    assert values["rf"] == 99.978
+    assert values["rf"] == 101.93
     assert values["cf"] == 2e-11
     assert values["ld"] == 9.03781e-09
     assert values["cout"] == 4.2998e-13
@@ -180,7 +160,7 @@ def test_reader_takes_filter_values():
 
 @pytest.mark.parametrize("sizing, matching, message", [
     (SIZING_CASE.splitlines()[1], MATCHING_CASE, "0 entries rf"),
-    (SIZING_CASE.replace("ohms 99.978", "99.978"), MATCHING_CASE, "odd word count"),
+    (SIZING_CASE.replace("ohms 101.93", "101.93"), MATCHING_CASE, "odd word count"),
     (SIZING_CASE.replace("ohms", "farads"), MATCHING_CASE, "no ohms"),
     (SIZING_CASE.replace("farads 2e-11", "farads 2e-11F"), MATCHING_CASE, "cf farads is not a number"),
     (SIZING_CASE.replace(" farads 2e-11", ""), MATCHING_CASE, "cf has no farads"),
@@ -192,27 +172,6 @@ def test_reader_refuses_missing_or_garbled_value(sizing, matching, message):
     print("reading", repr(sizing), repr(matching))
     with pytest.raises(ValueError, match=message):
         filter_values(sizing, matching)
-
-
-NETLIST_CASE = "XRF vload vdd sky130_fd_pr__res_generic_po W=5 L=8.505 m=1\n"
-
-
-def test_netlist_reader_takes_rf():
-    # 48.2 * 8.505 / (5 - 0.056) = 82.916 ohm
-    value = netlist_rf(NETLIST_CASE)
-    print("RF from the netlist:", value)
-    assert value == pytest.approx(82.916, abs=0.001)
-
-
-@pytest.mark.parametrize("netlist, message", [
-    ("", "holds 0"),
-    (NETLIST_CASE * 2, "holds 2"),
-    (NETLIST_CASE.replace("L=8.505", "L=8.505u"), "RF L is not a number"),
-], ids=["missing", "twice", "garbled"])
-def test_netlist_reader_refuses(netlist, message):
-    print("reading", repr(netlist))
-    with pytest.raises(ValueError, match=message):
-        netlist_rf(netlist)
 
 
 SIGNOFF_LINE = "psrr tt: vg1_v=0.82451, rej_100m_db=42.244, rej_2g44_db=35.081\n"

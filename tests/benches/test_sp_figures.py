@@ -155,7 +155,9 @@ def greatest_delta(frequencies, matrices):
 @functools.lru_cache(maxsize=None)
 def measured():
     # Run the bench through signoff
-    output, run = run_signoff(BENCH, OUT / "signoff")
+    # The bench networks are matched to the extracted core, so the schematic
+    # misses the s11 row.
+    output, run = run_signoff(BENCH, OUT / "signoff", missed={"s11"})
     bench = read_signoff_figures(output, BENCH, CORNER, FIGURES)
     print("bench figures:", bench)
 
@@ -352,3 +354,9 @@ def test_missing_netlist_fails(tmp_path):
 def test_writer_needs_a_control_section():
     with pytest.raises(ValueError, match="no .endc"):
         add_writer("title\nxdut a b c d e 0 lna_core\n.end\n")
+
+
+def test_undeclared_schematic_miss_fails(tmp_path):
+    # A miss that the caller does not name still fails the run
+    with pytest.raises(RuntimeError, match="exited with 1"):
+        run_signoff(BENCH, tmp_path / "signoff", missed={"ga"})

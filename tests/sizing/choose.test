@@ -141,8 +141,9 @@ test evaluate-chain {the gain equals a direct chain of library calls} -body {
     set process [method::load_process [file join $choose_test::root sizing sky130 process.tcl]]
     set kit_settings {frequency 2.44e9 l1 0.5e-9 rg 0 rd 600}
     set figures [choose::evaluate [list $process $process] $kit_settings 24 16 2e-3]
-    set m1 [method::device $process [dict get $figures gm_id_cs] 4e-6 0.15e-6 24]
-    set m2 [method::device $process [dict get $figures gm_id_cg] 4e-6 0.15e-6 16]
+    set width [dict get $process finger_width]
+    set m1 [method::device $process [dict get $figures gm_id_cs] $width 0.15e-6 24]
+    set m2 [method::device $process [dict get $figures gm_id_cg] $width 0.15e-6 16]
     set cs [method::y_to_s [method::cs_y $m1 2.44e9 -l1 0.5e-9]]
     set whole [method::cascade [method::cascade $cs [method::y_to_s [method::cg_y $m2 2.44e9]]] \
         [method::shunt_s [expr {1.0 / 600}]]]

@@ -50,7 +50,7 @@ test block-from-required {the sizing file is required} -body {
 test block-finger-differs {an M2 finger other than M1's is refused before anything is drawn} -body {
     set file [block_sizing_with m2_wide {^m2 .*$} {m2 {model sky130_fd_pr__nfet_01v8 finger_width 5e-06 length 1.5e-07 fingers 16}}]
     refusal {lew::block t_m2 -kit sky130 -from $file}
-} -match glob -result {*M2 and M3 must have M1's finger of 4 um x 0.15 um*}
+} -match glob -result {*M2 and M3 must have M1's finger of 2 um x 0.15 um*}
 
 test block-late-refusal {a resistor refused after the transistors are drawn leaves no cell behind} -body {
     set file [block_sizing_with r1_low {^r1 .*$} {r1 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 2.585e-06 ohms 1}}]
@@ -132,8 +132,8 @@ test block-m3-finger {M3 has M1's finger width, length and orientation} -body {
     set m1 [lew::cell_property lna_core_t_M1 lew_rfmos]
     set m3 [lew::cell_property lna_core_t_M3 lew_rfmos]
     list [expr {[dict get $m1 -w] == [dict get $m3 -w]}] [expr {[dict get $m1 -l] == [dict get $m3 -l]}] \
-        [dict get $m3 -nf]
-} -result {1 1 2}
+        [expr {[dict get $m3 -nf] == [dict get $read m3 fingers]}]
+} -result {1 1 1}
 
 foreach {part key} {M1 m1 M2 m2 M3 m3} {
     test block-size-$part "$part is drawn with the sizing file's fingers" -body {
@@ -180,9 +180,10 @@ proc block_extracted_fingers {cell} {
     return $count
 }
 
-test block-extracted-devices {the core extracts as 59 transistor fingers, M1, M2, M3 and the dummy} -body {
-    block_extracted_fingers $core
-} -result 59
+test block-extracted-devices {the core extracts as the fingers of M1, M2, M3 and the dummy} -body {
+    expr {[block_extracted_fingers $core] - [dict get $read m1 fingers] - [dict get $read m2 fingers] \
+        - [dict get $read m3 fingers]}
+} -result 1
 
 # route width against the current-density rule
 # The rule asks for 0.74 um of metal3 or metal4 for 5 mA at 6.8 mA/um.

@@ -190,7 +190,7 @@ test limits-core-finger {the default finger is the core's M1 finger of the sizin
 test limits-mirror-defaults {a mirror without -dev, -w and -l takes the core's finger} -body {
     set property [lew::cell_property [lew::mirror -kit sky130 -ratio 1:20 -dummies 2 -centroid 1] lew_mirror]
     list [dict get $property -dev] [dict get $property -w] [dict get $property -l]
-} -result {nfet_01v8 4 0.15}
+} -result {nfet_01v8 2 0.15}
 
 # help
 foreach command {rfmos stack mirror ring decap res block} {

@@ -53,7 +53,7 @@ test lines-mirror-sky130 {the mirror line draws on SKY130} -body {
     lines_run sky130 mirror {
         lew::mirror -kit sky130 -ratio 1:20 -dummies 2 -centroid 1
     }
-} -result {exit 0 {DRAWN mirror_nfet_01v8_r1_20_d2_c1_w4_l0p15}}
+} -result {exit 0 {DRAWN mirror_nfet_01v8_r1_20_d2_c1_w2_l0p15}}
 
 test lines-decap-sky130 {the decap line draws on SKY130} -body {
     lines_run sky130 decap {

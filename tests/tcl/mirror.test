@@ -336,4 +336,41 @@ test mirror-grid-odd-sizes {odd sizes leave no vertex off the 5 nm grid} -body {
     list [off_grid_vertices mirror_grid_1 5] [off_grid_vertices mirror_grid_2 5]
 } -result {0 0}
 
+# source bar against the current-density rule
+# The source bar carries every finger's current to the s port, so it takes
+# the width that the kit's metal1 limit asks for the specification's supply
+# current, 1.79 um for 5 mA at 2.8 mA/um.
+proc mirror_source_narrow {cell {shrink 0}} {
+    set entry [lsearch -inline -index 0 [lew::cell_property $cell lew_ports] s]
+    if {![llength $entry]} {
+        error "$cell has no port s"
+    }
+    lassign [lrange $entry 1 5] key x1 y1 x2 y2
+    set height [expr {$y2 - $y1 - $shrink}]
+    set rule [lew::nm [lew::current_width m1 [lew::supply_current]]]
+    return [expr {$key eq "m1" && $height >= $rule ? {} : [list $key $height]}]
+}
+
+foreach {ratio centroid} {1:20 1 4:104 1 2:2 0} {
+    set cell mirror_t_bar_[string map {: _} $ratio]
+    test mirror-source-bar-$ratio "the source bar of a $ratio mirror carries the supply current" -body {
+        lew::mirror -kit sky130 -ratio $ratio -dummies 2 -centroid $centroid -name $cell
+        mirror_source_narrow $cell
+    } -result {}
+}
+
+test mirror-source-bar-rule {the rule asks 1.79 um of metal1 for 5 mA} -body {
+    lew::nm [lew::current_width m1 [lew::supply_current]]
+} -result 1790
+
+test mirror-source-bar-narrowed {a source bar one grid step narrower is named} -body {
+    mirror_source_narrow mirror_t_bar_1_20 5
+} -result {m1 1785}
+
+test mirror-source-bar-no-port {a cell without its s port is refused by the check} -body {
+    load mirror_t_bar_2_2
+    property lew_ports [lsearch -all -inline -not -index 0 [lew::cell_property mirror_t_bar_2_2 lew_ports] s]
+    list [catch {mirror_source_narrow mirror_t_bar_2_2} message] $message
+} -result {1 {mirror_t_bar_2_2 has no port s}}
+
 cleanupTests

@@ -51,12 +51,12 @@ test kit-unknown {an unknown kit is refused by name} -body {
 } -match glob -result {*-kit nokit is not a known kit*sky130*}
 
 test device-unknown {a device the kit lacks is refused} -body {
-    refusal {lew::res {*}[with $good -dev res_high_po] -name res_t_dev}
-} -match glob -result {*-dev res_high_po is not a device of kit sky130*}
+    refusal {lew::res {*}[with $good -dev rppd] -name res_t_dev}
+} -match glob -result {*-dev rppd is not a device of kit sky130*}
 
 test device-not-resistor {a transistor is refused as a resistor} -body {
     refusal {lew::res {*}[with $good -dev nfet_01v8] -name res_t_nfet}
-} -match glob -result {*-dev nfet_01v8 is an NMOS, but lew::res draws a resistor (resistors of kit sky130: res_generic_po, res_xhigh_po)*}
+} -match glob -result {*-dev nfet_01v8 is an NMOS, but lew::res draws a resistor (resistors of kit sky130: res_generic_po, res_high_po, res_xhigh_po)*}
 
 test device-missing {a missing device is refused} -body {
     refusal {lew::res {*}[without $good -dev] -name res_t_nodev}
@@ -697,7 +697,7 @@ foreach {label options message} {
     generic_value  {-dev res_generic_po -r abc -w 5}        {*-r abc is not a positive number of ohm}
     generic_nodev  {-r 100 -w 5}                            {*the res has no -dev}
     xhigh_width    {-dev res_xhigh_po -r 10000 -w 1.4}      {*-w 1.4 um is not a width of res_xhigh_po*}
-    other_device   {-dev res_high_po -r 1000 -w 1.41}       {*device res_high_po has no schematic here (only res_xhigh_po, res_generic_po)}
+    other_device   {-dev nfet_01v8 -r 1000 -w 1.41}         {*device nfet_01v8 has no schematic here (only res_xhigh_po, res_high_po, res_generic_po)}
 } {
     test schematic-refused-$label "a schematic with options $options is refused" -body {
         res_schematic res_refused_$label $options

@@ -20,8 +20,8 @@ proc kinds::res::check {cell words} {
 
     # device, value and width
     set dev [dict get $options -dev]
-    if {$dev ni {res_xhigh_po res_generic_po}} {
-        fail "$cell: device $dev has no schematic here (only res_xhigh_po, res_generic_po)"
+    if {$dev ni {res_xhigh_po res_high_po res_generic_po}} {
+        fail "$cell: device $dev has no schematic here (only res_xhigh_po, res_high_po, res_generic_po)"
     }
     set device [dict get $::lew::kit::sky130::devices $dev]
     set value [dict get $options -r]
@@ -69,17 +69,18 @@ proc kinds::res::describe {entry} {
 
 # Write one leg at a place
 # The extraction gives each leg as its own device, with plus on P and minus
-# on M. The symbol of each res_xhigh_po width writes L and mult, and has a
-# body pin. The res_generic_po symbol writes W as well, and has no body pin,
-# since its model has no substrate node.
+# on M. The symbol of each res_xhigh_po and res_high_po width writes L and
+# mult, and has a body pin. The res_generic_po symbol writes W as well, and
+# has no body pin, since its model has no substrate node.
 proc kinds::res::leg {dev name x y width length plus minus body} {
     set symbol $dev
-    if {$dev eq "res_xhigh_po"} {
-        set symbol res_xhigh_po_[string map {. p} $width]
+    set fixed [expr {$dev in {res_xhigh_po res_high_po}}]
+    if {$fixed} {
+        set symbol ${dev}_[string map {. p} $width]
     }
     set lines {}
     lappend lines "C {sky130_fd_pr/$symbol.sym} $x $y 0 0 {name=$name"
-    if {$dev ne "res_xhigh_po"} {
+    if {!$fixed} {
         lappend lines "W=$width"
     }
     lappend lines "L=$length"
@@ -89,7 +90,7 @@ proc kinds::res::leg {dev name x y width length plus minus body} {
     lappend lines "}"
     lappend lines {*}[pin_label $x [expr {$y - 30}] $plus 1]
     lappend lines {*}[pin_label $x [expr {$y + 30}] $minus 1]
-    if {$dev eq "res_xhigh_po"} {
+    if {$fixed} {
         lappend lines {*}[pin_label [expr {$x - 20}] $y $body -1]
     }
     return $lines

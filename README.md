@@ -17,7 +17,7 @@ Two commands cover normal use.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason.
 
-Today `make` ends `SIGNOFF OPEN` and still exits with status 0. The gallery and the SKY130 core's layout, extraction and binding rows pass, but the SKY130 fault on the GA row, the core's own layout faults, its hand-over views and the whole SG13G2 core stay open. `signoff/pending` lists each of them.
+Today `make` ends `SIGNOFF PASS`: the SKY130 gallery and core pass every check, row and fault. `make KIT=ihp` ends `SIGNOFF OPEN` and still exits with status 0, because the SG13G2 core has no layout yet. `signoff/pending` lists what stays open, among it the SG13G2 core, the hand-over views other than the SKY130 LEF, and the range crossings.
 
 ## Make targets
 
@@ -28,7 +28,7 @@ Every target takes `KIT=sky130` (the default) or `KIT=ihp`. Outputs go to `build
 | `layout` | `build/<kit>/mag/`, `gds/` and `lef/` for every gallery cell and for the core, drawn by `lew::block` from `sizing/lna_<kit>.tcl` |
 | `netlist` | `build/<kit>/netlist/<cell>.spice`, netlisted by xschem from `xschem/gallery/<kit>/`, and `build/<kit>/netlist/lna_core.spice` from `xschem/lna_core_<kit>.sch` |
 | `core-schematic` | `xschem/lna_core_<kit>.sch`, typed out from `sizing/lna_<kit>.tcl` |
-| `matching` | `benches/match_<kit>.spice`, the bench matching networks computed from the core at tt (see `doc/benches.rst`) |
+| `matching` | `benches/match_<kit>.spice`, the bench matching networks computed at tt from the extracted core of a kit whose core is laid out, and from the schematic of the other (see `doc/benches.rst`) |
 | `margins` | VDS - VDSAT of M1 and M2 on the core schematic at ss, 85 C and at ss, -40 C, low supply, failing under 50 mV (and on SG13G2 under 1.0 V of vload) |
 | `ringcheck` | the ring and tub rule on every gallery cell and on the core |
 | `picture` | `doc/images/lna_core_<kit>.png`, the core's layout rendered from its GDS by `layout/render.py` |
@@ -77,7 +77,7 @@ A call with `-help`, or with no options, prints the command's options with their
 | Option | Default | Range on SKY130 | Source of the upper limit |
 |---|---|---|---|
 | `-dev` of rfmos, stack, mirror | nfet_01v8, the core's device | MOSFETs of the kit | |
-| `-w` of rfmos, mirror | 4 um, the core's finger | 0.42 um (difftap.2) to 100 um | largest width of the nfet_01v8 model bins (wmax) |
+| `-w` of rfmos, mirror | 2 um, the core's finger | 0.42 um (difftap.2) to 100 um | largest width of the nfet_01v8 model bins (wmax) |
 | `-l` of rfmos, mirror | 0.15 um, the core's finger | 0.15 um (poly.1a) to 100 um | largest length of the model bins (lmax) |
 | `-nf` of rfmos | none | 1 to the fingers of a 200 um row, 464 at 0.15 um | the 200 um side of the core's area budget of 0.04 mm2 |
 | `-ratio` of mirror | none | whole A:B whose row, dummies included, fits 200 um | as for `-nf` |
@@ -134,7 +134,7 @@ Every conductor that carries the supply current is sized for the specification's
 | via2, via3 | 0.48 mA a cut | 11 cuts |
 | via4 | 2.49 mA a cut | 3 cuts |
 
-`lew::current_width LAYER CURRENT` gives the least width of a metal for a current in mA, rounded up to the 5 nm grid, and `lew::current_vias LAYER CURRENT` gives the least number of cuts. LAYER is a key of the rule table, m1 to m5, mcon or via1 to via4. The source and drain bars of `lew::rfmos` and the drain bar of the shared stack take their width from it. The split stack lays the CG source bar over the CS drain bar, so that the cascode strap is as wide as one bar, because two bars side by side would make metal2 wider than 3 um, which needs the wider spacing of m2.3b. The CS source strap of the stack is 3 um wide. The gate buses carry no DC current and stay 1 um wide. The strips from each contact column to its bar carry only the current of the fingers beside them, at most 0.63 mA in the core's 16-finger CG at 5 mA, within the 0.73 mA of a 0.26 um strip. Tests read the bars from the saved layouts and hold each at or above 1.79 um.
+`lew::current_width LAYER CURRENT` gives the least width of a metal for a current in mA, rounded up to the 5 nm grid, and `lew::current_vias LAYER CURRENT` gives the least number of cuts. LAYER is a key of the rule table, m1 to m5, mcon or via1 to via4. The source and drain bars of `lew::rfmos`, the drain bar of the shared stack and the metal1 source bar of `lew::mirror` take their width from it. The split stack lays the CG source bar over the CS drain bar, so that the cascode strap is as wide as one bar, because two bars side by side would make metal2 wider than 3 um, which needs the wider spacing of m2.3b. The CS source strap of the stack is 3 um wide. The gate buses carry no DC current and stay 1 um wide. The strips from each contact column to its bar carry only the current of the fingers beside them. In the core's CG of 40 fingers at 5 mA that is at most two fingers of 0.125 mA, 0.25 mA in all, within the 0.73 mA of a 0.26 um strip. Tests read the bars of rfmos and the stack from the saved layouts and hold each at or above 1.79 um.
 
 ## The primitive gallery
 
@@ -152,17 +152,18 @@ Every conductor that carries the supply current is sized for the specification's
 
 | Cells | Device |
 |---|---|
-| `stack_core` | CS 40 fingers (both ends) and CG 16 fingers of 4 um x 0.15 um, `-shared_diff 0`, the core's sizes |
+| `stack_core` | CS 104 fingers (both ends) and CG 40 fingers (one end) of 2 um x 0.15 um, `-shared_diff 0`, the core's sizes |
 | `stack_shared` | 8 and 8 fingers of 4 um x 0.15 um, `-shared_diff 1` |
 | `stack_min_split`, `stack_min_shared` | 1 and 1 finger of 0.42 um x 0.15 um, both settings |
-| `mirror_core` | `-ratio 2:40 -dummies 2 -centroid 1`, 4 um x 0.15 um, the core's M3 to M1 ratio |
+| `mirror_core` | `-ratio 4:104 -dummies 2 -centroid 1` with the default finger of 2 um x 0.15 um, the core's M3 to M1 ratio |
 | `mirror_min`, `mirror_min_centred` | `-ratio 2:2 -dummies 0` and `-ratio 2:4 -dummies 1 -centroid 1`, 0.42 um x 0.15 um |
-| `mirror_1_20` | `-ratio 1:20 -dummies 2 -centroid 1` with the default finger of 4 um x 0.15 um, the users' line, with its odd reference between two dummies |
+| `mirror_1_20` | `-ratio 1:20 -dummies 2 -centroid 1` with the default finger of 2 um x 0.15 um, the users' line, with its odd reference between two dummies |
 | `decap_20p`, `decap_2p` | 20 pF and 2 pF, the core's CF and CG, without a ring |
 | `decap_9p`, `decap_0p5`, `decap_min` | 9 pF (a partial row), 0.5 pF (one sized unit) and one unit of 1 um, without a ring |
-| `res_10k`, `res_600`, `res_35k` | 10 kohm at 1.41 um, 600 ohm at 5.73 um and 34.857 kohm at 1.41 um in two legs, the core's R2, RD and RB2 |
+| `res_10k`, `res_600`, `res_35k` | 10 kohm at 1.41 um, 600 ohm at 5.73 um and 34.635 kohm at 1.41 um in two legs, the core's R2, RD and RB2 |
 | `res_min` | 3549 ohm at 0.35 um, the least length |
-| `res_100` | 99.978 ohm of res_generic_po at 5 um, the core's RF |
+| `res_100` | 99.978 ohm of res_generic_po at 5 um, the example of res_generic_po |
+| `res_rf` | 101.93 ohm of res_high_po at 5.73 um in one leg, the core's RF |
 
 Cells ending in `_one` strap the gate on one end, and the others on both ends. The schematics in `xschem/gallery/sky130/` are typed out by `xschem/gallery/make_schematics.tcl` from the same list, and a test holds them equal to a fresh run of that script.
 
@@ -181,9 +182,9 @@ The other primitives have rows of their own at tt. The stack and the mirror are 
 
 | Figure | Cell | Schematic | Extracted | Limit |
 |---|---|---|---|---|
-| `id_ua`, drain current at CS gate 0.823 V, CG gate 1.394 V, drain 1.5 V | `stack_core` | 2721.8 uA | 2647.8 uA | 2640.1 to 2803.5 uA, 3% of the schematic |
-| `ratio_error_pct`, output over 20 times the reference, less 1 | `mirror_core` | 0.000% | -0.578% | -2% to 2% |
-| `ratio_error_pct`, output over 20 times the reference, less 1 | `mirror_1_20` | 0.000% | -1.618% | -2% to 2% |
+| `id_ua`, drain current at CS gate 0.81331 V, CG gate 1.3853 V, drain 1.494 V | `stack_core` | 2756.2 uA | 2688.4 uA | 2673.5 to 2838.8 uA, 3% of the schematic |
+| `ratio_error_pct`, output over 26 times the reference, less 1 | `mirror_core` | 0.000% | -1.374% | -2% to 2% |
+| `ratio_error_pct`, output over 20 times the reference, less 1 | `mirror_1_20` | 0.000% | -1.331% | -2% to 2% |
 | `c_pf`, capacitance at 10 MHz | `decap_20p` | 20.003 pF | 20.081 pF | 20 to 22 pF |
 | `c_pf` | `decap_2p` | 2.0008 pF | 2.0117 pF | 2 to 2.2 pF |
 | `c_pf` | `decap_9p` | 9.000 pF | 9.036 pF | 9 to 9.9 pF |
@@ -191,14 +192,17 @@ The other primitives have rows of their own at tt. The stack and the mirror are 
 | `c_pf` | `decap_min` | 2.645 fF | 2.821 fF | 2.645 to 2.910 fF |
 | `r_ohm`, resistance at 0.1 V | `res_10k` | 9996.2 ohm | 10008 ohm | 9500 to 10500 ohm |
 | `r_ohm` | `res_600` | 599.56 ohm | 602.36 ohm | 570 to 630 ohm |
-| `r_ohm` | `res_35k` | 34852 ohm | 34885 ohm | 33114 to 36600 ohm |
+| `r_ohm` | `res_35k` | 34631 ohm | 34664 ohm | 32903 to 36367 ohm |
 | `r_ohm` | `res_100` | 82.917 ohm, the body alone | 100.61 ohm | 94.98 to 104.97 ohm |
+| `r_ohm` | `res_rf` | 101.93 ohm | 104.73 ohm | 96.84 to 107.02 ohm |
 
-`mirror_1_20` runs its single reference finger at the same 69.6 uA as each reference finger of `mirror_core`. It holds its row with 0.38% to spare, against 1.42% for `mirror_core`, and the cause of the larger error after extraction has not been studied yet.
+`mirror_core` takes the core's reference current of 138.63 uA into its 4 reference fingers, and `mirror_1_20` runs its single reference finger at the same 34.6575 uA. Both mirrors read low because the output fingers carry nearly all the current along the source bar, so their sources sit higher than the reference's and they see a little less VGS. `lew::mirror` draws the source bar 1.79 um wide for this reason. With a bar of 1 um, `mirror_core` read -2.36%, because its 104 output fingers lifted their sources by 4.4 mV on average against 2.8 mV under the reference. Both mirrors hold their rows, `mirror_core` with 0.63% to spare and `mirror_1_20` with 0.67%.
 
-The stack holds its row with the least room, 2.72% under its schematic against 3%. Most of the loss is the CS source path, about 1.2 ohm, of which the diffusion contacts inside the rfmos cell are the greater part. The stack straps the CS source bar with 3 um of metal2, without which the loss was 3.11%.
+The stack holds its row with 0.54% to spare, 2.46% under its schematic against 3%. Most of the loss is the CS source path. In an operating-point run of the extracted netlist the sources of the 104 CS fingers sit 2.5 mV above the source port on average, about 0.93 ohm at 2.69 mA, although the stack straps the CS source bar with 3 um of metal2.
 
-The schematic figures come from `signoff sim signoff/lew_cells_sky130.toml BENCH --schematic --corner tt`, and the extracted ones from `signoff run signoff/lew_cells_sky130.toml` at tt. A second estimate of the schematic's transit frequency comes from one ngspice operating-point run of the same device at tt. With gm = 20.16 mS and Cgg = 117.9 fF (the intrinsic 70.6 fF plus the overlap capacitances), gm / (2 pi Cgg) gives 27.2 GHz, 6% under the bench's figure.
+`res_rf` extracts 2.8 ohm over its schematic, as `res_600` of the same width does. The extraction puts the metal1 from each port to its head in series with the device, 2.6 ohm at plus and 0.2 ohm at minus, and the kit model has no such term. On 101.93 ohm that is 2.75%, within the 5% of its row.
+
+The schematic figures come from `signoff sim signoff/lew_cells_sky130.toml BENCH --schematic --corner tt`, and the extracted ones from `signoff run signoff/lew_cells_sky130.toml` at tt, which ends SIGNOFF PASS. A second estimate of the schematic's transit frequency comes from one ngspice operating-point run of the same device at tt. With gm = 20.16 mS and Cgg = 117.9 fF (the intrinsic 70.6 fF plus the overlap capacitances), gm / (2 pi Cgg) gives 27.2 GHz, 6% under the bench's figure.
 
 ### Gate and source resistance
 
@@ -233,7 +237,7 @@ Eleven inner source strips each feed two fingers and the two end strips one, so 
 
 | Region | Holds |
 |---|---|
-| transistor island | the stack of M1 (40 fingers, gated on both ends) under M2 (16 fingers, also gated on both ends, so that its gate is reached on the link), with M3 (2 fingers) left of M1's row and one dummy finger of the same size between them, all inside one p-tap ring over one deep n-well with its n-well ring |
+| transistor island | the stack of M1 (104 fingers of 2 um, gated on both ends) under M2 (40 fingers, also gated on both ends, so that its gate is reached on the link), with M3 (4 fingers) left of M1's row and one dummy finger of the same size between them, all inside one p-tap ring over one deep n-well with its n-well ring |
 | resistors | R2 and R1 left of the island, R2 at the height of M1's gate bus, and RD, RF, RB1 and RB2 right of it, RD first beside the route from M2's drain bar, all outside the tub |
 | capacitors | CF below everything, flipped so that its top plate's bus faces the core, and CG right of the resistors |
 
@@ -247,28 +251,73 @@ The picture is rendered from the GDS by `make picture`.
 | src | left | M1's source strap under a via2 array, fed from its middle |
 | vss | left | a metal3 rail in the channel above CF, joined to CF's bottom plate, CG's bottom plate, RB2, the dummy, M3's source and the p-tap ring |
 | rfout | right | M2's drain bar under a via2 array, RD |
-| vload | right | a metal4 rail over CF's top bus along its whole width, RD, RF, R1 and RB1 |
+| vload | right | a metal4 rail over CF's top bus along its whole width and on under CG, RD, RF, R1 and RB1 |
 | vdd | top | RF and the n-well ring of the deep n-well |
 
-Every port is a metal3 square of 2 um on the core's edge. The long routes run on metal3 and cross on metal4, each 2 um wide, so that every route of the supply path takes more than the 5 mA of the current-density rule. The cascode node and M3's gate and drain stay inside the island, and the reference node runs on metal4 to R2 and R1.
+Every port is a metal3 square of 2 um on the core's edge. The long routes run on metal3 and cross on metal4, each 2 um wide, so that every route of the supply path takes more than the 5 mA of the current-density rule. Three routes are drawn for resistance rather than current. The src route is 4 um of metal3 with metal4 over most of its length, because its resistance adds to M1's source. The contacts from the rfin route fill M1's gate link from one bus to the other. RF's two heads are fed from metal pads beside them, which take contacts of every level, since a head alone has room for only a few. The cascode node, M3's gate and drain and M2's gate stay inside the core, each labelled with its schematic name (node, reference, gate2) for the benches, and gate2 runs in a narrow metal3 route between the output resistors' heads and M2's drain bar.
 
-RF is a res_generic_po, whose kit model leaves out the two contacted heads. `lew::res` estimates each head as the poly from the body to the middle of its contacts plus its contacts in parallel at 152 ohm a cut, 8.5 ohm at 5 um against 9.1 ohm in Magic's extraction, and draws the body 8.505 um long instead of the model's 10.255 um. LVS compares the length of a res_generic_po, so the core schematic writes the drawn body as well, and simulates RF at 82.9 ohm, while the layout extracts to the value.
+M1, M2 and M3 have fingers of 2 um. With the 4 um fingers of the first layout, M1 read 10.4 ohm of gate resistance after extraction, over the plan's 10 ohm, because Magic counts the poly of each finger from its channel to each strap, and that part came to 8.6 ohm for 40 fingers. On 2 um fingers it comes to 2.6 ohm for 104 fingers, and `make sizing` chose the point again on them.
 
-The core measures 117.68 um x 133.76 um, 15741 um2 against the stretch row's 40000 um2. `signoff/lna_core_sky130.toml` extracts it with wire resistance and measures every binding row on the extracted netlist. DRC (the kit's KLayout deck and Magic's rules) and LVS pass, and the ring and tub rule passes on its 59 gates with `--dnw`.
+RF is a res_high_po of 5.73 um, whose kit model holds its contacted heads, so the schematic simulates the resistance that the layout extracts. It was a res_generic_po, whose model leaves the heads out, and the schematic then simulated 82.9 ohm against the 100 ohm of the layout, so the schematic's supply current stood 8% over the extracted one. The sizing asks 102 ohm, the value of the res_high_po near its least length.
+
+The core measures 137.48 um x 129.76 um, 17839 um2 against the stretch row's 40000 um2. `signoff/lna_core_sky130.toml` extracts it with wire resistance and measures every row on the extracted netlist. DRC (the kit's KLayout deck and Magic's rules) and LVS pass, and the ring and tub rule passes on all 149 gates with `--dnw`.
+
+### Bench networks
+
+The bench matching networks of SKY130 are computed from the extracted core at tt, as a designer matches the real core. `make matching KIT=sky130` runs `signoff extract signoff/lna_core_sky130.toml` and `benches/match.py` on its netlist, and `.ci/run` fails when the result differs from the committed `benches/match_sky130.spice`. The networks stay the same at every corner, sample and fault. The SG13G2 networks still come from its schematic until that core has a layout.
+
+| Element | From the schematic, 4 um fingers | From the extracted core, 2 um fingers |
+|---|---|---|
+| lin | 8.158 nH | 5.659 nH |
+| cin | 284.7 fF | 367.8 fF |
+| ld | 8.954 nH | 8.277 nH |
+| cout | 432.2 fF | 421.0 fF |
+
+The schematic no longer meets the s11 row with these networks (-5.3 dB at tt), because 19 fF from rfin to the cascode node and the layout's gate resistance move the extracted input away from the schematic's. `signoff run` judges the extracted core only.
+
+### Rows after extraction
+
+The figures come from `signoff run signoff/lna_core_sky130.toml`, which ends SIGNOFF PASS.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| ga, dB | at least 10 | 18.57 | 17.67 | 19.24 |
-| nf, dB | at most 3.5 | 1.64 | 2.13 | 1.21 |
-| nf_xcheck, dB | at most 0.1 | 0.056 | 0.047 | 0.079 |
-| s11, dB | at most -10 | -13.83 | -18.42 | -11.44 |
-| k | at least 1 | 3.56 | 4.91 | 2.76 |
-| delta | at most 1 | 0.99971 | 0.99976 | 0.99965 |
-| idd, mA | at most 5 | 2.84 | 2.06 | 3.94 |
-| psrr_100m, dB | at least 20 | 42.37 | 44.00 | 41.08 |
-| psrr_2g44, dB | at least 20 | 30.68 | 32.46 | 29.35 |
+| ga, dB | at least 10 | 17.82 | 16.31 | 18.80 |
+| nf, dB | at most 3.5 | 1.58 | 2.30 | 1.05 |
+| nf_xcheck, dB | at most 0.1 | 0.083 | 0.075 | 0.095 |
+| s11, dB | at most -10 | -19.82 | -14.16 | -17.84 |
+| k | at least 1 | 3.01 | 3.70 | 2.62 |
+| delta | at most 1 | 0.99972 | 0.99977 | 0.99967 |
+| idd, mA | at most 5 | 2.94 | 2.11 | 4.11 |
+| psrr_100m, dB | at least 20 | 42.47 | 43.91 | 41.19 |
+| psrr_2g44, dB | at least 20 | 29.85 | 31.89 | 28.03 |
 
-Over 30 mismatch samples at tt the extracted core draws 2.65 to 3.05 mA (idd_mc, at most 5 mA) and gives 18.33 to 18.76 dB of GA (ga_mc, at least 10 dB). The figures come from `signoff run signoff/lna_core_sky130.toml`. After extraction the noise figure at ss rises from the schematic's 1.05 dB to 2.13 dB and GA at ss falls from 19.5 dB to 17.7 dB. The cause of each loss has not been studied yet.
+Over 30 mismatch samples at tt the extracted core draws 2.79 to 3.11 mA (idd_mc, at most 5 mA) and gives 17.61 to 17.99 dB of GA (ga_mc, at least 10 dB).
+
+The project adds rows of its own, which an RF designer reads first after extraction. Each is compared once with a hand estimate from the extract section of the kit's Magic technology file (poly 48.2 ohm a square, metal1 and metal2 0.125, metal3 and metal4 0.047, a poly contact 152 ohm, a diffusion contact 185 ohm, mcon 9.3, via1 4.5, via2 and via3 3.41 ohm a cut).
+
+| Row | What it holds | tt | Hand estimate | Limit |
+|---|---|---|---|---|
+| idd_layout | supply current at tt against the schematic's 2.9901 mA | 2.9424 mA (-1.6%) | 2.87 mA (-4.0%), reference side left out | within 3% |
+| m1_rg | Re(1/Y11) at rfin with M1's drain shorted, 2.44 GHz | 5.12 ohm | 5.8 ohm | at most 10 ohm |
+| m1_rs | M1's series source resistance to src, extracted less the schematic's | 0.94 ohm | 0.70 ohm | at most 1.0 ohm |
+| rfin_rfout_ff | extracted coupling capacitance from rfin to rfout | 0.005 fF | under 0.1 fF | at most 2 fF |
+| rfin_node_ff | extracted coupling capacitance from rfin to the cascode node | 19.3 fF | 17 fF | reported only |
+
+The bench `benches/m1.sp` measures both M1 rows on the core at its own bias with the source port grounded. For m1_rg it drives rfin and the far end of R2 with the same AC voltage, so that R2's 10 kohm does not count, and shorts the cascode node for AC. For m1_rs it compares the source port's current with bare kit devices of M1's fingers at the same gate and drain voltages, as the gallery does. `tests/benches/test_m1_bench.py` holds both figures to resistors added to the schematic: 0.95 ohm and 1.05 ohm in the source read on their own side of the 1.0 ohm limit, 5 ohm in the gate adds 5.0 ohm to m1_rg, and a netlist without the net node prints no figure, so the row fails.
+
+The gate estimate adds the poly of each finger, taken as 1.14 um of 0.15 um poly from the middle of the channel to each strap, 366 ohm an end, or 1.76 ohm for 104 fingers on both ends, the two straps' 262 poly contacts (0.58 ohm), the two 1 um metal1 buses of 46 um fed from one end (about a third of 5.8 ohm each, 0.96 ohm for the pair), the link's 8 via1 and 3 via2 cuts (1.7 ohm) and the 14.5 um metal3 route from the port (0.34 ohm). That is 5.3 ohm of gate network, against 5.7 ohm that a DC solution of the extracted resistors gives. Magic's own finger term is larger, 538 ohm an end, which a longer path than the half channel would explain, and the straps, buses and link make up the difference the other way. The row adds the model's own 0.25 ohm (the schematic's figure) and about a quarter of the layout's source resistance, which the shorted drain's capacitance shrinks in Re(1/Y11) (0.23 ohm for 0.95 ohm in the bench test).
+
+The source estimate adds M1's 318 diffusion contacts in 53 source columns of six at 185 ohm a cut (0.58 ohm), the mcon, via1 and metal2 strips down to the source bar (0.07 ohm), the metal3 over the bar, fed from its middle (0.1 ohm), and the src route of about 45 um, 4 um wide with metal4 over most of it (0.32 ohm), 1.07 ohm in all, less the 0.37 ohm that the schematic's nrs already gives. The extraction reads 1.31 ohm for the core against the same 0.37 ohm, so the estimate leaves out about a quarter, most likely the spread from the contacts into the diffusion.
+
+The current estimate takes two effects of the layout. RF's path reads 5.9 ohm more than RF itself in the extraction, 1.6 ohm from vdd and 4.3 ohm on the vload side, of which 1.0 ohm and 3.5 ohm lie in the last step from each head's metal to the resistor's terminal (why the two heads differ has not been studied). At 2.94 mA that lowers vload by 17 mV and the reference current through R1, which sees about 0.68 V, by 2.5%. M1's source carries the bar and route that M3's does not, about 0.42 ohm, which costs 1.2 mV of gate drive or 1.5% at a gm/ID of 12.4. Both give -4.0%. The extracted core loses only 1.6%, because its reference node stands 2.7 mV higher than on the schematic, which the estimate does not cover, so it catches a lost mirror or a doubled supply path but not the last percent.
+
+The coupling bench `benches/coupling.py` sums the extracted capacitors between the pieces of two nets. From rfin to the cascode node nearly all of the capacitance lies where M1's drain meets its own gate. The hand estimate was worked out term by term for the first layout's 40 fingers of 4 um (7.7 fF against 8.7 fF extracted) and is scaled here to the new row. The 52 metal2 drain strips cross the 1 um metal1 top gate bus (overlap and fringe, 6.3 fF), the metal2 drain bar starts 0.14 um past that bus (2.7 fF), the edges of the drain's local interconnect, metal1 and metal2 columns face the gates along 208 um of fingers (3.1 fF), and the ends of the metal1 strips and local interconnect columns face the gate buses and straps across 0.16 um (4.4 fF), with 0.3 fF of fringe from the straps to the drain diffusion. From rfin to rfout you see almost nothing, because the nearest rfout shapes, M2's drain fingers, stand 3 um above M1's top gate bus with the cascode node's bars between them, and the two metal3 routes leave the core on opposite sides.
+
+### LEF view
+
+`make layout` writes the core's LEF to `build/sky130/lef/lna_core.lef` with Magic's `lef write -pinonly`. Each port is a PIN of one metal3 rectangle, the square under its label, and every other piece of metal, the rest of each port's net included, lies under OBS on li1 and metal1 to metal4. SIZE is the core's bounding box. Magic's `-toplayer` would put rfout, vload and vdd on metal4, and `-hide` would stretch each PIN over the whole metal3 of its net, so neither is used. The gallery cells keep Magic's plain LEF, with each net a PIN on all its layers, because their labels mark a single contact of a bar or ring.
+
+The committed copy is `lef/lna_core_sky130.lef`. `signoff run signoff/lna_core_sky130.toml` judges the built LEF in its lef check, and its rebuilt check fails when the committed copy differs from the one just built, so after a change to the layout you copy the built file over the committed one. `tests/rules/test_core_lef.py` reads the committed copy and checks the six PINs, their layers, sizes and edges, the OBS layers, and SIZE against the built GDS when there is one.
 
 ## Ring and tub rule
 
@@ -280,29 +329,33 @@ For each gate that breaks a condition, the rule prints one line with the gate's 
 
 ## Faults
 
-The gallery configuration plants three faults of the specification in a copy of the project. Each patch under `tests/faults/` begins by saying that it is a deliberate test bug.
+The gallery and SKY130 core configurations plant seven faults of the specification in a copy of the project, three in the gallery and four in the core's layout and build. Each patch under `tests/faults/` begins by saying that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | ring deleted | `ring_deleted.patch` | `make ringcheck`, on every gallery cell |
 | deep n-well dropped | `dnw_dropped.patch` | `make ringcheck`, on `ring_dnw` |
 | kit `nokit` | `nokit.patch` | `make layout`, with an error that names nokit |
+| SKY130 core guard ring deleted | `sky130_core_guard_ring_deleted.patch` | `make ringcheck`, on `lna_core` |
+| SKY130 core deep n-well dropped | `sky130_core_dnw_dropped.patch` | `make ringcheck`, on `lna_core` |
+| SKY130 core CG gate shorted to its source in the layout | `sky130_core_cg_gate_short.patch` | `lvs` |
+| SKY130 core kit `nokit` | `sky130_core_nokit.patch` | `make layout`, with an error that names nokit |
 
-Each core configuration plants two more. On SKY130 they act on the sizing file, the schematic and the layout, and are judged on the extracted core. On SG13G2 they act on the schematic until that core has a layout.
+Each core configuration plants two more. On SKY130 they act on the sizing file, the schematic and the layout, and are judged on the extracted core. On SG13G2 they act on the schematic until that core has a layout. With the SKY130 networks matched to the whole extracted core, the halved core is detuned enough that the GA row catches it, but only at ss and by 0.71 dB, so the s11 entry stays beside it (design review, finding 18).
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| SKY130 CS fingers halved | `sky130_cs_fingers_halved.patch` | `spec:ga` | not caught, the extracted core keeps GA at 11.9 dB at ss, and the fault is open in `signoff/pending` |
-| SKY130 CS fingers halved, judged on the match | `sky130_cs_fingers_halved.patch` | `spec:s11` | caught |
-| SKY130 decap removed | `sky130_decap_removed.patch` | `spec:psrr_2g44` | caught |
+| SKY130 CS fingers halved | `sky130_cs_fingers_halved.patch` | `spec:ga` | caught at ss only, 9.29 dB against 10 dB (13.87 dB at its best corner) |
+| SKY130 CS fingers halved, judged on the match | `sky130_cs_fingers_halved.patch` | `spec:s11` | caught, -1.13 to -0.73 dB |
+| SKY130 decap removed | `sky130_decap_removed.patch` | `spec:psrr_2g44` | caught, 12.69 dB at ff |
 | SG13G2 CS fingers halved | `ihp_cs_fingers_halved.patch` | `spec:ga` | caught |
 | SG13G2 decap removed | `ihp_decap_removed.patch` | `spec:psrr_2g44` | caught |
 
 ## Tests and CI
 
-`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, the upper limits and number forms, the geometry of every command, the generated schematics, and the users' command lines, each in a fresh Magic session of its kit whose exit status is checked), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator and the SG13G2 device model). A Magic that exits with a nonzero status, as on a crash, counts as a failure. It then prints the total.
+`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, the upper limits and number forms, the geometry of every command, the generated schematics, and the users' command lines, each in a fresh Magic session of its kit whose exit status is checked), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator, the M1 bench against resistors added to the schematic, the coupling bench, the core's LEF and the SG13G2 device model). A Magic that exits with a nonzero status, as on a crash, counts as a failure. It then prints the total.
 
-`.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when a regenerated constant or sizing file differs from the committed one, builds every layout and netlist, types out both core schematics and their matching includes again and fails when one differs from the committed file, runs `make margins` on both kits, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
+`.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when a regenerated constant or sizing file differs from the committed one, builds every layout and netlist, types out both core schematics and their matching includes again (the SKY130 one from the extracted core) and fails when one differs from the committed file, runs `make margins` on both kits, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
 
 ## Further reading
 
