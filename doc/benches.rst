@@ -151,7 +151,7 @@ Every bench puts the same ideal networks around the core. They live only in the 
      - 0.5 nH
    * - ``ld``
      - load inductor from rfout to vload
-     - 8.28 nH
+     - 8.24 nH
      - 7.51 nH
    * - ``cout``
      - series capacitor from rfout to the output port
@@ -190,14 +190,14 @@ Sign-off judges the extracted core, and the bench networks are matched to it. Th
      - Margin
    * - ga
      - at least 10 dB
-     - 17.89
-     - 16.39
-     - 18.86
-     - 6.39 dB
+     - 17.81
+     - 16.30
+     - 18.79
+     - 6.30 dB
    * - nf
      - at most 3.5 dB
-     - 1.581
-     - 2.300
+     - 1.582
+     - 2.301
      - 1.050
      - 1.20 dB
    * - nf_xcheck
@@ -208,16 +208,16 @@ Sign-off judges the extracted core, and the bench networks are matched to it. Th
      - 0.005 dB
    * - s11
      - at most -10 dB
-     - -19.91
-     - -14.15
-     - -17.99
-     - 4.15 dB
+     - -19.82
+     - -14.12
+     - -17.97
+     - 4.12 dB
    * - k
      - above 1
-     - 2.93
-     - 3.59
-     - 2.57
-     - 1.57
+     - 3.01
+     - 3.71
+     - 2.63
+     - 1.63
    * - delta
      - below 1
      - 0.9997
@@ -226,28 +226,28 @@ Sign-off judges the extracted core, and the bench networks are matched to it. Th
      - 0.0002
    * - idd
      - at most 5 mA
-     - 2.943
-     - 2.107
-     - 4.106
+     - 2.942
+     - 2.106
+     - 4.105
      - 0.89 mA
    * - psrr_100m
      - at least 20 dB
      - 42.46
-     - 43.91
+     - 43.90
      - 41.18
      - 21.18 dB
    * - psrr_2g44
      - at least 20 dB
-     - 29.79
-     - 31.83
-     - 27.97
-     - 7.97 dB
+     - 29.84
+     - 31.88
+     - 28.01
+     - 8.01 dB
    * - s12 (stretch)
      - at most -30 dB
-     - -34.41
-     - -34.88
-     - -34.26
-     - 4.26 dB
+     - -34.47
+     - -34.94
+     - -34.31
+     - 4.31 dB
 
 .. list-table:: Extracted core, mismatch
    :header-rows: 1
@@ -262,8 +262,8 @@ Sign-off judges the extracted core, and the bench networks are matched to it. Th
      - 3.113 mA
    * - ga_mc
      - at least 10 dB
-     - 17.68 dB
-     - 18.06 dB
+     - 17.60 dB
+     - 17.98 dB
 
 .. list-table:: Schematic
    :header-rows: 1
@@ -294,9 +294,9 @@ Sign-off judges the extracted core, and the bench networks are matched to it. Th
      - -0.020 dB, missed
    * - s11
      - at most -10 dB
-     - -5.28
+     - -5.27
      - -3.98
-     - -6.90
+     - -6.88
      - -6.02 dB, missed
    * - k
      - above 1
@@ -324,16 +324,16 @@ Sign-off judges the extracted core, and the bench networks are matched to it. Th
      - 20.79 dB
    * - psrr_2g44
      - at least 20 dB
-     - 33.51
-     - 35.26
-     - 31.77
-     - 11.77 dB
+     - 33.49
+     - 35.24
+     - 31.75
+     - 11.75 dB
    * - s12 (stretch)
      - at most -30 dB
-     - -38.32
-     - -39.67
-     - -37.46
-     - 7.46 dB
+     - -38.34
+     - -39.69
+     - -37.47
+     - 7.47 dB
 
 .. list-table:: Schematic, mismatch
    :header-rows: 1
@@ -410,9 +410,9 @@ Faults
    * - decap removed
      - ``tests/faults/sky130_decap_removed.patch``, on the schematic and the layout
      - ``spec:psrr_2g44``
-     - caught, 12.54 dB at ff on the extracted core
+     - caught, 12.67 dB at ff on the extracted core
 
-The faults are judged on the extracted core, with the figures of ``signoff run signoff/lna_core_sky130.toml``. Halving M1 halves its current through the mirror and detunes the input match. After extraction GA falls under the 10 dB row at ss only, and reads up to 13.87 dB at the other corners. The s11 row catches the same patch at every corner, and it is listed as a second fault.
+The faults are judged on the extracted core, with the figures of ``signoff run signoff/lna_core_sky130.toml``. Halving M1 halves its current through the mirror and detunes the input match. After extraction GA falls under the 10 dB row at ss only, and reads up to 13.86 dB at the other corners. The s11 row catches the same patch at every corner, and it is listed as a second fault.
 
 The SG13G2 core
 ---------------

@@ -125,7 +125,7 @@ Findings 13 to 16 of the plan came from measuring the first primitives and a tri
      - Trial sizes had K min of 0.1 to 0.25 between 0.1 and 1 GHz, and 1 kohm across the load gave 0.94 at ff on SKY130.
      - blocker
      - RD from ``rfout`` to ``vload`` inside the core, sized for K min of at least 1.1 at every corner.
-     - The k and delta rows, with a least K from 0.1 to 10 GHz of 2.62 on the extracted SKY130 core (ff) and 1.43 on the SG13G2 schematic (tt). Open: the SG13G2 rows after extraction (``lna_core_ihp:spec:k``).
+     - The k and delta rows, with a least K from 0.1 to 10 GHz of 2.63 on the extracted SKY130 core (ff) and 1.43 on the SG13G2 schematic (tt). Open: the SG13G2 rows after extraction (``lna_core_ihp:spec:k``).
    * - 14
      - The rfmos gate resistance is too high for an LNA input.
      - The extracted 24-finger rfmos had 238 ohm (one end) and 154 ohm (both ends).
@@ -251,13 +251,13 @@ A reviewer of the changed plan read the core layout, the users' command lines, t
      - SG13G2 at ss with the bench networks fixed: S11 -11.5 / -10.4 / -9.87 dB with 0.5 / 1.5 / 2.0 ohm in series with the source.
      - serious
      - ``src`` is fed from the middle of M1's source strap through a via2 array, on a 4 um metal3 route with metal4 over most of it, and the source resistance that the layout adds is held under 1.0 ohm. The bench networks come from the extracted core at tt.
-     - The row ``m1_rs``, 0.94 ohm at tt against 1.0 ohm, with the bench ``benches/m1.sp`` held to resistors added to the schematic in ``tests/benches/test_m1_bench.py``, and the s11 rows of the extracted SKY130 core, -14.2 dB at ss. On the first layout, with 4 um fingers and a 2 um route, the row read 1.19 ohm.
+     - The row ``m1_rs``, 0.94 ohm at tt against 1.0 ohm, with the bench ``benches/m1.sp`` held to resistors added to the schematic in ``tests/benches/test_m1_bench.py``, and the s11 rows of the extracted SKY130 core, -14.1 dB at ss. On the first layout, with 4 um fingers and a 2 um route, the row read 1.19 ohm.
    * - 23
      - Coupling inside the stack sets S12 and eats the K budget.
      - 5 fF from ``rfin`` to the cascode node gave S12 -29.98 dB at ss on SG13G2, and 2 fF and 4 fF from ``rfin`` to ``rfout`` gave K min 1.17 and 1.004 at tt.
      - minor
      - The extracted coupling from ``rfin`` to ``rfout`` is held under 2 fF and the one to the cascode node is reported. The two ports leave the core on opposite sides.
-     - The rows ``rfin_rfout_ff`` (0.005 fF) and ``rfin_node_ff`` (19.3 fF, reported), from ``benches/coupling.py`` and its tests in ``tests/benches/test_coupling.py``, and the stretch row s12, -34.3 dB at its worst corner (ff) on the extracted SKY130 core, with a least K of 2.62. Most of the 19.3 fF lies where M1's drain strips cross its own upper gate bus.
+     - The rows ``rfin_rfout_ff`` (0.005 fF) and ``rfin_node_ff`` (19.3 fF, reported), from ``benches/coupling.py`` and its tests in ``tests/benches/test_coupling.py``, and the stretch row s12, -34.3 dB at its worst corner (ff) on the extracted SKY130 core, with a least K of 2.63. Most of the 19.3 fF lies where M1's drain strips cross its own upper gate bus.
    * - 24
      - The mirror's ratio rules contradicted each other.
      - "Any A:B" against "equal halves" with ``-centroid 1``. 1:21 cannot be halved, and with 1:20 the reference's drain column touches the first output column of the right half and shorts ``dref``.

@@ -268,10 +268,10 @@ The bench matching networks of SKY130 are computed from the extracted core at tt
 
 | Element | From the schematic, 4 um fingers | From the extracted core, 2 um fingers |
 |---|---|---|
-| lin | 8.158 nH | 5.659 nH |
-| cin | 284.7 fF | 367.8 fF |
-| ld | 8.954 nH | 8.277 nH |
-| cout | 432.2 fF | 421.0 fF |
+| lin | 8.158 nH | 5.657 nH |
+| cin | 284.7 fF | 368.0 fF |
+| ld | 8.954 nH | 8.239 nH |
+| cout | 432.2 fF | 421.1 fF |
 
 The schematic no longer meets the s11 row with these networks (-5.3 dB at tt), because 19 fF from rfin to the cascode node and the layout's gate resistance move the extracted input away from the schematic's. `signoff run` judges the extracted core only.
 
@@ -281,17 +281,17 @@ The figures come from `signoff run signoff/lna_core_sky130.toml`, which ends SIG
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| ga, dB | at least 10 | 17.82 | 16.31 | 18.80 |
+| ga, dB | at least 10 | 17.81 | 16.30 | 18.79 |
 | nf, dB | at most 3.5 | 1.58 | 2.30 | 1.05 |
 | nf_xcheck, dB | at most 0.1 | 0.083 | 0.075 | 0.095 |
-| s11, dB | at most -10 | -19.82 | -14.16 | -17.84 |
-| k | at least 1 | 3.01 | 3.70 | 2.62 |
+| s11, dB | at most -10 | -19.82 | -14.12 | -17.97 |
+| k | at least 1 | 3.01 | 3.71 | 2.63 |
 | delta | at most 1 | 0.99972 | 0.99977 | 0.99967 |
 | idd, mA | at most 5 | 2.94 | 2.11 | 4.11 |
-| psrr_100m, dB | at least 20 | 42.47 | 43.91 | 41.19 |
-| psrr_2g44, dB | at least 20 | 29.85 | 31.89 | 28.03 |
+| psrr_100m, dB | at least 20 | 42.46 | 43.90 | 41.18 |
+| psrr_2g44, dB | at least 20 | 29.84 | 31.88 | 28.01 |
 
-Over 30 mismatch samples at tt the extracted core draws 2.79 to 3.11 mA (idd_mc, at most 5 mA) and gives 17.61 to 17.99 dB of GA (ga_mc, at least 10 dB).
+Over 30 mismatch samples at tt the extracted core draws 2.79 to 3.11 mA (idd_mc, at most 5 mA) and gives 17.60 to 17.98 dB of GA (ga_mc, at least 10 dB).
 
 The project adds rows of its own, which an RF designer reads first after extraction. Each is compared once with a hand estimate from the extract section of the kit's Magic technology file (poly 48.2 ohm a square, metal1 and metal2 0.125, metal3 and metal4 0.047, a poly contact 152 ohm, a diffusion contact 185 ohm, mcon 9.3, via1 4.5, via2 and via3 3.41 ohm a cut).
 
@@ -345,9 +345,9 @@ Each core configuration plants two more. On SKY130 they act on the sizing file, 
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| SKY130 CS fingers halved | `sky130_cs_fingers_halved.patch` | `spec:ga` | caught at ss only, 9.29 dB against 10 dB (13.87 dB at its best corner) |
+| SKY130 CS fingers halved | `sky130_cs_fingers_halved.patch` | `spec:ga` | caught at ss only, 9.29 dB against 10 dB (13.86 dB at its best corner) |
 | SKY130 CS fingers halved, judged on the match | `sky130_cs_fingers_halved.patch` | `spec:s11` | caught, -1.13 to -0.73 dB |
-| SKY130 decap removed | `sky130_decap_removed.patch` | `spec:psrr_2g44` | caught, 12.69 dB at ff |
+| SKY130 decap removed | `sky130_decap_removed.patch` | `spec:psrr_2g44` | caught, 12.67 dB at ff |
 | SG13G2 CS fingers halved | `ihp_cs_fingers_halved.patch` | `spec:ga` | caught |
 | SG13G2 decap removed | `ihp_decap_removed.patch` | `spec:psrr_2g44` | caught |
 
