@@ -272,8 +272,7 @@ def test_committed_lef_passes():
 
 
 def test_size_equals_built_layout():
-    if not GDS.is_file():
-        pytest.skip(f"{GDS} is not built; run make layout KIT=sky130")
+    assert GDS.is_file(), f"{GDS} is not built; run make layout KIT=sky130"
     box = gds_box(GDS)
     print(f"layout box {box}")
     faults = check_lef(LEF, box)

@@ -317,7 +317,7 @@ The coupling bench `benches/coupling.py` sums the extracted capacitors between t
 
 `make layout` writes the core's LEF to `build/sky130/lef/lna_core.lef` with Magic's `lef write -pinonly`. Each port is a PIN of one metal3 rectangle, the square under its label, and every other piece of metal, the rest of each port's net included, lies under OBS on li1 and metal1 to metal4. SIZE is the core's bounding box. Magic's `-toplayer` would put rfout, vload and vdd on metal4, and `-hide` would stretch each PIN over the whole metal3 of its net, so neither is used. The gallery cells keep Magic's plain LEF, with each net a PIN on all its layers, because their labels mark a single contact of a bar or ring.
 
-The committed copy is `lef/lna_core_sky130.lef`. `signoff run signoff/lna_core_sky130.toml` judges the built LEF in its lef check, and its rebuilt check fails when the committed copy differs from the one just built, so after a change to the layout you copy the built file over the committed one. `tests/rules/test_core_lef.py` reads the committed copy and checks the six PINs, their layers, sizes and edges, the OBS layers, and SIZE against the built GDS when there is one.
+The committed copy is `lef/lna_core_sky130.lef`. `signoff run signoff/lna_core_sky130.toml` judges the built LEF in its lef check, and its rebuilt check fails when the committed copy differs from the one just built, so after a change to the layout you copy the built file over the committed one. `tests/rules/test_core_lef.py` reads the committed copy and checks the six PINs, their layers, sizes and edges, the OBS layers, and SIZE against the built GDS, which `tests/run` draws first.
 
 ## Ring and tub rule
 
