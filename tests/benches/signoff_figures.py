@@ -23,6 +23,17 @@ def parse_number(text, what):
     return value
 
 
+def read_sizing_entry(text, name):
+    # Take the key and value pairs of one flat entry of a sizing file
+    found = re.findall(rf"^{re.escape(name)}\s+\{{([^{{}}]*)\}}\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"sizing file holds {len(found)} entries {name}, expected 1")
+    words = found[0].split()
+    if len(words) % 2:
+        raise ValueError(f"sizing entry {name} has an odd word count")
+    return dict(zip(words[0::2], words[1::2]))
+
+
 def read_signoff_figures(text, bench, corner, names):
     # Find the bench's one line of figures
     lines = re.findall(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", text, re.MULTILINE)

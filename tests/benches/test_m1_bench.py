@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from signoff_figures import CORNER, NETLIST, ROOT, read_signoff_figures, run_signoff
+from signoff_figures import CORNER, NETLIST, ROOT, parse_number, read_signoff_figures, read_sizing_entry, run_signoff
 
 
 BENCH = "m1"
@@ -150,16 +150,10 @@ def bench_size(deck_text):
     return int(found[0][0]), float(found[0][1])
 
 
-def sizing_size(sizing_text):
-    found = re.findall(r"^m1 \{.*finger_width (\S+) .*fingers (\d+)\}\s*$", sizing_text, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"the sizing file holds {len(found)} entries m1, expected 1")
-    return int(found[0][1]), float(found[0][0]) * 1e6
-
-
 def test_bench_holds_the_sizing_files_m1():
     bench = bench_size((ROOT / "benches" / "m1.sp").read_text())
-    sizing = sizing_size((ROOT / "sizing" / "lna_sky130.tcl").read_text())
+    entry = read_sizing_entry((ROOT / "sizing" / "lna_sky130.tcl").read_text(), "m1")
+    sizing = (int(entry["fingers"]), parse_number(entry["finger_width"], "m1 finger_width") * 1e6)
     print("bench", bench, "sizing", sizing)
     assert bench[0] == sizing[0]
     assert bench[1] == pytest.approx(sizing[1], abs=1e-9)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from signoff_figures import CORNER, parse_number, read_signoff_figures, run_signoff
+from signoff_figures import CORNER, parse_number, read_signoff_figures, read_sizing_entry, run_signoff
 
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -46,17 +46,6 @@ def hand_rejection_db(rf, cf, ld, cout, frequency=FREQUENCY, load=LOAD):
     node = shunt * branch / (shunt + branch)
     ratio = node / (rf + node) * load / branch
     return -20 * math.log10(abs(ratio))
-
-
-def read_sizing_entry(text, name):
-    # Take the key and value pairs of one flat entry
-    found = re.findall(rf"^{re.escape(name)}\s+\{{([^{{}}]*)\}}\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"sizing file holds {len(found)} entries {name}, expected 1")
-    words = found[0].split()
-    if len(words) % 2:
-        raise ValueError(f"sizing entry {name} has an odd word count")
-    return dict(zip(words[0::2], words[1::2]))
 
 
 def filter_values(sizing_text, matching_text):
