@@ -198,6 +198,25 @@ proc ::lew::block_inset {box distance} {
     return [grow $box [expr {-$distance}]]
 }
 
+# Give the contact box of a resistor head's pad in nm
+# A narrow resistor's pad is under 1.2 um wide, and the usual inset would
+# leave its stacked contacts too thin for metal3, so the box keeps at least
+# 0.5 um about the pad's middle.
+proc ::lew::block_head {pad} {
+    set least 500
+    lassign [block_inset $pad 350] x1 y1 x2 y2
+    lassign [block_middle $pad] middle_x middle_y
+    if {$x2 - $x1 < $least} {
+        set x1 [on_grid [expr {$middle_x - $least / 2}]]
+        set x2 [expr {$x1 + $least}]
+    }
+    if {$y2 - $y1 < $least} {
+        set y1 [on_grid [expr {$middle_y - $least / 2}]]
+        set y2 [expr {$y1 + $least}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
 # Give the middle of a box in nm, on the grid
 proc ::lew::block_middle {box} {
     lassign $box x1 y1 x2 y2
@@ -423,7 +442,7 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     block_via {*}$link_via 1 3
     set rfin_y [expr {$ay1 - 1400}]
     set r2_minus [block_pin $name $placed R2 minus]
-    set r2_via [block_inset $r2_minus 350]
+    set r2_via [block_head $r2_minus]
     block_via {*}$r2_via 1 3
     lassign [block_middle $link_via] link_x
     block_route m3 $route [list $link_x $rfin_y [expr {$fx1 + $half}] $rfin_y]
@@ -435,8 +454,8 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     lassign [block_middle $reference] ref_x ref_y
     set r2_plus [block_pin $name $placed R2 plus]
     set r1_minus [block_pin $name $placed R1 minus]
-    block_via {*}[block_inset $r2_plus 350] 1 4
-    block_via {*}[block_inset $r1_minus 350] 1 4
+    block_via {*}[block_head $r2_plus] 1 4
+    block_via {*}[block_head $r1_minus] 1 4
     lassign [block_middle $r2_plus] r2_x r2_y
     lassign [block_middle $r1_minus] r1_x r1_y
     block_route m4 $route [list $ref_x $ref_y $r2_x $ref_y $r2_x $r2_y]
@@ -458,7 +477,7 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
         if {$part eq "RF"} {
             block_feed $head down $feed_reach
         } else {
-            block_via {*}[block_inset $head 350] 1 4
+            block_via {*}[block_head $head] 1 4
         }
         lassign [block_middle $head] x y
         block_route m4 $route [list $x $y $x [expr {$rail_top - $half}]]
@@ -497,7 +516,7 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     set strap_right [expr {min($cg_middle + 5 * $route, $right_edge - $route - 2 * $space)}]
     rect m3 [expr {$cg_middle - 5 * $route}] [expr {$fy2 - $route}] $strap_right [expr {$gy1 + $route}]
     set rb2_minus [block_pin $name $placed RB2 minus]
-    block_via {*}[block_inset $rb2_minus 350] 1 3
+    block_via {*}[block_head $rb2_minus] 1 3
     lassign [block_middle $rb2_minus] x y
     block_route m3 [nm 0.8] [list $x $y [expr {$gx1 + $half}] $y]
 
@@ -515,7 +534,7 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     lassign [block_middle $drain] drain_x drain_y
     set track_y [expr {$iy2 + 2 * $route}]
     set rd_plus [block_pin $name $placed RD plus]
-    block_via {*}[block_inset $rd_plus 350] 1 4
+    block_via {*}[block_head $rd_plus] 1 4
     lassign [block_middle $rd_plus] rd_x rd_y
     block_route m3 $route [list $drain_x $drain_y $drain_x $track_y [expr {$right_edge - $half}] $track_y]
     set turn [list [expr {$rd_x - $half}] [expr {$track_y - $half}] [expr {$rd_x + $half}] [expr {$track_y + $half}]]
@@ -547,7 +566,7 @@ proc ::lew::block_routes {name island ring_box cf_box cg_box placed} {
     }
     block_route m3 $narrow [list $link_x [lindex $link_via 3] $link_x $gate_y $end_x $gate_y]
     foreach head [list $rb1_minus $rb2_plus] {
-        block_via {*}[block_inset $head 350] 1 3
+        block_via {*}[block_head $head] 1 3
         lassign [block_middle $head] x y
         block_route m3 $narrow [list $x $gate_y $x $y]
     }

@@ -61,6 +61,7 @@ proc bias::library {kit process passives {mismatch 0}} {
                     models_global models_fet models_resistors models_capacitors] {
                 lappend lines ".include $folder/$file.spice"
             }
+            lappend lines ".include [file join [file dirname $bias::here] models res_linear_sky130.spice]"
         }
         ihp {
             # res_bcs holds the low sheet resistance and res_wcs the high one
@@ -91,7 +92,12 @@ proc bias::resistor {kit name first second entry} {
     set width [dict get $entry width]
     set length [dict get $entry length]
     switch -- $kit,$model {
-        sky130,sky130_fd_pr__res_xhigh_po - sky130,sky130_fd_pr__res_high_po {
+        sky130,sky130_fd_pr__res_xhigh_po {
+            # Write the linear copy, whose temperature coefficient the kit
+            # model loses in ngspice (models/res_linear_sky130.spice).
+            return "x$name $first $second 0 lew_res_xhigh_po w=[format %.6g [expr {$width * 1e6}]] l=[format %.6g [expr {$length * 1e6}]]"
+        }
+        sky130,sky130_fd_pr__res_high_po {
             return "x$name $first $second 0 $model w=[format %.6g [expr {$width * 1e6}]] l=[format %.6g [expr {$length * 1e6}]]"
         }
         sky130,sky130_fd_pr__res_generic_po {

@@ -13,8 +13,8 @@ m2 {model sky130_fd_pr__nfet_01v8 finger_width 2e-06 length 1.5e-07 fingers 40}
 m3 {model sky130_fd_pr__nfet_01v8 finger_width 2e-06 length 1.5e-07 fingers 4}
 
 # Resistors: width and length in m, nominal ohms at tt and 27 C
-r1 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 3.29e-06 ohms 4907.9}
-r2 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 6.735e-06 ohms 9996.6}
+r1 {model sky130_fd_pr__res_high_po width 6.9e-07 length 9.31e-06 ohms 4910.5}
+r2 {model sky130_fd_pr__res_xhigh_po width 3.5e-07 length 5.45e-06 ohms 39985}
 rf {model sky130_fd_pr__res_high_po width 5.73e-06 length 5.15e-07 ohms 101.93}
 rb1 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 1.805e-06 ohms 2714.4}
 rb2 {model sky130_fd_pr__res_xhigh_po width 1.41e-06 length 2.3415e-05 ohms 34635}

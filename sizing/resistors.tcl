@@ -1,10 +1,11 @@
 # Resistor kinds from the resistor tables
 
 namespace eval resistors {
-    # Kinds that the core needs
-    # bias serves R1, R2, RB1 and RB2, supply serves RF and load serves RD,
-    # as the resistor_roles of sizing/settings.tcl name them.
-    variable kinds {bias supply load}
+    # Kinds that the core needs on each kit
+    # On SG13G2 bias serves R1, R2, RB1 and RB2. On SKY130 it serves RB1 and
+    # RB2, reference serves R1 and gate serves R2. supply serves RF and load
+    # serves RD on both, as the resistor_roles of sizing/settings.tcl name them.
+    variable kinds {sky130 {bias reference gate supply load} ihp {bias supply load}}
 
     # Width rules of each kit
     variable widths
@@ -145,7 +146,7 @@ proc resistors::write {kit fits file} {
     if {![dict exists $widths $kit]} {
         error "resistors: kit $kit is not a kit of this project (sky130, ihp)"
     }
-    foreach kind $kinds {
+    foreach kind [dict get $kinds $kit] {
         if {![dict exists $fits $kind]} {
             error "resistors: the table holds no kind $kind"
         }
@@ -161,7 +162,7 @@ proc resistors::write {kit fits file} {
     }
     lappend lines ""
     lappend lines "# Kinds: model, width in m, ohms per metre of length, ohms of both ends, lengths of the fit in m"
-    foreach kind $kinds {
+    foreach kind [dict get $kinds $kit] {
         set fit [dict get $fits $kind]
         dict with fit {}
         set words [list model $model width [format %.6g $width] \

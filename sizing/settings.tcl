@@ -14,6 +14,11 @@
 # The SKY130 fingers are 2 um wide (the sweep deck's width), since 4 um
 # fingers gave M1 10.4 ohm of gate resistance after extraction against the
 # budget's 10 ohm. M3 then takes 4 fingers for the reference current of 2.
+# On SKY130, R1 is a res_high_po, whose positive temperature coefficient
+# holds in simulation. As a res_xhigh_po with its coefficient restored, it
+# took the fast, hot, high-supply crossing to 5.13 mA with 3 sigma of
+# mismatch. R2 is 40 kohm, because at 10 kohm its restored noise cost 0.20 dB
+# of NF at ss after extraction.
 dict set settings sky130 {
     supply 1.8
     current 3.0e-3
@@ -32,8 +37,8 @@ dict set settings sky130 {
     m3_fingers 4
     m3_vds 0.8
     divider_current 40e-6
-    resistors {r2 10000 rf 102}
-    resistor_roles {r1 bias r2 bias rf supply rb1 bias rb2 bias rd load}
+    resistors {r2 40000 rf 102}
+    resistor_roles {r1 reference r2 gate rf supply rb1 bias rb2 bias rd load}
     cf 20e-12
     cg 2e-12
     mim_model sky130_fd_pr__cap_mim_m3_1

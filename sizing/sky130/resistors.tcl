@@ -7,5 +7,7 @@
 
 # Kinds: model, width in m, ohms per metre of length, ohms of both ends, lengths of the fit in m
 dict set resistors bias {model sky130_fd_pr__res_xhigh_po width 1.41e-06 ohms_per_metre 1.47712e+09 end_ohms 48.201 length_min 5.1e-07 lengths {2e-06 1e-05 4e-05}}
+dict set resistors reference {model sky130_fd_pr__res_high_po width 6.9e-07 ohms_per_metre 4.70975e+08 end_ohms 525.700 length_min 5.1e-07 lengths {2e-06 8e-06 3.2e-05}}
+dict set resistors gate {model sky130_fd_pr__res_xhigh_po width 3.5e-07 ohms_per_metre 7.37597e+09 end_ohms -213.560 length_min 5.1e-07 lengths {1e-06 4e-06 1.6e-05}}
 dict set resistors supply {model sky130_fd_pr__res_high_po width 5.73e-06 ohms_per_metre 5.6642e+07 end_ohms 72.758 length_min 5.1e-07 lengths {5.1e-07 2e-06 8e-06}}
 dict set resistors load {model sky130_fd_pr__res_xhigh_po width 5.73e-06 ohms_per_metre 3.52493e+08 end_ohms 32.077 length_min 5.1e-07 lengths {1e-06 4e-06 1.6e-05}}

@@ -259,8 +259,8 @@ XM1 node rfin src vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=104 m=104
 XM2 rfout gate2 node vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=40 m=40
 XM3 reference reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=4 m=4
 XM4 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
-XR1 reference vload vss sky130_fd_pr__res_xhigh_po_1p41 L=3.29 mult=1 m=1
-XR2 rfin reference vss sky130_fd_pr__res_xhigh_po_1p41 L=6.735 mult=1 m=1
+XR1 reference vload vss sky130_fd_pr__res_high_po_0p69 L=9.31 mult=1 m=1
+XR2 rfin reference vss sky130_fd_pr__res_xhigh_po_0p35 L=5.45 mult=1 m=1
 XRB1 gate2 vload vss sky130_fd_pr__res_xhigh_po_1p41 L=1.805 mult=1 m=1
 XRB2 vss gate2 vss sky130_fd_pr__res_xhigh_po_1p41 L=23.415 mult=1 m=1
 XRD vload rfout vss sky130_fd_pr__res_xhigh_po_5p73 L=1.61 mult=1 m=1
@@ -325,9 +325,14 @@ test compare-dummy-fingers {an M4 dummy of two fingers or of another width is na
 } -result {{XM4: mult is 2, the layout's dummy asks 1} {XM4: m is 2, the layout's dummy asks 1} {XM4: w is 5, the layout's dummy asks 2.0}}
 
 test compare-resistor {a resistor of another length and one of another width are named} -body {
-    set text [string map {L=3.29 L=3.3 res_xhigh_po_5p73 res_xhigh_po_2p85} $sample]
+    set text [string map {L=9.31 L=9.32 res_xhigh_po_5p73 res_xhigh_po_2p85} $sample]
     size_differences [netlist_devices $text] $sizing
-} -result {{XR1: l is 3.3, the sizing file asks 3.29} {XRD: model is sky130_fd_pr__res_xhigh_po_2p85, the sizing file asks sky130_fd_pr__res_xhigh_po_5p73}}
+} -result {{XR1: l is 9.32, the sizing file asks 9.31} {XRD: model is sky130_fd_pr__res_xhigh_po_2p85, the sizing file asks sky130_fd_pr__res_xhigh_po_5p73}}
+
+test compare-resistor-kind {an R1 of res_xhigh_po where the sizing file asks res_high_po is named} -body {
+    set text [string map {res_high_po_0p69 res_xhigh_po_0p69} $sample]
+    size_differences [netlist_devices $text] $sizing
+} -result {{XR1: model is sky130_fd_pr__res_xhigh_po_0p69, the sizing file asks sky130_fd_pr__res_high_po_0p69}}
 
 test compare-garbled {a size that is not a number is named} -body {
     size_differences [netlist_devices [string map {L=1.805 L=abc} $sample]] $sizing

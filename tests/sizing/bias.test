@@ -365,6 +365,17 @@ test bias-6.3 {a SKY130 transistor carries its finger count in mult and m} -body
     ::bias::transistor sky130 m1 node gate1 src {model sky130_fd_pr__nfet_01v8 finger_width 4e-06 length 1.5e-07 fingers 48}
 } -result {xm1 node gate1 src 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=48 m=48}
 
+test bias-6.5 {a SKY130 res_xhigh_po is written as the linear copy, a res_high_po as the kit's} -body {
+    list [::bias::resistor sky130 r2 a b {model sky130_fd_pr__res_xhigh_po width 0.35e-6 length 5e-6 ohms 40000}] \
+        [::bias::resistor sky130 r1 a b {model sky130_fd_pr__res_high_po width 0.69e-6 length 9e-6 ohms 4900}]
+} -result {{xr2 a b 0 lew_res_xhigh_po w=0.35 l=5} {xr1 a b 0 sky130_fd_pr__res_high_po w=0.69 l=9}}
+
+test bias-6.6 {the SKY130 deck loads the linear copy after the kit's capacitors} -body {
+    set text [::bias::library sky130 ff low]
+    list [regexp {models_capacitors\.spice\n\.include \S+/models/res_linear_sky130\.spice$} $text] \
+        [file isfile [lindex [split $text] end]]
+} -result {1 1}
+
 test bias-6.4 {a resistor of another kit is refused} -body {
     ::bias::resistor ihp r1 a b {model sky130_fd_pr__res_xhigh_po width 1.41e-6 length 5e-6 ohms 7000}
 } -returnCodes error -result {bias: resistor r1 model sky130_fd_pr__res_xhigh_po is not a resistor of kit ihp}
@@ -466,8 +477,28 @@ test bias-8.5 {a garbled row fails and names its line} -body {
 
 test bias-8.6 {a table without the load kind fails} -body {
     set table [sample no_load.txt "kind model width length ohms\nbias m 1e-6 1e-6 1000\nbias m 1e-6 2e-6 2000\nsupply m 1e-6 1e-6 10\nsupply m 1e-6 2e-6 20\n"]
-    ::resistors::write sky130 [::resistors::fit [::resistors::read_table $table]] [file join $folder no_load.tcl]
+    ::resistors::write ihp [::resistors::fit [::resistors::read_table $table]] [file join $folder no_load.tcl]
 } -returnCodes error -result {resistors: the table holds no kind load}
+
+test bias-8.9 {a SKY130 table without the gate kind of R2 fails} -body {
+    set rows "kind model width length ohms\n"
+    foreach kind {bias reference supply load} {
+        append rows "$kind m 1e-6 1e-6 1000\n$kind m 1e-6 2e-6 2000\n"
+    }
+    set table [sample no_gate.txt $rows]
+    ::resistors::write sky130 [::resistors::fit [::resistors::read_table $table]] [file join $folder no_gate.tcl]
+} -returnCodes error -result {resistors: the table holds no kind gate}
+
+test bias-8.10 {a SKY130 table with every kind writes them in order} -body {
+    set rows "kind model width length ohms\n"
+    foreach kind {load gate supply reference bias} {
+        append rows "$kind m 1e-6 1e-6 1000\n$kind m 1e-6 2e-6 2000\n"
+    }
+    set table [sample every_kind.txt $rows]
+    set path [file join $folder every_kind.tcl]
+    ::resistors::write sky130 [::resistors::fit [::resistors::read_table $table]] $path
+    regexp -all -inline {dict set resistors (\w+)} [::tcltest::viewFile $path]
+} -result {{dict set resistors bias} bias {dict set resistors reference} reference {dict set resistors gate} gate {dict set resistors supply} supply {dict set resistors load} load}
 
 test bias-8.7 {an unknown kit stops the fit with its name} -body {
     set status [catch {exec tclsh [file join $root sizing resistors.tcl] nokit \
