@@ -36,4 +36,6 @@ set gallery {
     res_35k {res -dev res_xhigh_po -r 34635 -w 1.41} {-type ptap -dnw 0}
     res_100 {res -dev res_generic_po -r 99.978 -w 5} {-type ptap -dnw 0}
     res_rf  {res -dev res_high_po -r 101.93 -w 5.73} {-type ptap -dnw 0}
+    res_r1  {res -dev res_high_po -r 4910.5 -w 0.69} {-type ptap -dnw 0}
+    res_r2  {res -dev res_xhigh_po -r 39985 -w 0.35} {-type ptap -dnw 0}
 }
