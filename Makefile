@@ -9,7 +9,7 @@ MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 GALLERY := $(wildcard layout/gallery_$(KIT).tcl)
 
-.PHONY: all layout netlist core-schematic matching margins ringcheck picture signoff signoff-gallery signoff-core sizing speed test clean check-kit cace mc
+.PHONY: all layout netlist core-schematic matching margins resnoise noisebudget extracted-core ringcheck picture signoff signoff-gallery signoff-core sizing speed test clean check-kit cace mc
 
 all: signoff
 
@@ -61,6 +61,36 @@ matching: check-kit
 margins: check-kit
 	@test -f $(BUILD)/netlist/lna_core.spice || $(MAKE) --no-print-directory netlist KIT=$(KIT)
 	tclsh benches/margins.tcl $(KIT) $(BUILD)/netlist/lna_core.spice $(BUILD)/margins
+
+# Extract the core for the studies, as make matching does
+# The netlist is extracted again whenever the core's GDS is newer, so that a
+# study never reads the core of an earlier layout.
+extracted-core: check-kit $(BUILD)/extracted/lna_core.spice
+
+$(BUILD)/extracted/lna_core.spice: $(BUILD)/gds/lna_core.gds
+	signoff extract signoff/lna_core_$(KIT).toml lna_core
+	@mkdir -p $(BUILD)/extracted
+	cp build/extracted/lna_core.spice $@
+
+$(BUILD)/gds/lna_core.gds:
+	@echo "make: $@ is missing, so run make layout KIT=$(KIT) first"; exit 1
+
+# Compare the extracted core on the kit's res_xhigh_po and on its linear copy
+# ngspice simulates the body of the kit's res_xhigh_po without thermal noise
+# or temperature coefficient, and SG13G2's rppd keeps both, so the study
+# runs on SKY130 alone.
+resnoise: check-kit
+	@if [ "$(KIT)" = ihp ]; then echo "make resnoise: SG13G2's rppd keeps its thermal noise in ngspice, so KIT=ihp needs no study"; exit 1; fi
+	@$(MAKE) --no-print-directory extracted-core KIT=$(KIT)
+	$(PYTHON_EXE) studies/resnoise.py $(KIT) $(BUILD)/extracted/lna_core.spice --work $(BUILD)/resnoise
+
+# Split the output noise of the schematic and extracted core by contributor
+noisebudget: check-kit
+	@if [ "$(KIT)" = ihp ]; then echo "make noisebudget: the noise budget is written for the SKY130 kit"; exit 1; fi
+	@test -f $(BUILD)/netlist/lna_core.spice || $(MAKE) --no-print-directory netlist KIT=$(KIT)
+	@$(MAKE) --no-print-directory extracted-core KIT=$(KIT)
+	$(PYTHON_EXE) studies/noise_budget.py $(KIT) $(BUILD)/netlist/lna_core.spice \
+	    $(BUILD)/extracted/lna_core.spice --work $(BUILD)/noisebudget
 
 # Run the ring and tub rule on every gallery cell and on the core
 # The SKY130 core stands in a deep n-well, so its rule runs with --dnw.

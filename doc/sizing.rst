@@ -96,7 +96,9 @@ The constants of these sweeps are not compared with kit figures, because the kit
 The bias network over the corners
 ---------------------------------
 
-``sizing/bias.tcl`` simulates the DC core alone. It holds RF from the supply to ``vload``, the resistor-referenced mirror (R1 into M3, R2 to the M1 gate), the M2 gate divider RB1 and RB2, and M1 and M2 as the load, with the bench inductors as DC shorts. It reads every size from the sizing file and uses the kit's own transistor and resistor models. It runs the ten corners and crossings below, and 30 mismatch samples at the crossing that draws the most current.
+``sizing/bias.tcl`` simulates the DC core alone. It holds RF from the supply to ``vload``, the resistor-referenced mirror (R1 into M3, R2 to the M1 gate), the M2 gate divider RB1 and RB2, and M1 and M2 as the load, with the bench inductors as DC shorts. It reads every size from the sizing file and uses the kit's own transistor models. It runs the ten corners and crossings below, and 30 mismatch samples at the crossing that draws the most current.
+
+On SKY130 the sweep writes each res_xhigh_po as the project's linear copy in ``models/res_linear_sky130.spice``. The kit writes the body of that resistor as a voltage-dependent element, which ngspice simulates without its temperature coefficient of about -2.5e-3/K, so a res_xhigh_po reads the same at -40 C and 85 C in the kit model. The copy restores the coefficient, and the sweep judges the current with it. res_high_po keeps the kit model, whose coefficient holds in simulation.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +158,9 @@ On SKY130 each corner is put together from the kit's parameter and model files, 
 
 The check fails when any corner draws more than the specification's 5 mA, when the mismatch mean plus 3 sigma at ff_hot_high passes 5 mA, when M1 or M2 keeps less than 50 mV of VDS - VDSAT at any corner, or when ``vload`` of SG13G2 falls under 1.0 V at ss or ss_cold_low. It also fails when the ss current falls under the share of the tt current at which the chooser evaluates the point (``ss_ratio`` in the settings). A missing corner, a failed run or an unparsed result fails it too.
 
-The tt current of each kit was set from this sweep. With the chosen point, SKY130 at 3.0 mA reaches 4.78 mA at ff_hot_high with mismatch, and SG13G2 at 2.8 mA reaches 4.85 mA. SG13G2 has the least room, 3% under the limit. The ss current is 0.71 and 0.68 of the tt current, above the 0.65 at which the point is chosen.
+The tt current of each kit was set from this sweep. With the chosen point, SKY130 at 3.0 mA reaches 4.60 mA at ff_hot_high with mismatch, and SG13G2 at 2.8 mA reaches 4.85 mA. SG13G2 has the least room, 3% under the limit. The ss current is 0.71 and 0.68 of the tt current, above the 0.65 at which the point is chosen.
+
+On SKY130 R1, which sets the reference current, is a res_high_po. As a res_xhigh_po with its coefficient restored, R1 fell by 13% from 27 C to 85 C, and the ff_hot_high crossing reached 5.13 mA at mean plus 3 sigma (4.73 mA mean, one sample at 5.07 mA). The res_high_po rises with heat instead (body tc1 of 0.514e-3/K), against the falling VGS of M3, so the same crossing comes to 4.60 mA, and ss_cold_low rises from 0.56 to 0.64 of the tt current.
 
 .. list-table:: SKY130, currents in mA, voltages in V, margins (VDS - VDSAT) in mV
    :header-rows: 1
@@ -173,95 +177,95 @@ The tt current of each kit was set from this sweep. With the chosen point, SKY13
    * - tt
      - 1.80
      - 27
-     - 2.992
+     - 2.985
      - 1.000
-     - 1.495
-     - 0.451
-     - 352
+     - 1.496
+     - 0.452
+     - 353
      - 914
    * - ss
      - 1.62
      - 85
-     - 2.136
-     - 0.714
-     - 1.371
-     - 0.356
-     - 245
+     - 2.128
+     - 0.713
+     - 1.372
+     - 0.357
+     - 246
      - 873
    * - ff
      - 1.98
      - -40
-     - 4.196
-     - 1.402
+     - 4.194
+     - 1.405
      - 1.614
-     - 0.550
-     - 468
-     - 955
+     - 0.551
+     - 469
+     - 954
    * - ss_cold_low
      - 1.62
      - -40
-     - 1.860
-     - 0.622
-     - 1.409
-     - 0.360
-     - 288
+     - 1.911
+     - 0.640
+     - 1.403
+     - 0.353
+     - 281
      - 960
    * - ff_hot_low
      - 1.62
      - 85
-     - 2.955
-     - 0.988
-     - 1.355
-     - 0.388
-     - 275
+     - 2.873
+     - 0.963
+     - 1.363
+     - 0.397
+     - 285
      - 826
    * - ff_hot_high
      - 1.98
      - 85
-     - 4.434
-     - 1.482
-     - 1.583
-     - 0.535
-     - 408
-     - 880
+     - 4.312
+     - 1.444
+     - 1.594
+     - 0.547
+     - 423
+     - 881
    * - ss_low_passives
      - 1.62
      - 85
-     - 2.757
-     - 0.921
-     - 1.374
-     - 0.332
-     - 210
-     - 884
+     - 2.725
+     - 0.913
+     - 1.377
+     - 0.335
+     - 214
+     - 885
    * - ff_high_passives
      - 1.98
      - -40
-     - 3.241
-     - 1.083
-     - 1.610
-     - 0.572
-     - 499
-     - 942
+     - 3.263
+     - 1.093
+     - 1.608
+     - 0.570
+     - 497
+     - 941
    * - sf
      - 1.80
      - 27
-     - 3.216
+     - 3.209
      - 1.075
-     - 1.472
-     - 0.467
-     - 365
+     - 1.473
+     - 0.468
+     - 366
      - 871
    * - fs
      - 1.80
      - 27
-     - 2.774
+     - 2.768
      - 0.927
-     - 1.517
+     - 1.518
      - 0.435
-     - 337
+     - 338
      - 958
 
-The 30 mismatch samples at ff_hot_high on SKY130 have a mean of 4.444 mA and a sigma of 0.113 mA, which gives 4.784 mA at mean plus 3 sigma.
+The 30 mismatch samples at ff_hot_high on SKY130 have a mean of 4.291 mA and a sigma of 0.103 mA, which gives 4.601 mA at mean plus 3 sigma.
 
 .. list-table:: SG13G2, currents in mA, voltages in V, margins (VDS - VDSAT) in mV
    :header-rows: 1
@@ -370,7 +374,7 @@ The 30 mismatch samples at ff_hot_high on SG13G2 have a mean of 4.431 mA and a s
 
 Three results of the sweep matter for later work.
 
-* The slow, cold, low-supply crossing carries 0.62 of the tt current on SKY130 and 0.58 on SG13G2, less than the 0.65 at which the point was chosen. The point is not evaluated there, and the crossings run on the core must show GA and NF at that crossing. The row ``lewrfcells:crossings`` says so.
+* The slow, cold, low-supply crossing carries 0.64 of the tt current on SKY130 and 0.58 on SG13G2, less than the 0.65 at which the point was chosen. The point is not evaluated there, and the crossings run on the core must show GA and NF at that crossing. The row ``lewrfcells:crossings`` says so.
 * ``vload`` of SG13G2 falls to 0.997 V at ff_hot_low. The plan's 1.0 V budget covers ss and the slow, cold crossing only, so the check does not judge this corner.
 * The kit's SKY130 mismatch scales with the square root of ``w l mult``. A device written with ``mult=1 m=N`` copies one finger's draw to all N fingers and overstates the spread, about twice in sigma at this point. The bias decks write ``mult=N m=N``, and the mismatch benches of the core must do the same.
 
@@ -524,6 +528,40 @@ A pair meets the targets when it keeps 0.5 dB beyond all four, and K exceeds 1 a
 
 The reference current follows from M3's own sweep at M1's gate voltage. M3 sits at a higher drain voltage than M1, so the mirror ratio is not the finger ratio. R1 then drops the rest of ``vload``, and the divider puts the M2 gate at the node voltage plus M2's VGS from its sweep with the source at the node.
 
+Each resistor takes the kind that ``resistor_roles`` of the settings names, and its length follows from the kind's straight-line fit over three lengths at tt (``sizing/resistors_KIT.sp``).
+
+.. list-table:: Resistor kinds of SKY130
+   :header-rows: 1
+
+   * - Kind
+     - Device
+     - Serves
+     - Reason
+   * - bias
+     - res_xhigh_po, 1.41 um
+     - RB1, RB2
+     - the divider's ratio does not move with temperature, since both legs have the same coefficient
+   * - reference
+     - res_high_po, 0.69 um
+     - R1
+     - its positive temperature coefficient works against M3's falling VGS, and the kit model keeps it
+   * - gate
+     - res_xhigh_po, 0.35 um
+     - R2
+     - R2 carries no DC, and 40 kohm fits in 5.45 um of body
+   * - supply
+     - res_high_po, 5.73 um
+     - RF
+     - its kit model holds the contacted heads that the layout extracts
+   * - load
+     - res_xhigh_po, 5.73 um
+     - RD
+     - 600 ohm in a short, wide body
+
+On SG13G2 every resistor is an rppd, of the bias kind but RF (supply) and RD (load). Its model keeps its noise and temperature coefficient in ngspice.
+
+R2 is 40 kohm on SKY130. The kit simulates res_xhigh_po without thermal noise, and with its noise restored by the linear copy, R2 of 10 kohm cost 0.20 dB of NF at ss on the extracted core. Its noise current into the gate falls with its value, so 40 kohm keeps the cost under the 0.1 dB that ``doc/benches.rst`` holds it to. SG13G2 keeps 10 kohm.
+
 .. list-table::
    :header-rows: 1
 
@@ -561,7 +599,7 @@ The reference current follows from M3's own sweep at M1's gate voltage. M3 sits 
      - 0.813 / 1.385 / 0.45 / 1.494 V
      - 0.534 / 0.882 / 0.30 / 1.116 V
    * - R1 / R2 / RB1 / RB2
-     - 4.91 / 10.0 / 2.71 / 34.6 kohm
+     - 4.91 / 40.0 / 2.71 / 34.6 kohm
      - 6.29 / 10.0 / 5.85 / 22.0 kohm
    * - RF / RD
      - 102 / 600 ohm
