@@ -9,7 +9,7 @@ MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 GALLERY := $(wildcard layout/gallery_$(KIT).tcl)
 
-.PHONY: all layout netlist core-schematic matching margins resnoise noisebudget extracted-core ringcheck picture signoff signoff-gallery signoff-core sizing speed test clean check-kit cace mc
+.PHONY: all layout netlist core-schematic matching margins resnoise noisebudget extracted-core halved ringcheck picture signoff signoff-gallery signoff-core sizing speed test clean check-kit cace mc
 
 all: signoff
 
@@ -91,6 +91,12 @@ noisebudget: check-kit
 	@$(MAKE) --no-print-directory extracted-core KIT=$(KIT)
 	$(PYTHON_EXE) studies/noise_budget.py $(KIT) $(BUILD)/netlist/lna_core.spice \
 	    $(BUILD)/extracted/lna_core.spice --work $(BUILD)/noisebudget
+
+# Record the halved CS fingers with the bench networks and matched again
+# A study for the design review's finding 18. It works on two copies of the
+# committed tree under build/halved and gates nothing.
+halved: check-kit
+	bash studies/cs_fingers_halved.sh $(KIT)
 
 # Run the ring and tub rule on every gallery cell and on the core
 # The SKY130 core stands in a deep n-well, so its rule runs with --dnw.
