@@ -50,12 +50,12 @@ The core schematic
      - 1 finger of 2 um x 0.15 um, dummy
      - every terminal on vss
    * - R1
-     - res_xhigh_po, 1.41 um
-     - 3.29 um, 4.91 kohm
+     - res_high_po, 0.69 um
+     - 9.31 um, 4.91 kohm
      - vload to the reference node
    * - R2
-     - res_xhigh_po, 1.41 um
-     - 6.735 um, 10.0 kohm
+     - res_xhigh_po, 0.35 um
+     - 5.45 um, 40.0 kohm
      - reference node to rfin
    * - RB1, RB2
      - res_xhigh_po, 1.41 um
@@ -82,11 +82,11 @@ Each transistor is written at its finger width with ``mult`` and ``m`` equal to 
 
 CF and CG are written as ``lew::decap`` draws them. The sizing file asks for each value in farads, and ``lew::decap`` takes the fewest 30 um units that reach it, then cuts their side back to the least grid step that still reaches it. The generator asks ``lew::decap`` for that plan, so the schematic and the layout hold the same units. M4 is the dummy finger that the layout places between M1 and M3. It carries no current, but it is one more device in the mismatch draw, so each mismatch sample differs from that of a netlist without it.
 
-RF is a res_high_po, whose kit model holds its contacted heads, so the schematic simulates the 101.9 ohm that the layout extracts.
+RF is a res_high_po, whose kit model holds its contacted heads, so the schematic simulates the 101.9 ohm that the layout extracts. R1 is a res_high_po as well, because its temperature coefficient holds in the kit model and works against M3's VGS, which falls with heat. R2 is 40 kohm so that its noise, which the kit model of res_xhigh_po leaves out, costs under 0.1 dB of NF (see the resistor study below). ``doc/sizing.rst`` gives both choices with the runs behind them.
 
 A test of ``make test`` holds every size of the netlist equal to the sizing file, the decap plan and the layout's dummy, and the committed schematic equal to a fresh run of its generator.
 
-RD damps the load for stability. The sizing method chose 600 ohm, and the benches give a least K of 2.58 at tt, 3.10 at ss and 2.35 at ff from 0.1 to 10 GHz on the schematic, and 2.93, 3.59 and 2.57 on the extracted core, above the 1.1 of the plan's budget at every corner. No other value was tried.
+RD damps the load for stability. The sizing method chose 600 ohm, and the benches give a least K of 2.08 at tt, 2.44 at ss and 1.95 at ff from 0.1 to 10 GHz on the schematic, and 2.63, 3.24 and 2.19 on the extracted core, above the 1.1 of the plan's budget at every corner. With R2 of 10 kohm the extracted core read 3.01, 3.71 and 2.63, since R2 then loaded the input more. No other value of RD was tried.
 
 The benches
 -----------
@@ -135,15 +135,15 @@ Every bench puts the same ideal networks around the core. They live only in the 
      - SG13G2 value
    * - ``cin``
      - series capacitor from the input port to rfin
-     - 0.368 pF
+     - 0.359 pF
      - 0.453 pF
    * - ``lin``
      - shunt inductor at rfin
-     - 5.66 nH
+     - 5.72 nH
      - 4.70 nH
    * - ``cblock``
      - ideal DC block from ``lin`` to ground, 100 times ``cin``
-     - 36.8 pF
+     - 35.9 pF
      - 45.3 pF
    * - ``ls``
      - degeneration inductor from src to ground
@@ -151,7 +151,7 @@ Every bench puts the same ideal networks around the core. They live only in the 
      - 0.5 nH
    * - ``ld``
      - load inductor from rfout to vload
-     - 8.24 nH
+     - 8.21 nH
      - 7.51 nH
    * - ``cout``
      - series capacitor from rfout to the output port
@@ -177,7 +177,87 @@ The rows ``gate_bias_sp``, ``gate_bias_noise`` and ``gate_bias_psrr`` are the pr
 Results
 -------
 
-Sign-off judges the extracted core, and the bench networks are matched to it. The first two tables hold every binding row of the extracted core, and the last two the same rows on the schematic. The mismatch rows run 30 samples with fixed seeds at tt.
+Sign-off judges the extracted core, and the bench networks are matched to it. The extracted figures come from ``signoff run signoff/lna_core_sky130.toml`` on the core with R1 a res_high_po and R2 of 40 kohm, which ends SIGNOFF PASS, and the schematic's from ``signoff sim`` of each bench with ``--schematic`` on the same revision. The mismatch rows run 30 samples with fixed seeds at tt. The first table gives each binding row's margin at its worst corner or sample, and the tables after it give every corner.
+
+.. list-table:: Margins at the worst corner or sample
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted, worst
+     - Margin
+     - Schematic, worst
+     - Margin
+   * - ga
+     - at least 10 dB
+     - 16.42 dB at ss
+     - 6.42 dB
+     - 16.50 dB at ss
+     - 6.50 dB
+   * - nf
+     - at most 3.5 dB
+     - 2.310 dB at ss
+     - 1.19 dB
+     - 2.155 dB at ss
+     - 1.35 dB
+   * - nf_xcheck
+     - at most 0.1 dB
+     - 0.091 dB at ff
+     - 0.009 dB
+     - 0.116 dB at ff
+     - missed by 0.016 dB
+   * - s11
+     - at most -10 dB
+     - -13.78 dB at ss
+     - 3.78 dB
+     - -3.70 dB at ss
+     - missed by 6.30 dB
+   * - k
+     - above 1
+     - 2.19 at ff
+     - 1.19
+     - 1.95 at ff
+     - 0.95
+   * - delta
+     - below 1
+     - 0.99977 at ss
+     - 0.00023
+     - 0.99978 at ss
+     - 0.00022
+   * - idd
+     - at most 5 mA
+     - 4.095 mA at ff
+     - 0.91 mA
+     - 4.191 mA at ff
+     - 0.81 mA
+   * - psrr_100m
+     - at least 20 dB
+     - 41.19 dB at ff
+     - 21.19 dB
+     - 40.80 dB at ff
+     - 20.80 dB
+   * - psrr_2g44
+     - at least 20 dB
+     - 27.93 dB at ff
+     - 7.93 dB
+     - 31.67 dB at ff
+     - 11.67 dB
+   * - idd_mc
+     - at most 5 mA
+     - 3.278 mA, sample 24
+     - 1.72 mA
+     - 3.235 mA, sample 1
+     - 1.77 mA
+   * - ga_mc
+     - at least 10 dB
+     - 17.75 dB, sample 15
+     - 7.75 dB
+     - 18.26 dB
+     - 8.26 dB
+
+The noise cross-check keeps the least margin after extraction, 0.009 dB at ff. It measures the agreement of ngspice's two noise methods, not the design. ``studies/noise_methods.sp`` runs both on one stage of a generic BSIM4 device. With the plain thermal noise model (``tnoimod=0``) the two agree within 0.055 dB, and with the holistic model (``tnoimod=1``) that the SKY130 nfet_01v8 uses, ``.sp`` reads 1.45 dB under ``.noise`` (4.82 dB against 6.27 dB). On the core the methods differ by 0.07 to 0.12 dB, with ``.sp`` always the lower. On the SG13G2 schematic, whose PSP model the kit loads through OSDI, they agree within 1e-6 dB. The nf row takes ``.noise``, the higher of the two.
+
+The delta row has the next least margin. Below about 1 GHz the series capacitors of both networks reflect almost all power, so abs(S11) and abs(S22) both approach 1, and abs(S11 S22 - S12 S21) approaches 1 from below at 100 MHz. The core's losses keep it under 1.
 
 .. list-table:: Extracted core
    :header-rows: 1
@@ -187,83 +267,56 @@ Sign-off judges the extracted core, and the bench networks are matched to it. Th
      - tt
      - ss
      - ff
-     - Margin
    * - ga
      - at least 10 dB
-     - 17.81
-     - 16.30
-     - 18.79
-     - 6.30 dB
+     - 17.96
+     - 16.42
+     - 18.95
    * - nf
      - at most 3.5 dB
-     - 1.582
-     - 2.301
-     - 1.050
-     - 1.20 dB
+     - 1.588
+     - 2.310
+     - 1.055
    * - nf_xcheck
      - at most 0.1 dB
-     - 0.083
-     - 0.075
-     - 0.095
-     - 0.005 dB
+     - 0.081
+     - 0.073
+     - 0.091
    * - s11
      - at most -10 dB
-     - -19.82
-     - -14.12
-     - -17.97
-     - 4.12 dB
+     - -19.47
+     - -13.78
+     - -17.80
    * - k
      - above 1
-     - 3.01
-     - 3.71
      - 2.63
-     - 1.63
+     - 3.24
+     - 2.19
    * - delta
      - below 1
-     - 0.9997
-     - 0.9998
-     - 0.9997
-     - 0.0002
+     - 0.99972
+     - 0.99977
+     - 0.99967
    * - idd
      - at most 5 mA
-     - 2.942
-     - 2.106
-     - 4.105
-     - 0.89 mA
+     - 2.929
+     - 2.092
+     - 4.095
    * - psrr_100m
      - at least 20 dB
-     - 42.46
-     - 43.90
-     - 41.18
-     - 21.18 dB
+     - 42.47
+     - 43.91
+     - 41.19
    * - psrr_2g44
      - at least 20 dB
-     - 29.84
-     - 31.88
-     - 28.01
-     - 8.01 dB
+     - 29.78
+     - 31.85
+     - 27.93
    * - s12 (stretch)
      - at most -30 dB
-     - -34.47
-     - -34.94
-     - -34.31
-     - 4.31 dB
-
-.. list-table:: Extracted core, mismatch
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Least over 30 samples
-     - Greatest over 30 samples
-   * - idd_mc
-     - at most 5 mA
-     - 2.786 mA
-     - 3.113 mA
-   * - ga_mc
-     - at least 10 dB
-     - 17.60 dB
-     - 17.98 dB
+     - -34.26
+     - -34.74
+     - -34.10
 
 .. list-table:: Schematic
    :header-rows: 1
@@ -273,89 +326,214 @@ Sign-off judges the extracted core, and the bench networks are matched to it. Th
      - tt
      - ss
      - ff
-     - Margin
    * - ga
      - at least 10 dB
-     - 18.45
-     - 16.43
-     - 19.84
-     - 6.43 dB
+     - 18.57
+     - 16.50
+     - 19.99
    * - nf
      - at most 3.5 dB
-     - 1.248
-     - 2.160
-     - 0.645
-     - 1.34 dB
+     - 1.231
+     - 2.155
+     - 0.625
    * - nf_xcheck
      - at most 0.1 dB
-     - 0.104
+     - 0.103
      - 0.089
-     - 0.120
-     - -0.020 dB, missed
+     - 0.116
    * - s11
      - at most -10 dB
-     - -5.27
-     - -3.98
-     - -6.88
-     - -6.02 dB, missed
+     - -4.96
+     - -3.70
+     - -6.56
    * - k
      - above 1
-     - 2.58
-     - 3.10
-     - 2.35
-     - 1.35
+     - 2.08
+     - 2.44
+     - 1.95
    * - delta
      - below 1
-     - 0.9997
-     - 0.9998
-     - 0.9997
-     - 0.0002
+     - 0.99972
+     - 0.99978
+     - 0.99968
    * - idd
      - at most 5 mA
-     - 2.990
-     - 2.135
+     - 2.983
+     - 2.124
      - 4.191
-     - 0.81 mA
    * - psrr_100m
      - at least 20 dB
-     - 42.04
-     - 43.48
-     - 40.79
-     - 20.79 dB
+     - 42.05
+     - 43.49
+     - 40.80
    * - psrr_2g44
      - at least 20 dB
-     - 33.49
-     - 35.24
-     - 31.75
-     - 11.75 dB
+     - 33.44
+     - 35.21
+     - 31.67
    * - s12 (stretch)
      - at most -30 dB
-     - -38.34
-     - -39.69
-     - -37.47
-     - 7.47 dB
+     - -38.21
+     - -39.60
+     - -37.31
 
-.. list-table:: Schematic, mismatch
+.. list-table:: Mismatch, 30 samples at tt
    :header-rows: 1
 
    * - Row
      - Limit
-     - Least over 30 samples
-     - Greatest over 30 samples
+     - Extracted, least to greatest
+     - Schematic, least to greatest
    * - idd_mc
      - at most 5 mA
-     - 2.813 mA
-     - 3.256 mA
+     - 2.749 to 3.278 mA
+     - 2.746 to 3.235 mA
    * - ga_mc
      - at least 10 dB
-     - 18.16 dB
-     - 18.69 dB
+     - 17.75 to 18.30 dB
+     - 18.26 to 18.82 dB
 
-On the schematic, S11 misses the -10 dB row at every corner, by up to 6.0 dB at ss, because the input network is matched to the extracted core, whose wiring the schematic lacks. The noise cross-check misses at tt and ff by up to 0.020 dB. Sign-off judges only the extracted core, which meets both rows.
-
-On the extracted core the delta row has the least margin. Below about 1 GHz the series capacitors of both networks reflect almost all power, so abs(S11) and abs(S22) both approach 1, and abs(S11 S22 - S12 S21) approaches 1 from below at 100 MHz. The core's losses keep it under 1.
+On the schematic, S11 misses the -10 dB row at every corner, by up to 6.3 dB at ss, because the input network is matched to the extracted core, whose wiring and coupling the schematic lacks. The noise cross-check misses at tt and ff by up to 0.016 dB. Sign-off judges only the extracted core, which meets both rows.
 
 The gains lie far above the 10 dB row because the bench matches both ports, while the sizing method's targets of 12.5 dB at tt and 10 dB at ss were set between plain 50 ohm ports.
+
+Noise budget
+------------
+
+``make noisebudget KIT=sky130`` splits the output noise of the noise bench at 2.44 GHz into its contributors, from ngspice's noise summary of each generator (``.noise`` with one point per summary). It runs at tt and ss on the schematic and on the extracted core, with the kit models as signed off, and once more at ss with the linear copy of res_xhigh_po described in the next section. The bench's source and load are noiseless, so the shares are of the noise that the core adds, and they must add up to the total within 0.5%. The script groups each transistor by its gate net, each kit resistor by the nets it joins, and every resistor of the extraction as wiring.
+
+.. list-table:: Share of the output noise power, %
+   :header-rows: 1
+
+   * - Contributor
+     - tt, schematic
+     - tt, extracted
+     - ss, schematic
+     - ss, extracted
+     - ss, extracted, restored
+   * - M1
+     - 86.99
+     - 34.84
+     - 85.19
+     - 42.13
+     - 39.57
+   * - M2
+     - 12.49
+     - 16.77
+     - 14.38
+     - 20.85
+     - 19.56
+   * - M3
+     - 0.10
+     - 0.13
+     - 0.07
+     - 0.12
+     - 0.13
+   * - R2
+     - 0.03
+     - 0.02
+     - 0.01
+     - 0.01
+     - 2.83
+   * - RD
+     - 0.37
+     - 0.26
+     - 0.33
+     - 0.27
+     - 3.54
+   * - R1, RB1, RB2, RF
+     - 0.03
+     - 0.04
+     - 0.01
+     - 0.04
+     - 0.08
+   * - wiring
+     - 0
+     - 47.92
+     - 0
+     - 36.58
+     - 34.27
+   * - NF
+     - 1.231 dB
+     - 1.588 dB
+     - 2.155 dB
+     - 2.310 dB
+     - 2.431 dB
+
+After extraction the wiring is the largest contributor at tt. Most of it lies on the rfin net between the port and M1's gates. The largest single resistor, 2.25 ohm beside the rfin port, gives 16.6% of the output noise at tt, and the resistor beside the src port 1.8%. This is the gate resistance that the ``m1_rg`` row holds under 10 ohm (5.41 ohm at tt), seen through an input whose real part at the gate is some tens of ohms, and the extracted core reads 0.36 dB more NF at tt than the schematic. M1's own share falls from 87% to 35% at tt, more than the wiring alone explains. The schematic runs with networks matched to the extracted core, where its input is mismatched (S11 -5.0 dB at tt), so the source impedance that its M1 sees is not the extracted core's, and the two columns compare the same networks rather than the same match.
+
+Resistor noise study
+--------------------
+
+The kit writes the body of res_xhigh_po as a resistor whose value depends on the voltage across it, and ngspice simulates such an element without thermal noise and without the temperature coefficient of its model. Only the two heads of about 68 ohm each keep both. A res_xhigh_po of 10 kohm therefore shows the noise of 136 ohm and the same resistance at -40 C and 85 C. ``models/res_linear_sky130.spice`` holds a linear copy written from the kit model's own figures at zero bias: the sheet and head resistance, their corner spread and mismatch, the body's tc1 of -1.47e-3 - 5e-7 times the sheet resistance (-2.47e-3/K at tt) and tc2 of 2.7e-6 from a tnom of 25 C, the heads' coefficients, and the terminal capacitance. It leaves out the voltage coefficient, which is worth under 0.3% at the core's biases. res_high_po (R1 and RF) is written as plain resistors in the kit and keeps both, and so does SG13G2's rppd.
+
+``make resnoise KIT=sky130`` runs the op, sp and noise benches on the extracted core with the kit's res_xhigh_po and with the copy in its place, at the three corners and at two crossings: ss_cold_low (ss, high passives, 1.62 V, -40 C) and ff_hot_high (ff, low passives, 1.98 V, 85 C). It fails when R2's restored noise costs 0.1 dB of NF or more at ss, which it finds by putting R2 alone back on the kit model. ``.ci/run`` runs it.
+
+.. list-table:: Extracted core, kit model against the restored copy
+   :header-rows: 1
+
+   * - Condition
+     - idd kit / restored, mA
+     - NF kit / restored, dB
+     - GA kit / restored, dB
+     - S11 kit / restored, dB
+   * - tt
+     - 2.929 / 2.929
+     - 1.588 / 1.677
+     - 17.96 / 17.95
+     - -19.47 / -19.45
+   * - ss
+     - 2.092 / 2.095
+     - 2.310 / 2.431
+     - 16.42 / 15.89
+     - -13.78 / -13.56
+   * - ff
+     - 4.095 / 4.091
+     - 1.055 / 1.121
+     - 18.95 / 19.40
+     - -17.80 / -17.97
+   * - ss_cold_low
+     - 1.891 / 1.888
+     - 1.395 / 1.454
+     - 17.41 / 17.95
+     - -15.62 / -15.96
+   * - ff_hot_high
+     - 4.197 / 4.201
+     - 1.693 / 1.823
+     - 18.15 / 17.72
+     - -20.62 / -20.10
+
+R2 costs 0.056 dB of NF at ss with its noise restored. A hand estimate gives the same: the series capacitor turns the 50 ohm source into about 712 ohm in parallel at the gate, R2's copy reads 39.2 kohm at ss and 85 C, so R2 raises F by (358 K / 290 K) x 712 / 39200 = 0.0224, or 0.056 dB at F = 1.73. The same estimate gave 0.222 dB for R2 of 10 kohm, where the run gave 0.204 dB.
+
+The restored copy moves NF by +0.06 to +0.13 dB, mostly through R2 and RD, and hardly moves the supply current, because R1 is a res_high_po and the divider's two legs share one coefficient. RD follows its coefficient as well, so GA falls by 0.53 dB at ss and 85 C and rises by 0.45 dB at ff and -40 C. Every row that the study runs still holds with the restored copy, and GA keeps 0.89 dB over the datasheet's 15.0 dB at ss. The sign-off figures use the kit model, so at ss they read NF 0.12 dB low and GA 0.53 dB high.
+
+When R1 was a res_xhigh_po of 4.91 kohm and R2 one of 10 kohm, the same study gave these figures.
+
+.. list-table:: Extracted core with R1 a res_xhigh_po and R2 of 10 kohm
+   :header-rows: 1
+
+   * - Condition
+     - idd kit / restored, mA
+     - NF kit / restored, dB
+   * - tt
+     - 2.942 / 2.944
+     - 1.607 / 1.833
+   * - ss
+     - 2.107 / 2.285
+     - 2.328 / 2.530
+   * - ff
+     - 4.105 / 3.797
+     - 1.071 / 1.275
+   * - ss_cold_low
+     - 1.843 / 1.669
+     - 1.421 / 1.609
+   * - ff_hot_high
+     - 4.329 / 4.608
+     - 1.711 / 2.037
+
+R2 then cost 0.204 dB of NF at ss and was the fourth contributor, 9.7% of the output noise, after M1, the wiring and M2. The current moved by -9.5% to +8.5% at the temperature extremes, since R1 sets the reference current, and the bias sweep's mismatch run at ff_hot_high reached 5.13 mA at mean plus 3 sigma. Those two results set R2 to 40 kohm and R1 to a res_high_po.
+
+``tests/studies/test_resnoise.py`` holds the copy to the kit model and to its own coefficients. A copy of 10 kohm shows 4kTR of noise within 1% at 27 C, reads the kit's resistance within 0.5% at 27 C at nominal and low passives, and moves between -40 C and 85 C as its coefficients predict, tightly enough that a slip of sign or a factor of 2 in any coefficient fails. At high passives it reads 0.516% under the kit, because it applies the body's tc1 over the 2 K from its tnom, which the kit model drops. That case is a listed miss in ``signoff/pending``. The kit model shows neither the noise nor the movement, which the test holds as a known difference.
 
 Saturation margins
 ------------------
@@ -375,19 +553,19 @@ Saturation margins
    * - ss_hot (ss, high passives)
      - 1.62 V
      - 85 C
-     - 2.135 mA
-     - 1.371 V
-     - 241.7 mV
+     - 2.124 mA
+     - 1.372 V
+     - 243.6 mV
      - 871.2 mV
    * - ss_cold_low (ss, high passives)
      - 1.62 V
      - -40 C
-     - 1.861 mA
-     - 1.408 V
-     - 284.7 mV
-     - 958.6 mV
+     - 1.914 mA
+     - 1.403 V
+     - 276.6 mV
+     - 958.4 mV
 
-M1 has the least margin, 242 mV at ss and 85 C. The plain divider holds both devices in saturation, so no replica leg is needed.
+M1 has the least margin, 244 mV at ss and 85 C. The plain divider holds both devices in saturation, so no replica leg is needed.
 
 Faults
 ------
@@ -402,17 +580,23 @@ Faults
    * - CS fingers halved
      - ``tests/faults/sky130_cs_fingers_halved.patch``, on the sizing file, the schematic and so the layout
      - ``spec:ga``
-     - caught, GA of the extracted core falls to 9.29 dB at ss
+     - caught at ss only, 9.16 dB (13.82 dB at ff)
+   * - CS fingers halved, on the datasheet's gain
+     - the same patch
+     - ``spec:ga_datasheet``
+     - caught at every corner, 9.16 to 13.82 dB against 15.0 dB
    * - CS fingers halved, on the match
      - the same patch
      - ``spec:s11``
-     - caught, S11 of the extracted core rises to -0.73 dB at ss
+     - caught at every corner, -0.95 to -0.61 dB
    * - decap removed
      - ``tests/faults/sky130_decap_removed.patch``, on the schematic and the layout
      - ``spec:psrr_2g44``
-     - caught, 12.67 dB at ff on the extracted core
+     - caught, 12.62 dB at ff
 
-The faults are judged on the extracted core, with the figures of ``signoff run signoff/lna_core_sky130.toml``. Halving M1 halves its current through the mirror and detunes the input match. After extraction GA falls under the 10 dB row at ss only, and reads up to 13.86 dB at the other corners. The s11 row catches the same patch at every corner, and it is listed as a second fault.
+The faults are judged on the extracted core, with the figures of ``signoff run signoff/lna_core_sky130.toml``. Halving M1 halves its current through the mirror and detunes the input match, and the GA row catches it at ss only. ``doc/design_review.rst`` (finding 18) gives the three recorded runs of ``make halved KIT=sky130``: with networks matched again to the halved core, it gains more than the whole core, and at the slow, cold, low-supply crossing it passes the GA row with 10.40 dB. The datasheet's gain row and the s11 row catch the patch at every corner.
+
+``ga_datasheet`` and ``ga_datasheet_mc`` are rows of the project's own. They hold the extracted GA at 15.0 dB or more at tt, ss and ff and over the 30 mismatch samples. The value is the least extracted GA of the run in the results above (16.42 dB at ss, the samples reaching down to 17.75 dB), less 1 dB and rounded down to 0.5 dB. It was set once and is not lowered for a later design.
 
 The SG13G2 core
 ---------------
@@ -598,7 +782,11 @@ SG13G2 faults
    * - CS fingers halved
      - ``tests/faults/ihp_cs_fingers_halved.patch``
      - ``spec:ga``
-     - caught, 8.83 dB at ss
+     - caught at ss only, 8.83 dB
+   * - CS fingers halved, on the match
+     - the same patch
+     - ``spec:s11``
+     - caught at every corner, -1.50 to -0.82 dB
    * - decap removed
      - ``tests/faults/ihp_decap_removed.patch``
      - ``spec:psrr_2g44``
@@ -628,3 +816,9 @@ Checks of the bench figures
      - the saturation margin check and the SG13G2 vload budget
    * - ``tests/benches/test_ihp_models.py``
      - the PSP model of the SG13G2 M1, in the project's own runs and in signoff's
+   * - ``tests/studies/test_resnoise.py``
+     - the linear copy of res_xhigh_po against 4kTR, the kit's resistance and its own coefficients, the search for R2, and the study's bound on R2's cost
+   * - ``tests/studies/test_noise_budget.py``
+     - the grouping of ngspice's noise generators into contributors, and the check that the shares add up to the total
+   * - ``tests/studies/test_halved.py``
+     - the case list, the ss matching deck and the reading of the halved core's figures

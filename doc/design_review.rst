@@ -21,13 +21,13 @@ First review
      - ngspice 45 adds 27 K to a resistor's ``temp=``, so ``temp=16.85`` reads 317 K at every corner. nf_diff came out 0.16 to 0.24 dB on trial SG13G2 stages.
      - blocker
      - The source and load are noiseless, F = 1 + inoise^2 / (4 k 290 K 50 ohm), and the ``.sp`` figure is referred to 290 K.
-     - ``tests/benches/test_noise_method.py``, which runs the noise bench's own lines on a 3 dB pad at -40 C and 85 C by both methods, and the nf_xcheck rows, 0.075 to 0.095 dB on the extracted SKY130 core and under 1e-6 dB on the SG13G2 schematic. Open: the SG13G2 row after extraction.
+     - ``tests/benches/test_noise_method.py``, which runs the noise bench's own lines on a 3 dB pad at -40 C and 85 C by both methods, and the nf_xcheck rows, 0.073 to 0.091 dB on the extracted SKY130 core and under 1e-6 dB on the SG13G2 schematic. The SKY130 figure is the disagreement of ngspice's two noise methods on the kit's holistic transistor noise model, which ``studies/noise_methods.sp`` shows on a generic stage (finding C1 below). Open: the SG13G2 row after extraction.
    * - 2
      - The resistor-referenced bias moves more than budgeted.
      - Trial SG13G2 mirrors rose 34% from tt to ff and fell 28% at ss, so a 3.8 mA tt current fails idd at ff.
      - blocker
      - The tt current is set per kit from a sweep of the bias network over all corners and crossings, and GA and NF are closed at 0.65 times the tt current.
-     - The bias sweep of ``make sizing`` (``sizing/bias.tcl``, tables in ``doc/sizing.rst``), which sets 3.0 mA on SKY130 and 2.8 mA on SG13G2, and the chosen points, which meet GA and NF at 0.65 times the tt current. The idd and ga rows hold at tt, ss and ff on the extracted SKY130 core (GA 16.3 dB at ss, 4.11 mA at ff) and on the SG13G2 schematic (GA 16.1 dB at ss). Open: the SG13G2 rows after extraction.
+     - The bias sweep of ``make sizing`` (``sizing/bias.tcl``, tables in ``doc/sizing.rst``), which sets 3.0 mA on SKY130 and 2.8 mA on SG13G2, and the chosen points, which meet GA and NF at 0.65 times the tt current. The idd and ga rows hold at tt, ss and ff on the extracted SKY130 core (GA 16.4 dB at ss, 4.09 mA at ff) and on the SG13G2 schematic (GA 16.1 dB at ss). Open: the SG13G2 rows after extraction.
    * - 3
      - The input shunt inductor shorts the M1 gate bias.
      - Returned to ground, the shunt inductor at ``rfin`` took the gate to 0 V and idd fell to 0.20 mA.
@@ -39,13 +39,13 @@ First review
      - With abs(S11) = 0.93, a 10 degree error left S11 at -2.2 dB.
      - serious
      - The bench values are computed from ngspice ``.sp`` of the core at tt by a committed script.
-     - ``benches/match.py`` and its tests on known loads in ``tests/benches/test_match.py``. The s11 row on the SKY130 schematic reads -13.2 dB at worst. Open: the recheck on the extracted netlist.
+     - ``benches/match.py`` and its tests on known loads in ``tests/benches/test_match.py``. The SKY130 networks are computed from the extracted core, as ``make matching`` does and ``.ci/run`` checks, and the s11 row reads -13.8 dB at worst after extraction (ss).
    * - 5
      - The decoupling gives under 20 dB of rejection at 2.44 GHz at ff.
      - 40 pF with 15 ohm gave 17.4 dB at ff, and 15.8 to 17.5 dB after extraction.
      - blocker
      - The rejection is budgeted as the ff filter less the extracted transfer from ``vload`` with 1 dB to spare, RF is about 30 ohm and CF about 40 pF.
-     - The psrr_2g44 rows on both schematics (33.3 dB on SKY130 and 27.8 dB on SG13G2, both at ff) and the faults ``decap_removed``, which they catch at 12.3 dB and 7.2 dB. Open: the rows after extraction.
+     - The psrr_2g44 rows, 27.9 dB on the extracted SKY130 core and 27.8 dB on the SG13G2 schematic, both at ff, and the faults ``decap_removed``, which they catch at 12.6 dB and 7.2 dB. Open: the SG13G2 row after extraction.
    * - 6
      - SKY130 ``nf`` > 1 simulates another device than the drawn fingers.
      - W 96 um nf 24 gave 546 uA where 24 fingers of 4 um gave 410 uA.
@@ -63,7 +63,7 @@ First review
      - A build that fails is no catch, and "every ring is closed" holds on a layout with no ring.
      - serious
      - nokit is a patch with ``command`` and ``says``, and the ring rule is stated per device.
-     - The faults ``nokit``, ``ring_deleted`` and ``dnw_dropped`` of the gallery, and the no-ring case in ``tests/rules/test_ring_tub.py``. The core's faults are open (``lewrfcells:fault:*``).
+     - The faults ``nokit``, ``ring_deleted`` and ``dnw_dropped`` of the gallery and the SKY130 core, the core's ``guard_ring_deleted`` and ``cg_gate_short``, and the no-ring case in ``tests/rules/test_ring_tub.py``. Open: the SG13G2 core's (``lewrfcells:fault:ihp_*``).
    * - 9
      - The CI time budget was not supported.
      - Two transient benches at 100 ns over three corners, twelve faults and two galleries added up to about 59 minutes on 2 cores.
@@ -97,13 +97,13 @@ The second review read the plan and the specification and simulated nothing. Bot
      - On SG13G2 at ss, 1.08 V and -40 C, the M2 gate-source voltage rises by nearly 90 mV against 85 C, so the M1 drain falls and M1 can leave saturation while the current falls and op passes more easily.
      - serious
      - Each crossing runs op, sp, noise and psrr on the extracted core, and every binding row must hold there before the corners count as closed.
-     - ``make margins`` holds M1 and M2 in saturation on both schematics at ss, -40 C and low supply (266 mV for M1 on SKY130, 67.4 mV on SG13G2), and the benches run op, sp, noise and psrr at tt, ss and ff. Open: the crossings on the extracted core (``lewrfcells:crossings:binding_rows``).
+     - ``make margins`` holds M1 and M2 in saturation on both schematics at ss, -40 C and low supply (277 mV for M1 on SKY130, 67.4 mV on SG13G2), and the benches run op, sp, noise and psrr at tt, ss and ff. Open: the crossings on the extracted core (``lewrfcells:crossings:binding_rows``).
    * - 2
      - The crossings leave out fast, hot and high supply, where the supply current is greatest.
      - With 3.4 mA at tt and a rise of 44% at ff, 4.90 mA is left with 2% below 5 mA, and warming from -40 C to 85 C lowers VGS of the reference by about 60 mV, which takes the current to about 5.3 mA.
      - serious
      - The crossings include ff, 85 C, supply 10% high and low resistance, and the tt current is set so that this point stays under 5 mA with mismatch.
-     - The bias sweep runs this crossing with 30 mismatch samples and fails past 5 mA (4.57 mA on SKY130, 4.85 mA on SG13G2). Open on the extracted core: ``lewrfcells:crossings:ff_hot_high``.
+     - The bias sweep runs this crossing with 30 mismatch samples and fails past 5 mA (4.60 mA on SKY130 with the res_xhigh_po temperature coefficient restored, 4.85 mA on SG13G2). ``make resnoise`` runs it once on the extracted SKY130 core without mismatch, 4.20 mA with the coefficient restored. Open on the extracted core: ``lewrfcells:crossings:ff_hot_high``.
 
 Later findings
 --------------
@@ -125,19 +125,19 @@ Findings 13 to 16 of the plan came from measuring the first primitives and a tri
      - Trial sizes had K min of 0.1 to 0.25 between 0.1 and 1 GHz, and 1 kohm across the load gave 0.94 at ff on SKY130.
      - blocker
      - RD from ``rfout`` to ``vload`` inside the core, sized for K min of at least 1.1 at every corner.
-     - The k and delta rows, with a least K from 0.1 to 10 GHz of 2.63 on the extracted SKY130 core (ff) and 1.43 on the SG13G2 schematic (tt). Open: the SG13G2 rows after extraction (``lna_core_ihp:spec:k``).
+     - The k and delta rows, with a least K from 0.1 to 10 GHz of 2.19 on the extracted SKY130 core (ff) and 1.43 on the SG13G2 schematic (tt). Open: the SG13G2 rows after extraction (``lna_core_ihp:spec:k``).
    * - 14
      - The rfmos gate resistance is too high for an LNA input.
      - The extracted 24-finger rfmos had 238 ohm (one end) and 154 ohm (both ends).
      - blocker
      - Every finger contacted into a metal gate bus, and M1 held under 10 ohm.
-     - The gallery rows ``rfmos_rg`` and ``rfmos_both_rg``, with 32.6 ohm and 16.4 ohm after extraction against 45 ohm and 25 ohm, and the geometry tests of the gate bus. The core's own row ``m1_rg`` reads 5.12 ohm at tt after extraction against 10 ohm, on fingers of 2 um. The first layout, on fingers of 4 um, read 10.4 ohm, so the SKY130 point was chosen again on 2 um fingers. The extracted SKY130 core meets the nf row with 2.30 dB at ss.
+     - The gallery rows ``rfmos_rg`` and ``rfmos_both_rg``, with 32.6 ohm and 16.4 ohm after extraction against 45 ohm and 25 ohm, and the geometry tests of the gate bus. The core's own row ``m1_rg`` reads 5.41 ohm at tt after extraction against 10 ohm, on fingers of 2 um. The first layout, on fingers of 4 um, read 10.4 ohm, so the SKY130 point was chosen again on 2 um fingers. The extracted SKY130 core meets the nf row with 2.31 dB at ss. The gate network is still the largest contributor to its noise at tt, 48% of the output noise against 35% for M1 (``make noisebudget``, ``doc/benches.rst``).
    * - 15
      - A bare diode-connected M2 replica as the lower divider leg takes M1 out of saturation.
      - On SG13G2 at ss, -40 C and 1.08 V, M1 kept 48 mV of VDS against a 184 mV edge.
      - blocker
      - The divider ratio comes from the bias sweep, and M1 VDS - VDSAT of at least 50 mV is a column of that sweep.
-     - The bias sweep, which fails under 50 mV at any corner. A plain divider holds it on both kits, with 183 mV (SKY130) and 59 mV (SG13G2) at the least. ``make margins`` runs the same check on both schematics. M1 keeps 215 mV (ss, 85 C) and 266 mV (ss, -40 C, 1.62 V) on SKY130, and 75.5 mV and 67.4 mV at 1.08 V on SG13G2, where vload stays at 1.018 V or more.
+     - The bias sweep, which fails under 50 mV at any corner. A plain divider holds it on both kits, with 214 mV (SKY130) and 59 mV (SG13G2) at the least. ``make margins`` runs the same check on both schematics. M1 keeps 244 mV (ss, 85 C) and 277 mV (ss, -40 C, 1.62 V) on SKY130, and 75.5 mV and 67.4 mV at 1.08 V on SG13G2, where vload stays at 1.018 V or more.
    * - 16
      - The 100 MHz rejection had little margin with a 3 pF output capacitor.
      - 3 pF into 50 ohm attenuates 100 MHz by about 20.5 dB.
@@ -216,7 +216,7 @@ Finding P1 came from a review of the gallery after the first primitives, besides
 Review before the core layout
 -----------------------------
 
-A reviewer of the changed plan read the core layout, the users' command lines, the resistor study and the fault analysis. Findings 19 and 20 came from a layout review of the gallery and are covered by the SKY130 core's layout. Findings 21 and 23 are covered by rows of the core's own, and finding 18 changed once the bench networks were matched to the extracted core. Findings 17 and 22 are taken up with the core's closure. Findings 24 and 25 concern the command lines.
+A reviewer of the changed plan read the core layout, the users' command lines, the resistor study and the fault analysis. Findings 19 and 20 came from a layout review of the gallery and are covered by the SKY130 core's layout. Findings 21 and 23 are covered by rows of the core's own. Findings 17, 18 and 22 were taken up with the core's closure after extraction. Findings 24 and 25 concern the command lines.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +228,12 @@ A reviewer of the changed plan read the core layout, the users' command lines, t
      - Severity
      - Fix
      - Covered by
+   * - 17
+     - The SKY130 poly resistors simulate without thermal noise and without their temperature coefficient.
+     - The kit writes the body of res_xhigh_po as a voltage-dependent element, which ngspice simulates without noise and without the tc1 of its model, about -2.5e-3/K. A 10 kohm res_xhigh_po shows the noise of its 136 ohm heads and the same value at -40 C and 85 C.
+     - serious
+     - A linear copy of the kit's res_xhigh_po restores both (``models/res_linear_sky130.spice``). The bias sweep of ``make sizing`` runs with it. R1, which sets the reference current, is a res_high_po, whose positive coefficient the kit model keeps, and R2 is 40 kohm. The signed-off rows keep the kit model.
+     - ``make resnoise KIT=sky130``, run by ``.ci/run``, which fails when R2's restored noise costs 0.1 dB of NF or more at ss (0.056 dB), and its tests in ``tests/studies/test_resnoise.py``. With R1 a res_xhigh_po and R2 of 10 kohm, the restored copy moved the extracted core's NF by +0.19 to +0.33 dB and its current by -9.5% to +8.5%, R2 cost 0.20 dB at ss, and the bias sweep reached 5.13 mA at ff_hot_high with mismatch. Now NF moves by +0.06 to +0.13 dB, the current by under 0.2%, and the sweep reaches 4.60 mA. Tables in ``doc/benches.rst`` and ``doc/sizing.rst``.
    * - 19
      - The gallery's 1 um bars carry the core's current at the kit's current-density limit.
      - At 2.785 mA fed from one end, the stack's drain bar read 99.5% and the mirror's source bar 104% of 2.8 mA/um.
@@ -239,25 +245,31 @@ A reviewer of the changed plan read the core layout, the users' command lines, t
      - M1 lives in the stack with its source on ``src``, so M3 cannot share a centroid with it. The 20 pF array's 1 um metal4 bus gave 1.7 ohm of ESR against 3.4 ohm of reactance at 2.44 GHz.
      - minor
      - M3 stands beside the end of M1's row with M1's finger and one dummy finger between them. CF's top plate is fed along its whole width by a 3 um metal4 rail over its bus.
-     - ``tests/tcl/block.test`` (M3's finger against M1's, the extracted finger count), the row ``idd_layout`` (the extracted current 1.6% under the schematic's at tt, within 3%), and the psrr rows of the extracted SKY130 core, 28.0 dB at 2.44 GHz at ff against 20 dB. Open: the ESR of CF read from the extracted core.
+     - ``tests/tcl/block.test`` (M3's finger against M1's, the extracted finger count), the row ``idd_layout`` (the extracted current 1.8% under the schematic's at tt, within 3%), and the psrr rows of the extracted SKY130 core, 27.9 dB at 2.44 GHz at ff against 20 dB. Open: the ESR of CF read from the extracted core.
    * - 18
      - The specification's GA row cannot catch the halved CS fingers on SKY130.
-     - The mirror halves M1's current with its width, so fT and the gain at resonance stay. With networks matched to the schematic, the halved core kept 13.7 / 11.6 / 15.9 dB at tt / ss / ff, and on the first extracted core 11.9 dB at ss.
+     - The mirror halves M1's current with its width, so fT and the gain at resonance stay, and only Cgs halves, which detunes the input. With networks matched to the schematic, the halved core kept 13.7 / 11.6 / 15.9 dB at tt / ss / ff.
      - serious
-     - The fault keeps an s11 entry beside the GA entry. The datasheet's guaranteed GA becomes a row of the project's own with the core's closure.
-     - The faults check of ``signoff/lna_core_sky130.toml``. With the bench networks matched to the whole extracted core, the halved core is detuned, and the GA row catches it at ss only, 9.29 dB against 10 dB, while s11 reads -1.13 to -0.73 dB. Open: the ``ga_datasheet`` row.
+     - The fault keeps an s11 entry beside the GA entry, and the datasheet's guaranteed GA is a row of the project's own, ``ga_datasheet`` at 15.0 dB, with an entry of the same patch against it.
+     - The faults check of ``signoff/lna_core_sky130.toml``, and three recorded runs of ``make halved KIT=sky130`` (``studies/cs_fingers_halved.sh``) on the extracted cores, given below. With the bench networks matched to the whole extracted core, the GA row catches the halved core at ss only, 9.16 dB against 10 dB, and misses it at the cold crossing. The s11 row catches it at every corner (-0.95 to -0.61 dB), and so does ``ga_datasheet`` (9.16 to 13.82 dB against 15.0 dB).
    * - 21
      - The input match has no budget for the source path.
      - SG13G2 at ss with the bench networks fixed: S11 -11.5 / -10.4 / -9.87 dB with 0.5 / 1.5 / 2.0 ohm in series with the source.
      - serious
      - ``src`` is fed from the middle of M1's source strap through a via2 array, on a 4 um metal3 route with metal4 over most of it, and the source resistance that the layout adds is held under 1.0 ohm. The bench networks come from the extracted core at tt.
-     - The row ``m1_rs``, 0.94 ohm at tt against 1.0 ohm, with the bench ``benches/m1.sp`` held to resistors added to the schematic in ``tests/benches/test_m1_bench.py``, and the s11 rows of the extracted SKY130 core, -14.1 dB at ss. On the first layout, with 4 um fingers and a 2 um route, the row read 1.19 ohm.
+     - The row ``m1_rs``, 0.94 ohm at tt against 1.0 ohm, with the bench ``benches/m1.sp`` held to resistors added to the schematic in ``tests/benches/test_m1_bench.py``, and the s11 rows of the extracted SKY130 core, -13.8 dB at ss. On the first layout, with 4 um fingers and a 2 um route, the row read 1.19 ohm.
+   * - 22
+     - On SG13G2 the halved CS fingers escape the GA row with a little gate capacitance.
+     - Halved, GA is 11.66 / 8.83 / 14.14 dB at tt / ss / ff, caught only at ss, and 60 fF more on the gate node gave 10.16 dB at ss.
+     - serious
+     - Both kits carry the s11 entry of this fault, and the ``ga_datasheet`` row comes with each core's layout.
+     - ``signoff/lna_core_ihp.toml``, whose s11 entry catches the patch on the schematic at every corner (-1.50 to -0.82 dB), beside the GA entry (8.83 dB at ss). Open: the SG13G2 ``ga_datasheet`` row, which needs the extracted core (``lewrfcells:layout:lna_core_ihp``).
    * - 23
      - Coupling inside the stack sets S12 and eats the K budget.
      - 5 fF from ``rfin`` to the cascode node gave S12 -29.98 dB at ss on SG13G2, and 2 fF and 4 fF from ``rfin`` to ``rfout`` gave K min 1.17 and 1.004 at tt.
      - minor
      - The extracted coupling from ``rfin`` to ``rfout`` is held under 2 fF and the one to the cascode node is reported. The two ports leave the core on opposite sides.
-     - The rows ``rfin_rfout_ff`` (0.005 fF) and ``rfin_node_ff`` (19.3 fF, reported), from ``benches/coupling.py`` and its tests in ``tests/benches/test_coupling.py``, and the stretch row s12, -34.3 dB at its worst corner (ff) on the extracted SKY130 core, with a least K of 2.63. Most of the 19.3 fF lies where M1's drain strips cross its own upper gate bus.
+     - The rows ``rfin_rfout_ff`` (0.005 fF) and ``rfin_node_ff`` (19.3 fF, reported), from ``benches/coupling.py`` and its tests in ``tests/benches/test_coupling.py``, and the stretch row s12, -34.1 dB at its worst corner (ff) on the extracted SKY130 core, with a least K of 2.19. Most of the 19.3 fF lies where M1's drain strips cross its own upper gate bus.
    * - 24
      - The mirror's ratio rules contradicted each other.
      - "Any A:B" against "equal halves" with ``-centroid 1``. 1:21 cannot be halved, and with 1:20 the reference's drain column touches the first output column of the right half and shorts ``dref``.
@@ -270,3 +282,86 @@ A reviewer of the changed plan read the core layout, the users' command lines, t
      - minor
      - Numbers are matched against a decimal form and their leading zeros dropped before ``expr`` sees them. The suffixes follow SPICE, with ``m`` milli and ``meg`` mega, and a trailing unit name is allowed.
      - ``tests/tcl/limits.test`` (``-nf 010`` draws and extracts 10 fingers, ``0x18``, ``0b11`` and ``0o17`` are refused), the suffix cases of ``decap.test`` (``010p`` gives 10 pF, ``4pF``) and of ``res.test`` (``1M`` refused with the hint to write ``1meg``).
+
+The halved CS fingers on SKY130
+-------------------------------
+
+The three runs of finding 18 come from ``make halved KIT=sky130``, which applies ``tests/faults/sky130_cs_fingers_halved.patch`` to a copy of the committed tree, lays it out, extracts it and runs the sp and noise benches with ``signoff sim``, beside an unpatched copy. The core is the one with R1 a res_high_po and R2 of 40 kohm. In the second run each core takes networks matched to itself, at tt with ``benches/match.py`` and at ss with the same script's deck at the ss corner.
+
+.. list-table:: Halved core against the whole core, extracted
+   :header-rows: 1
+
+   * - Run
+     - Networks
+     - Corner
+     - GA, dB
+     - S11, dB
+     - NF, dB
+     - Rows that the halved core fails
+   * - 1
+     - the bench networks
+     - tt
+     - 11.60 / 17.96
+     - -0.73 / -19.47
+     - 3.78 / 1.59
+     - ga_datasheet, s11, nf
+   * - 1
+     - the bench networks
+     - ss
+     - 9.16 / 16.42
+     - -0.61 / -13.78
+     - 5.39 / 2.31
+     - ga, ga_datasheet, s11, nf
+   * - 1
+     - the bench networks
+     - ff
+     - 13.82 / 18.95
+     - -0.95 / -17.80
+     - 2.44 / 1.05
+     - ga_datasheet, s11
+   * - 2
+     - matched to each core at tt
+     - tt
+     - 19.38 / 17.96
+     - -15.31 / -19.47
+     - 1.49 / 1.59
+     - none
+   * - 2
+     - matched to each core at ss
+     - ss
+     - 17.75 / 16.62
+     - -14.66 / -18.66
+     - 2.14 / 2.29
+     - none
+   * - 3
+     - the bench networks
+     - ss, 1.62 V, -40 C
+     - 10.40 / 17.41
+     - -0.65 / -15.62
+     - 3.56 / 1.40
+     - ga_datasheet, s11, nf
+
+Each pair reads halved / whole. The networks matched to the halved core at tt are lin 11.04 nH, cin 0.186 pF, ld 8.70 nH and cout 0.388 pF, against 5.72 nH, 0.359 pF, 8.21 nH and 0.421 pF for the whole core. With its own networks the halved core gains more than the whole core, so no fixed limit on GA can tell the two apart once a user matches again. With the bench networks, which stay the same for every fault, the halved core is detuned. The GA row then catches it only at ss, by 0.84 dB, and misses it at the slow, cold, low-supply crossing by 0.40 dB, while s11 and ``ga_datasheet`` catch it everywhere. ``lna_core_sky130:faults:cs_fingers_halved`` is caught in sign-off, so it has no pending row, and its catch rests on the ss corner alone.
+
+Findings from the closure
+-------------------------
+
+Closing the SKY130 rows after extraction showed one case that the plan did not foresee.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The nf_xcheck row on SKY130 measures ngspice's noise methods more than the design.
+     - ``.sp`` reads 0.07 to 0.12 dB under ``.noise`` on the SKY130 core, which leaves the extracted core 0.009 dB of margin at ff and the schematic over the 0.1 dB row at tt and ff. On one stage of a generic BSIM4 device the two methods agree within 0.055 dB with the plain thermal noise model (``tnoimod=0``), and differ by 1.45 dB with the holistic model (``tnoimod=1``) of the SKY130 nfet_01v8. The SG13G2 PSP model shows no difference.
+     - minor
+     - None in the design. The nf row takes ``.noise``, the higher figure, and the row's thin margin is named in the closing figures.
+     - ``studies/noise_methods.sp``, and the nf_xcheck rows of both kits.
+

@@ -91,13 +91,14 @@ def figures(case):
 def test_schematic_reads_no_layout_resistance():
     # The schematic is the bench's own reference, so it adds no source
     # resistance. With R2's current held out, only the model's own part is
-    # left of the gate resistance. R2 of 10 kohm across an input reactance of
+    # left of the gate resistance. R2 of 40 kohm across an input reactance of
     # about 196 ohm (the sizing file's input impedance) would add about
-    # 196^2 / 10000 = 3.8 ohm if the bench let its current through.
+    # 196^2 / 40000 = 0.96 ohm if the bench let its current through, which
+    # the upper bound of 0.6 ohm catches.
     values = figures("schematic")
     print(values)
     assert abs(values["m1_rs_ohm"]) < 0.005
-    assert 0.1 < values["m1_rg_ohm"] < 1.0
+    assert 0.1 < values["m1_rg_ohm"] < 0.6
 
 
 @pytest.mark.parametrize("case, ohms", [("source_0p95", 0.95), ("source_1p05", 1.05)])

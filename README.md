@@ -30,6 +30,9 @@ Every target takes `KIT=sky130` (the default) or `KIT=ihp`. Outputs go to `build
 | `core-schematic` | `xschem/lna_core_<kit>.sch`, typed out from `sizing/lna_<kit>.tcl` |
 | `matching` | `benches/match_<kit>.spice`, the bench matching networks computed at tt from the extracted core of a kit whose core is laid out, and from the schematic of the other (see `doc/benches.rst`) |
 | `margins` | VDS - VDSAT of M1 and M2 on the core schematic at ss, 85 C and at ss, -40 C, low supply, failing under 50 mV (and on SG13G2 under 1.0 V of vload) |
+| `resnoise` | SKY130 only: the resistor noise study, the extracted core's op, sp and noise with the kit's res_xhigh_po and with its linear copy at the corners and two crossings, failing when R2's restored noise costs 0.1 dB of NF or more at ss (see `doc/benches.rst`) |
+| `noisebudget` | SKY130 only: each contributor's share of the output noise at tt and ss, on the schematic and the extracted core |
+| `halved` | SKY130 only: the halved CS fingers with the bench networks, with networks matched to them again, and at the cold crossing, on two copies of the committed tree under `build/halved/` (see `doc/design_review.rst`, finding 18) |
 | `ringcheck` | the ring and tub rule on every gallery cell and on the core |
 | `picture` | `doc/images/lna_core_<kit>.png`, the core's layout rendered from its GDS by `layout/render.py` |
 | `signoff` | `signoff run` on the gallery and on the LNA core of the kit |
@@ -160,10 +163,13 @@ Every conductor that carries the supply current is sized for the specification's
 | `mirror_1_20` | `-ratio 1:20 -dummies 2 -centroid 1` with the default finger of 2 um x 0.15 um, the users' line, with its odd reference between two dummies |
 | `decap_20p`, `decap_2p` | 20 pF and 2 pF, the core's CF and CG, without a ring |
 | `decap_9p`, `decap_0p5`, `decap_min` | 9 pF (a partial row), 0.5 pF (one sized unit) and one unit of 1 um, without a ring |
-| `res_10k`, `res_600`, `res_35k` | 10 kohm at 1.41 um, 600 ohm at 5.73 um and 34.635 kohm at 1.41 um in two legs, the core's R2, RD and RB2 |
+| `res_10k` | 10 kohm at 1.41 um, the value that R2 had before the resistor study |
+| `res_600`, `res_35k` | 600 ohm at 5.73 um and 34.635 kohm at 1.41 um in two legs, the core's RD and RB2 |
 | `res_min` | 3549 ohm at 0.35 um, the least length |
 | `res_100` | 99.978 ohm of res_generic_po at 5 um, the example of res_generic_po |
 | `res_rf` | 101.93 ohm of res_high_po at 5.73 um in one leg, the core's RF |
+| `res_r1` | 4910.5 ohm of res_high_po at 0.69 um in one leg, the core's R1 |
+| `res_r2` | 39.985 kohm of res_xhigh_po at 0.35 um in one leg, the core's R2 |
 
 Cells ending in `_one` strap the gate on one end, and the others on both ends. The schematics in `xschem/gallery/sky130/` are typed out by `xschem/gallery/make_schematics.tcl` from the same list, and a test holds them equal to a fresh run of that script.
 
@@ -195,6 +201,8 @@ The other primitives have rows of their own at tt. The stack and the mirror are 
 | `r_ohm` | `res_35k` | 34631 ohm | 34664 ohm | 32903 to 36367 ohm |
 | `r_ohm` | `res_100` | 82.917 ohm, the body alone | 100.61 ohm | 94.98 to 104.97 ohm |
 | `r_ohm` | `res_rf` | 101.93 ohm | 104.73 ohm | 96.84 to 107.02 ohm |
+| `r_ohm` | `res_r1` | 4903.4 ohm | 4926.6 ohm | 4665 to 5156 ohm |
+| `r_ohm` | `res_r2` | 39983 ohm | 40017 ohm | 37986 to 41984 ohm |
 
 `mirror_core` takes the core's reference current of 138.63 uA into its 4 reference fingers, and `mirror_1_20` runs its single reference finger at the same 34.6575 uA. Both mirrors read low because the output fingers carry nearly all the current along the source bar, so their sources sit higher than the reference's and they see a little less VGS. `lew::mirror` draws the source bar 1.79 um wide for this reason. With a bar of 1 um, `mirror_core` read -2.36%, because its 104 output fingers lifted their sources by 4.4 mV on average against 2.8 mV under the reference. Both mirrors hold their rows, `mirror_core` with 0.63% to spare and `mirror_1_20` with 0.67%.
 
@@ -266,50 +274,54 @@ The core measures 137.48 um x 129.76 um, 17839 um2 against the stretch row's 400
 
 The bench matching networks of SKY130 are computed from the extracted core at tt, as a designer matches the real core. `make matching KIT=sky130` runs `signoff extract signoff/lna_core_sky130.toml` and `benches/match.py` on its netlist, and `.ci/run` fails when the result differs from the committed `benches/match_sky130.spice`. The networks stay the same at every corner, sample and fault. The SG13G2 networks still come from its schematic until that core has a layout.
 
-| Element | From the schematic, 4 um fingers | From the extracted core, 2 um fingers |
-|---|---|---|
-| lin | 8.158 nH | 5.657 nH |
-| cin | 284.7 fF | 368.0 fF |
-| ld | 8.954 nH | 8.239 nH |
-| cout | 432.2 fF | 421.1 fF |
+| Element | From the schematic, 4 um fingers | From the extracted core, 2 um fingers | From the extracted core, R1 res_high_po and R2 of 40 kohm |
+|---|---|---|---|
+| lin | 8.158 nH | 5.657 nH | 5.724 nH |
+| cin | 284.7 fF | 368.0 fF | 358.5 fF |
+| ld | 8.954 nH | 8.239 nH | 8.212 nH |
+| cout | 432.2 fF | 421.1 fF | 420.9 fF |
 
-The schematic no longer meets the s11 row with these networks (-5.3 dB at tt), because 19 fF from rfin to the cascode node and the layout's gate resistance move the extracted input away from the schematic's. `signoff run` judges the extracted core only.
+The last column is committed. The middle one held while R2 was 10 kohm, which loaded the input more.
+
+The schematic does not meet the s11 row with these networks (-5.0 dB at tt), because 19 fF from rfin to the cascode node and the layout's gate resistance move the extracted input away from the schematic's. `signoff run` judges the extracted core only.
 
 ### Rows after extraction
 
 The figures come from `signoff run signoff/lna_core_sky130.toml`, which ends SIGNOFF PASS.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| ga, dB | at least 10 | 17.81 | 16.30 | 18.79 |
-| nf, dB | at most 3.5 | 1.58 | 2.30 | 1.05 |
-| nf_xcheck, dB | at most 0.1 | 0.083 | 0.075 | 0.095 |
-| s11, dB | at most -10 | -19.82 | -14.12 | -17.97 |
-| k | at least 1 | 3.01 | 3.71 | 2.63 |
-| delta | at most 1 | 0.99972 | 0.99977 | 0.99967 |
-| idd, mA | at most 5 | 2.94 | 2.11 | 4.11 |
-| psrr_100m, dB | at least 20 | 42.46 | 43.90 | 41.18 |
-| psrr_2g44, dB | at least 20 | 29.84 | 31.88 | 28.01 |
+| Row | Limit | tt | ss | ff | Margin at the worst corner |
+|---|---|---|---|---|---|
+| ga, dB | at least 10 | 17.96 | 16.42 | 18.95 | 6.42 dB |
+| nf, dB | at most 3.5 | 1.59 | 2.31 | 1.05 | 1.19 dB |
+| nf_xcheck, dB | at most 0.1 | 0.081 | 0.073 | 0.091 | 0.009 dB |
+| s11, dB | at most -10 | -19.47 | -13.78 | -17.80 | 3.78 dB |
+| k | at least 1 | 2.63 | 3.24 | 2.19 | 1.19 |
+| delta | at most 1 | 0.99972 | 0.99977 | 0.99967 | 0.00023 |
+| idd, mA | at most 5 | 2.93 | 2.09 | 4.09 | 0.91 mA |
+| psrr_100m, dB | at least 20 | 42.47 | 43.91 | 41.19 | 21.19 dB |
+| psrr_2g44, dB | at least 20 | 29.78 | 31.85 | 27.93 | 7.93 dB |
 
-Over 30 mismatch samples at tt the extracted core draws 2.79 to 3.11 mA (idd_mc, at most 5 mA) and gives 17.60 to 17.98 dB of GA (ga_mc, at least 10 dB).
+Over 30 mismatch samples at tt the extracted core draws 2.75 to 3.28 mA (idd_mc, at most 5 mA) and gives 17.75 to 18.30 dB of GA (ga_mc, at least 10 dB). `doc/benches.rst` sets each margin beside the schematic's. The noise cross-check keeps the least margin. It measures how far ngspice's `.noise` and `.sp` noise disagree on the SKY130 transistor model, not the design, and `studies/noise_methods.sp` shows the same disagreement on one generic stage with that noise model.
+
+The datasheet guarantees 15.0 dB of GA at 2.44 GHz. The project's own rows `ga_datasheet` (tt, ss and ff) and `ga_datasheet_mc` (30 samples) hold the extracted core to it. The value is the least extracted GA of the run above over the corners and samples, 16.42 dB at ss, less 1 dB and rounded down to 0.5 dB. It was set once on this design and is not lowered for a later one.
 
 The project adds rows of its own, which an RF designer reads first after extraction. Each is compared once with a hand estimate from the extract section of the kit's Magic technology file (poly 48.2 ohm a square, metal1 and metal2 0.125, metal3 and metal4 0.047, a poly contact 152 ohm, a diffusion contact 185 ohm, mcon 9.3, via1 4.5, via2 and via3 3.41 ohm a cut).
 
 | Row | What it holds | tt | Hand estimate | Limit |
 |---|---|---|---|---|
-| idd_layout | supply current at tt against the schematic's 2.9901 mA | 2.9424 mA (-1.6%) | 2.87 mA (-4.0%), reference side left out | within 3% |
-| m1_rg | Re(1/Y11) at rfin with M1's drain shorted, 2.44 GHz | 5.12 ohm | 5.8 ohm | at most 10 ohm |
+| idd_layout | supply current at tt against the schematic's 2.9830 mA | 2.9288 mA (-1.8%) | 2.86 mA (-4.0%), reference side left out | within 3% |
+| m1_rg | Re(1/Y11) at rfin with M1's drain shorted, 2.44 GHz | 5.41 ohm | 5.8 ohm | at most 10 ohm |
 | m1_rs | M1's series source resistance to src, extracted less the schematic's | 0.94 ohm | 0.70 ohm | at most 1.0 ohm |
 | rfin_rfout_ff | extracted coupling capacitance from rfin to rfout | 0.005 fF | under 0.1 fF | at most 2 fF |
 | rfin_node_ff | extracted coupling capacitance from rfin to the cascode node | 19.3 fF | 17 fF | reported only |
 
-The bench `benches/m1.sp` measures both M1 rows on the core at its own bias with the source port grounded. For m1_rg it drives rfin and the far end of R2 with the same AC voltage, so that R2's 10 kohm does not count, and shorts the cascode node for AC. For m1_rs it compares the source port's current with bare kit devices of M1's fingers at the same gate and drain voltages, as the gallery does. `tests/benches/test_m1_bench.py` holds both figures to resistors added to the schematic: 0.95 ohm and 1.05 ohm in the source read on their own side of the 1.0 ohm limit, 5 ohm in the gate adds 5.0 ohm to m1_rg, and a netlist without the net node prints no figure, so the row fails.
+The bench `benches/m1.sp` measures both M1 rows on the core at its own bias with the source port grounded. For m1_rg it drives rfin and the far end of R2 with the same AC voltage, so that R2's 40 kohm does not count, and shorts the cascode node for AC. For m1_rs it compares the source port's current with bare kit devices of M1's fingers at the same gate and drain voltages, as the gallery does. `tests/benches/test_m1_bench.py` holds both figures to resistors added to the schematic: 0.95 ohm and 1.05 ohm in the source read on their own side of the 1.0 ohm limit, 5 ohm in the gate adds 5.0 ohm to m1_rg, and a netlist without the net node prints no figure, so the row fails.
 
 The gate estimate adds the poly of each finger, taken as 1.14 um of 0.15 um poly from the middle of the channel to each strap, 366 ohm an end, or 1.76 ohm for 104 fingers on both ends, the two straps' 262 poly contacts (0.58 ohm), the two 1 um metal1 buses of 46 um fed from one end (about a third of 5.8 ohm each, 0.96 ohm for the pair), the link's 8 via1 and 3 via2 cuts (1.7 ohm) and the 14.5 um metal3 route from the port (0.34 ohm). That is 5.3 ohm of gate network, against 5.7 ohm that a DC solution of the extracted resistors gives. Magic's own finger term is larger, 538 ohm an end, which a longer path than the half channel would explain, and the straps, buses and link make up the difference the other way. The row adds the model's own 0.25 ohm (the schematic's figure) and about a quarter of the layout's source resistance, which the shorted drain's capacitance shrinks in Re(1/Y11) (0.23 ohm for 0.95 ohm in the bench test).
 
 The source estimate adds M1's 318 diffusion contacts in 53 source columns of six at 185 ohm a cut (0.58 ohm), the mcon, via1 and metal2 strips down to the source bar (0.07 ohm), the metal3 over the bar, fed from its middle (0.1 ohm), and the src route of about 45 um, 4 um wide with metal4 over most of it (0.32 ohm), 1.07 ohm in all, less the 0.37 ohm that the schematic's nrs already gives. The extraction reads 1.31 ohm for the core against the same 0.37 ohm, so the estimate leaves out about a quarter, most likely the spread from the contacts into the diffusion.
 
-The current estimate takes two effects of the layout. RF's path reads 5.9 ohm more than RF itself in the extraction, 1.6 ohm from vdd and 4.3 ohm on the vload side, of which 1.0 ohm and 3.5 ohm lie in the last step from each head's metal to the resistor's terminal (why the two heads differ has not been studied). At 2.94 mA that lowers vload by 17 mV and the reference current through R1, which sees about 0.68 V, by 2.5%. M1's source carries the bar and route that M3's does not, about 0.42 ohm, which costs 1.2 mV of gate drive or 1.5% at a gm/ID of 12.4. Both give -4.0%. The extracted core loses only 1.6%, because its reference node stands 2.7 mV higher than on the schematic, which the estimate does not cover, so it catches a lost mirror or a doubled supply path but not the last percent.
+The current estimate takes two effects of the layout. RF's path reads 5.9 ohm more than RF itself in the extraction, 1.6 ohm from vdd and 4.3 ohm on the vload side, of which 1.0 ohm and 3.5 ohm lie in the last step from each head's metal to the resistor's terminal (why the two heads differ has not been studied). At 2.93 mA that lowers vload by 17 mV and the reference current through R1, which sees about 0.68 V, by 2.5%. M1's source carries the bar and route that M3's does not, about 0.42 ohm, which costs 1.2 mV of gate drive or 1.5% at a gm/ID of 12.4. Both give -4.0%. The extracted core loses only 1.8%. On the earlier core with R1 a res_xhigh_po it lost 1.6%, and its reference node stood 2.7 mV higher than on the schematic, which the estimate does not cover, so the row catches a lost mirror or a doubled supply path but not the last percent.
 
 The coupling bench `benches/coupling.py` sums the extracted capacitors between the pieces of two nets. From rfin to the cascode node nearly all of the capacitance lies where M1's drain meets its own gate. The hand estimate was worked out term by term for the first layout's 40 fingers of 4 um (7.7 fF against 8.7 fF extracted) and is scaled here to the new row. The 52 metal2 drain strips cross the 1 um metal1 top gate bus (overlap and fringe, 6.3 fF), the metal2 drain bar starts 0.14 um past that bus (2.7 fF), the edges of the drain's local interconnect, metal1 and metal2 columns face the gates along 208 um of fingers (3.1 fF), and the ends of the metal1 strips and local interconnect columns face the gate buses and straps across 0.16 um (4.4 fF), with 0.3 fF of fringe from the straps to the drain diffusion. From rfin to rfout you see almost nothing, because the nearest rfout shapes, M2's drain fingers, stand 3 um above M1's top gate bus with the cascode node's bars between them, and the two metal3 routes leave the core on opposite sides.
 
@@ -341,21 +353,23 @@ The gallery and SKY130 core configurations plant seven faults of the specificati
 | SKY130 core CG gate shorted to its source in the layout | `sky130_core_cg_gate_short.patch` | `lvs` |
 | SKY130 core kit `nokit` | `sky130_core_nokit.patch` | `make layout`, with an error that names nokit |
 
-Each core configuration plants two more. On SKY130 they act on the sizing file, the schematic and the layout, and are judged on the extracted core. On SG13G2 they act on the schematic until that core has a layout. With the SKY130 networks matched to the whole extracted core, the halved core is detuned enough that the GA row catches it, but only at ss and by 0.71 dB, so the s11 entry stays beside it (design review, finding 18).
+Each core configuration plants more faults of the specification. On SKY130 they act on the sizing file, the schematic and the layout, and are judged on the extracted core. On SG13G2 they act on the schematic until that core has a layout. The halved CS fingers carry three entries on SKY130 and two on SG13G2, because the GA row alone catches them only at ss (design review, findings 18 and 22).
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| SKY130 CS fingers halved | `sky130_cs_fingers_halved.patch` | `spec:ga` | caught at ss only, 9.29 dB against 10 dB (13.86 dB at its best corner) |
-| SKY130 CS fingers halved, judged on the match | `sky130_cs_fingers_halved.patch` | `spec:s11` | caught, -1.13 to -0.73 dB |
-| SKY130 decap removed | `sky130_decap_removed.patch` | `spec:psrr_2g44` | caught, 12.67 dB at ff |
-| SG13G2 CS fingers halved | `ihp_cs_fingers_halved.patch` | `spec:ga` | caught |
-| SG13G2 decap removed | `ihp_decap_removed.patch` | `spec:psrr_2g44` | caught |
+| SKY130 CS fingers halved | `sky130_cs_fingers_halved.patch` | `spec:ga` | caught at ss only, 9.16 dB against 10 dB (13.82 dB at ff) |
+| SKY130 CS fingers halved, judged on the datasheet's gain | `sky130_cs_fingers_halved.patch` | `spec:ga_datasheet` | caught, 9.16 to 13.82 dB against 15.0 dB |
+| SKY130 CS fingers halved, judged on the match | `sky130_cs_fingers_halved.patch` | `spec:s11` | caught, -0.95 to -0.61 dB |
+| SKY130 decap removed | `sky130_decap_removed.patch` | `spec:psrr_2g44` | caught, 12.62 dB at ff |
+| SG13G2 CS fingers halved | `ihp_cs_fingers_halved.patch` | `spec:ga` | caught at ss only, 8.83 dB |
+| SG13G2 CS fingers halved, judged on the match | `ihp_cs_fingers_halved.patch` | `spec:s11` | caught, -1.50 to -0.82 dB |
+| SG13G2 decap removed | `ihp_decap_removed.patch` | `spec:psrr_2g44` | caught, 7.18 dB at ss |
 
 ## Tests and CI
 
-`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, the upper limits and number forms, the geometry of every command, the generated schematics, and the users' command lines, each in a fresh Magic session of its kit whose exit status is checked), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator, the M1 bench against resistors added to the schematic, the coupling bench, the core's LEF and the SG13G2 device model). A Magic that exits with a nonzero status, as on a crash, counts as a failure. It then prints the total.
+`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, the upper limits and number forms, the geometry of every command, the generated schematics, and the users' command lines, each in a fresh Magic session of its kit whose exit status is checked), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator, the M1 bench against resistors added to the schematic, the coupling bench, the core's LEF and the SG13G2 device model), and the pytest files in `tests/studies/` (the linear resistor copy against the kit model, the noise budget's grouping and the halved-fingers study's reading of its figures). A Magic that exits with a nonzero status, as on a crash, counts as a failure. It then prints the total.
 
-`.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when a regenerated constant or sizing file differs from the committed one, builds every layout and netlist, types out both core schematics and their matching includes again (the SKY130 one from the extracted core) and fails when one differs from the committed file, runs `make margins` on both kits, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
+`.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when a regenerated constant or sizing file differs from the committed one, builds every layout and netlist, types out both core schematics and their matching includes again (the SKY130 one from the extracted core) and fails when one differs from the committed file, runs `make margins` on both kits, runs `make resnoise` and `make noisebudget` on SKY130, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
 
 ## Further reading
 
@@ -363,7 +377,7 @@ Each core configuration plants two more. On SKY130 they act on the sizing file, 
 |---|---|
 | `doc/method.rst` | the sizing method: sweeps, ACM constants of both kits, the Tcl library and its differences from the printed equations |
 | `doc/sizing.rst` | the bias network over the corners, the maps, the chosen points of both kits and their agreement with ngspice |
-| `doc/benches.rst` | the core schematic, its benches and matching networks, the noise method and every binding row on the schematic |
+| `doc/benches.rst` | the core schematic, its benches and matching networks, the noise method, every binding row after extraction and on the schematic with its margin, the noise budget and the resistor noise study |
 | `doc/design_review.rst` | the findings of the design review, with the test or run that covers each |
 | `doc/ci_times.rst` | stage times of one CI run |
 | `signoff/pending` | every open item with its reason |
