@@ -395,6 +395,8 @@ The delta row has the next least margin. Below about 1 GHz the series capacitors
 
 On the schematic, S11 misses the -10 dB row at every corner, by up to 6.3 dB at ss, because the input network is matched to the extracted core, whose wiring and coupling the schematic lacks. The noise cross-check misses at tt and ff by up to 0.016 dB. Sign-off judges only the extracted core, which meets both rows.
 
+Two layout figures that the psrr rows rest on come from ``python3 studies/layout_figures.py build/sky130/extracted/lna_core.spice``. CF's network of wiring and MIM units reads 2.96 ohm of ESR from the vload port to the vss port at 2.44 GHz, against 3.33 ohm of reactance (19.6 pF). An ngspice AC run of the same network gives the same figures. About 1.0 ohm lies between CF's bottom plates and the vss port, and each unit's top plate lies 2.0 to 7.2 ohm from the vload port, the lower rows being reached through the decap's own column buses. The rfout net carries 56.8 fF of extracted capacitance to other nets, under the 100 fF with which the plan's budget for the 2.44 GHz rejection was worked out. The rejection at 2.44 GHz keeps 7.9 dB over its row at ff, so neither figure was mended, but a wider column bus in ``lew::decap`` would lower the ESR.
+
 The gains lie far above the 10 dB row because the bench matches both ports, while the sizing method's targets of 12.5 dB at tt and 10 dB at ss were set between plain 50 ohm ports.
 
 Noise budget
@@ -820,5 +822,7 @@ Checks of the bench figures
      - the linear copy of res_xhigh_po against 4kTR, the kit's resistance and its own coefficients, the search for R2, and the study's bound on R2's cost
    * - ``tests/studies/test_noise_budget.py``
      - the grouping of ngspice's noise generators into contributors, and the check that the shares add up to the total
+   * - ``tests/studies/test_layout_figures.py``
+     - the decap's ESR and the net capacitance on small networks against hand values, with two leads in both orders, and the refusal of a broken network
    * - ``tests/studies/test_halved.py``
      - the case list, the ss matching deck and the reading of the halved core's figures

@@ -245,7 +245,7 @@ A reviewer of the changed plan read the core layout, the users' command lines, t
      - M1 lives in the stack with its source on ``src``, so M3 cannot share a centroid with it. The 20 pF array's 1 um metal4 bus gave 1.7 ohm of ESR against 3.4 ohm of reactance at 2.44 GHz.
      - minor
      - M3 stands beside the end of M1's row with M1's finger and one dummy finger between them. CF's top plate is fed along its whole width by a 3 um metal4 rail over its bus.
-     - ``tests/tcl/block.test`` (M3's finger against M1's, the extracted finger count), the row ``idd_layout`` (the extracted current 1.8% under the schematic's at tt, within 3%), and the psrr rows of the extracted SKY130 core, 27.9 dB at 2.44 GHz at ff against 20 dB. Open: the ESR of CF read from the extracted core.
+     - ``tests/tcl/block.test`` (M3's finger against M1's, the extracted finger count), the row ``idd_layout`` (the extracted current 1.8% under the schematic's at tt, within 3%), and the psrr rows of the extracted SKY130 core, 27.9 dB at 2.44 GHz at ff against 20 dB. ``studies/layout_figures.py`` reads 2.96 ohm of ESR for CF from the vload port to the vss port at 2.44 GHz, against 3.33 ohm of reactance. The full-width feed serves the upper row of units, but the lower rows hang on the decap's own column buses, 2.0 to 7.2 ohm from the port, and about 1.0 ohm lies in the vss path, so the ESR is larger than the 1.7 ohm of the gallery array that the finding names. The psrr row keeps 7.9 dB over its limit, and the column buses of ``lew::decap`` are not widened yet.
    * - 18
      - The specification's GA row cannot catch the halved CS fingers on SKY130.
      - The mirror halves M1's current with its width, so fT and the gain at resonance stay, and only Cgs halves, which detunes the input. With networks matched to the schematic, the halved core kept 13.7 / 11.6 / 15.9 dB at tt / ss / ff.
