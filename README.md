@@ -367,7 +367,7 @@ Each core configuration plants more faults of the specification. On SKY130 they 
 
 ## Tests and CI
 
-`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, the upper limits and number forms, the geometry of every command, the generated schematics, and the users' command lines, each in a fresh Magic session of its kit whose exit status is checked), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator, the M1 bench against resistors added to the schematic, the coupling bench, the core's LEF and the SG13G2 device model), and the pytest files in `tests/studies/` (the linear resistor copy against the kit model, the noise budget's grouping and the halved-fingers study's reading of its figures). A Magic that exits with a nonzero status, as on a crash, counts as a failure. It then prints the total.
+`make test` runs `tests/run`. It runs the tcltest files in `tests/tcl/` inside Magic (option handling, the upper limits and number forms, the geometry of every command, the generated schematics, and the users' command lines, each in a fresh Magic session of its kit whose exit status is checked), the tcltest files in `tests/sizing/` in tclsh (the method library against hand calculations, the constant fit, the Touchstone reader, the sweeps, the maps, the chosen point, the sizing file reader, the bias check and the agreement check), the tcltest files in `tests/benches/` in tclsh (both core schematics against their sizing files and the saturation margin check), and the pytest files in `tests/rules/`, `tests/sizing/` and `tests/benches/` (among them the noise method on a resistive pad, the sp figures against scikit-rf, the rejection against a hand calculation, the matching generator, the M1 bench against resistors added to the schematic, the coupling bench, the core's LEF and the SG13G2 device model), and the pytest files in `tests/studies/` (the linear resistor copy against the kit model, the noise budget's grouping, the halved-fingers study's reading of its figures, and the decap's ESR and net capacitance against hand values). A Magic that exits with a nonzero status, as on a crash, counts as a failure. It then prints the total.
 
 `.ci/run` installs what it uses, runs `make test`, runs `make sizing` on both kits and fails when a regenerated constant or sizing file differs from the committed one, builds every layout and netlist, types out both core schematics and their matching includes again (the SKY130 one from the extracted core) and fails when one differs from the committed file, runs `make margins` on both kits, runs `make resnoise` and `make noisebudget` on SKY130, runs the ring and tub rule, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. It fails when any of these fail. The stage times of one run are kept in `doc/ci_times.rst`.
 
