@@ -533,7 +533,7 @@ When R1 was a res_xhigh_po of 4.91 kohm and R2 one of 10 kohm, the same study ga
      - 4.329 / 4.608
      - 1.711 / 2.037
 
-R2 then cost 0.204 dB of NF at ss and was the fourth contributor, 9.7% of the output noise, after M1, the wiring and M2. The current moved by -9.5% to +8.5% at the temperature extremes, since R1 sets the reference current, and the bias sweep's mismatch run at ff_hot_high reached 5.13 mA at mean plus 3 sigma. Those two results set R2 to 40 kohm and R1 to a res_high_po.
+R2 then cost 0.204 dB of NF at ss and was the fourth contributor, 9.7% of the output noise, after M1, the wiring and M2. The current moved by -9.5% to +8.5% at the temperature extremes, since R1 sets the reference current, and the bias sweep's mismatch decks at ff_hot_high, run once with the copy in place of every res_xhigh_po, reached 5.13 mA at mean plus 3 sigma (``doc/sizing.rst``). Those two results set R2 to 40 kohm and R1 to a res_high_po.
 
 ``tests/studies/test_resnoise.py`` holds the copy to the kit model and to its own coefficients. A copy of 10 kohm shows 4kTR of noise within 1% at 27 C, reads the kit's resistance within 0.5% at 27 C at nominal and low passives, and moves between -40 C and 85 C as its coefficients predict, tightly enough that a slip of sign or a factor of 2 in any coefficient fails. At high passives it reads 0.516% under the kit, because it applies the body's tc1 over the 2 K from its tnom, which the kit model drops. That case is a listed miss in ``signoff/pending``. The kit model shows neither the noise nor the movement, which the test holds as a known difference.
 

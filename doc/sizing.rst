@@ -160,7 +160,7 @@ The check fails when any corner draws more than the specification's 5 mA, when t
 
 The tt current of each kit was set from this sweep. With the chosen point, SKY130 at 3.0 mA reaches 4.60 mA at ff_hot_high with mismatch, and SG13G2 at 2.8 mA reaches 4.85 mA. SG13G2 has the least room, 3% under the limit. The ss current is 0.71 and 0.68 of the tt current, above the 0.65 at which the point is chosen.
 
-On SKY130 R1, which sets the reference current, is a res_high_po. As a res_xhigh_po with its coefficient restored, R1 fell by 13% from 27 C to 85 C, and the ff_hot_high crossing reached 5.13 mA at mean plus 3 sigma (4.73 mA mean, one sample at 5.07 mA). The res_high_po rises with heat instead (body tc1 of 0.514e-3/K), against the falling VGS of M3, so the same crossing comes to 4.60 mA, and ss_cold_low rises from 0.56 to 0.64 of the tt current.
+On SKY130 R1, which sets the reference current, is a res_high_po. As a res_xhigh_po with its coefficient restored, R1 fell by 13% from 27 C to 85 C. The sweep's own decks for the earlier sizing file, with R1 a res_xhigh_po of 1.41 um and every res_xhigh_po written as the linear copy, took the ff_hot_high crossing to 5.13 mA at mean plus 3 sigma (4.73 mA mean, one sample at 5.07 mA) and ss_cold_low to 0.56 of the tt current. That was a single run of those decks before the sweep itself took the copy. The res_high_po rises with heat instead (body tc1 of 0.514e-3/K), against the falling VGS of M3, so in ``make sizing`` the same crossing now comes to 4.60 mA, and ss_cold_low to 0.64 of the tt current.
 
 .. list-table:: SKY130, currents in mA, voltages in V, margins (VDS - VDSAT) in mV
    :header-rows: 1
