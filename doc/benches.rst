@@ -206,7 +206,7 @@ Sign-off judges the extracted core, and the bench networks are matched to it. Th
      - 0.009 dB
      - 0.116 dB at ff
      - missed by 0.016 dB
-   * - s11
+   * - s11 at 2.44 GHz
      - at most -10 dB
      - -13.78 dB at ss
      - 3.78 dB
@@ -282,7 +282,7 @@ The delta row has the next least margin. Below about 1 GHz the series capacitors
      - 0.081
      - 0.073
      - 0.091
-   * - s11
+   * - s11 at 2.44 GHz
      - at most -10 dB
      - -19.47
      - -13.78
@@ -341,7 +341,7 @@ The delta row has the next least margin. Below about 1 GHz the series capacitors
      - 0.103
      - 0.089
      - 0.116
-   * - s11
+   * - s11 at 2.44 GHz
      - at most -10 dB
      - -4.96
      - -3.70

@@ -2,7 +2,7 @@
 
 lewrfcells is a library of RF layout primitives for Magic, written in Tcl, for the SKY130 and SG13G2 process kits. Its commands live in the namespace `lew` and draw every shape themselves from a rule table for each kit. The library is proved on one 2.44 GHz cascode LNA core that shares its die with digital logic. The core is sized with the S-parameter and gm/ID method of *A Novel Design and Optimization Approach for Low Noise Amplifiers (LNA) Based on MOST Scattering Parameters and the gm/ID Ratio*, drawn in xschem, laid out from the primitives and signed off after extraction on both kits.
 
-Today the library draws `lew::rfmos`, `lew::ring`, `lew::stack`, `lew::mirror`, `lew::decap` and `lew::res` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The core has a schematic on each kit, typed out from its sizing file, and four benches that hold every binding row on both schematics at tt, ss and ff and over 30 mismatch samples. On SKY130 `lew::block` lays the core out from the same sizing file, and every binding row holds after extraction. The SG13G2 primitives and core layout are not built yet. Every part that is still open is a row in `signoff/pending`.
+Today the library draws `lew::rfmos`, `lew::ring`, `lew::stack`, `lew::mirror`, `lew::decap` and `lew::res` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The core has a schematic on each kit, typed out from its sizing file, and four benches that hold every binding row on the SG13G2 schematic and on the extracted SKY130 core at tt, ss and ff and over 30 mismatch samples. In the bench networks, which are matched to the extracted core, the SKY130 schematic misses s11 at every corner and the noise cross-check at tt and ff. On SKY130 `lew::block` lays the core out from the same sizing file, and every binding row holds after extraction. The SG13G2 primitives and core layout are not built yet. Every part that is still open is a row in `signoff/pending`.
 
 ## Getting started
 
@@ -294,12 +294,14 @@ The figures come from `signoff run signoff/lna_core_sky130.toml`, which ends SIG
 | ga, dB | at least 10 | 17.96 | 16.42 | 18.95 | 6.42 dB |
 | nf, dB | at most 3.5 | 1.59 | 2.31 | 1.05 | 1.19 dB |
 | nf_xcheck, dB | at most 0.1 | 0.081 | 0.073 | 0.091 | 0.009 dB |
-| s11, dB | at most -10 | -19.47 | -13.78 | -17.80 | 3.78 dB |
+| s11 at 2.44 GHz, dB | at most -10 | -19.47 | -13.78 | -17.80 | 3.78 dB |
 | k | at least 1 | 2.63 | 3.24 | 2.19 | 1.19 |
 | delta | at most 1 | 0.99972 | 0.99977 | 0.99967 | 0.00023 |
 | idd, mA | at most 5 | 2.93 | 2.09 | 4.09 | 0.91 mA |
 | psrr_100m, dB | at least 20 | 42.47 | 43.91 | 41.19 | 21.19 dB |
 | psrr_2g44, dB | at least 20 | 29.78 | 31.85 | 27.93 | 7.93 dB |
+
+The s11 row is held at 2.44 GHz alone. With the bench networks, S11 at 2.400 GHz, the lower edge of the ISM band, misses -10 dB at ss.
 
 Over 30 mismatch samples at tt the extracted core draws 2.75 to 3.28 mA (idd_mc, at most 5 mA) and gives 17.75 to 18.30 dB of GA (ga_mc, at least 10 dB). `doc/benches.rst` sets each margin beside the schematic's. The noise cross-check keeps the least margin. It measures how far ngspice's `.noise` and `.sp` noise disagree on the SKY130 transistor model, not the design, and `studies/noise_methods.sp` shows the same disagreement on one generic stage with that noise model.
 
