@@ -2,7 +2,7 @@
 
 lewrfcells is a library of RF layout primitives for Magic, written in Tcl, for the SKY130 and SG13G2 process kits. Its commands live in the namespace `lew` and draw every shape themselves from a rule table for each kit. The library is proved on one 2.44 GHz cascode LNA core that shares its die with digital logic. The core is sized with the S-parameter and gm/ID method of *A Novel Design and Optimization Approach for Low Noise Amplifiers (LNA) Based on MOST Scattering Parameters and the gm/ID Ratio*, drawn in xschem, laid out from the primitives and signed off after extraction on both kits.
 
-Today the library draws `lew::rfmos`, `lew::ring`, `lew::stack`, `lew::mirror`, `lew::decap` and `lew::res` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The core has a schematic on each kit, typed out from its sizing file, and four benches that hold every binding row on the SG13G2 schematic and on the extracted SKY130 core at tt, ss and ff and over 30 mismatch samples. In the bench networks, which are matched to the extracted core, the SKY130 schematic misses s11 at every corner and the noise cross-check at tt and ff. On SKY130 `lew::block` lays the core out from the same sizing file, and every binding row holds after extraction. The SG13G2 primitives and core layout are not built yet. Every part that is still open is a row in `signoff/pending`.
+Today the library draws `lew::rfmos`, `lew::ring`, `lew::stack`, `lew::mirror`, `lew::decap` and `lew::res` on SKY130, and a gallery of cells made from them is signed off in CI. The sizing method runs on both kits, from the gm/ID characterisation to the maps of gain and noise figure, the bias network over the corners, the chosen point in `sizing/lna_<kit>.tcl` and its agreement with ngspice. The core has a schematic on each kit, typed out from its sizing file, and four benches that hold every binding row on the SG13G2 schematic and on the extracted SKY130 core at tt, ss and ff and over 30 mismatch samples. In the bench networks, which are matched to the extracted core, the SKY130 schematic misses s11 at every corner and the noise cross-check at tt and ff. On SKY130 `lew::block` lays the core out from the same sizing file. The SG13G2 primitives and core layout are not built yet. Every part that is still open is a row in `signoff/pending`.
 
 ## Getting started
 
